@@ -1,0 +1,40 @@
+# YAMAQ: SPAD active-recharge front end on SKY130.
+# make sim   the whole channel at typical: dead time against VREF, and its PNG
+# make test  builds what is built, runs pytest and signoff on every
+#            configuration in signoff/, then prints signoff/pending
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DT_LOG := build/signoff/yamaq.sim.deadtime/spec/deadtime/tt/run.log
+
+.PHONY: all build sim test pytest signoff pending clean
+
+all: test
+
+# the only generated inputs so far are the photon lists; they are committed,
+# and the build fails if they differ from their generator
+build:
+	$(PYTHON) benches/photons.py --check
+
+sim: build
+	$(SIGNOFF) sim signoff/yamaq.toml deadtime --corner tt
+	$(PYTHON) benches/plot_deadtime.py $(DT_LOG) docs/deadtime_vs_vref.png \
+	  "YAMAQ dead time vs VREF, tt, schematic (signoff sim deadtime --corner tt)"
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; done
+
+pending:
+	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

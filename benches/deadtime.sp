@@ -1,0 +1,78 @@
+YAMAQ deadtime bench: one isolated photon at each of 8 VREF points
+* Whole channel (yamaq, first-cut transistors, divider in kit cells) with the
+* bench SPAD. Each point is its own transient: PD = 1 until 5 ns, the arming
+* cycle runs at VREF_MAX, VREF steps to the point at 15 ns (through 10 kOhm),
+* one photon at 40 ns; the run lasts 4 us at VREF_MIN and 540 ns elsewhere. Dead time = avalanche onset (latch set) to the anode
+* back below 0.3 V (within 10 % of the 3 V excess bias).
+* Figures: min_ns (at VREF_MAX), max_ns (at VREF_MIN), nonmonotonic (steps of
+* rising VREF at which the dead time fails to fall), quench_margin_ns (at
+* VREF_MAX: MR on, i.e. MRG_LOW falling, minus the avalanche latch's clear).
+.include cells/yamaq_fe.spice
+.include cells/yamaq.spice
+.include benches/spad.inc
+.include benches/drive.inc
+.include benches/vref.inc
+.param vref=1.4
+VREFS vrefs 0 pwl(0 {vref_max} 15n {vref_max} 15.1n {vref})
+VPHL phl 0 pwl(0 0 40n 0 40.02n 1 40.07n 1 40.09n 0)
+VPHR phr 0 0
+VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+.option trtol=1
+.control
+save v(anode) v(lat) v(xdut.mrg_low)
+let vrl = vector(8)
+let dts = vector(8)
+let ok = 1
+* 8 points evenly over the declared range vref_min..vref_max (benches/vref.inc)
+let k = 0
+while k < 8
+  let vrl[k] = @vrefmin[dc] + (@vrefmax[dc] - @vrefmin[dc])*k/7
+  let k = k + 1
+end
+let k = 0
+while k < 8
+  let vr = vrl[k]
+  alterparam vref = $&vr
+  reset
+  if k = 0
+    tran 10p 4040n 0 1n
+  else
+    tran 10p 540n 0 1n
+  end
+  meas tran ton when v(lat)=0.5 rise=1
+  meas tran tre when v(anode)=0.3 fall=1 from=41n
+  if ton > 39n and ton < 41n and tre > ton
+    let dts[k] = (tre - ton)*1e9
+  else
+    let ok = 0
+    let dts[k] = -1
+  end
+  if k = 7
+    meas tran tmr when v(xdut.mrg_low)=0.9 fall=1 from=40n
+    meas tran tclr when v(lat)=0.5 fall=1
+    let qm = (tmr - tclr)*1e9
+  end
+  let dtk = dts[k]
+  echo "point $&k vref $&vr dt_ns $&dtk"
+  let k = k + 1
+end
+let nonmono = 0
+let k = 1
+while k < 8
+  if dts[k] >= dts[k-1]
+    let nonmono = nonmono + 1
+  end
+  let k = k + 1
+end
+if ok = 1
+  let mn = dts[7]
+  let mx = dts[0]
+  echo "min_ns = $&mn"
+  echo "max_ns = $&mx"
+  echo "nonmonotonic = $&nonmono"
+  echo "quench_margin_ns = $&qm"
+else
+  echo "deadtime: a point measured no event or no re-arm; no figure printed"
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+YAMAQ power bench: supply power at 100 Mcps
+* Whole channel at VREF_MAX with periodic photons every 10 ns from 30 ns
+* (tests/cases/power_photons.inc). p_mw is the power from VDD and VDDH
+* averaged over 20 periods (100 to 300 ns), the SPAD's own current excluded
+* (its cathode source is apart), the PD buffer on its own bench supply.
+.include cells/yamaq_fe.spice
+.include cells/yamaq.spice
+.include benches/spad.inc
+.include benches/drive.inc
+.include benches/vref.inc
+.include tests/cases/power_photons.inc
+VREFS vrefs 0 {vref_max}
+VPHR phr 0 0
+VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+VVH vhm 0 {vddh}
+.option trtol=1
+.control
+save i(vdd) i(vddh) v(lat) v(vhm) v(vdd)
+tran 10p 310n 0 1n
+meas tran ia avg i(vdd) from=100n to=300n
+meas tran ib avg i(vddh) from=100n to=300n
+meas tran vd find v(vdd) at=200n
+meas tran vh find v(vhm) at=200n
+meas tran n1 when v(lat)=0.5 rise=8
+meas tran n2 when v(lat)=0.5 rise=27
+if n1 > 99n and n1 < 101n and n2 > 289n and n2 < 291n
+  let p = -(ia*vd + ib*vh)*1e3
+  echo "p_mw = $&p"
+else
+  echo "power: an event of the 100 Mcps train is missing; no figure printed"
+end
+.endc
+.end

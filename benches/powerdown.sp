@@ -1,0 +1,54 @@
+YAMAQ powerdown bench: supply current in power-down
+* Whole channel. Run 1: PD released at 5 ns, photons at 30, 40 and 50 ns at
+* VREF_MAX, PD entered at 51 ns (during the last hold-off), transient to
+* 651 ns. Runs 2 to 4 (second review, case 3): PD = 1 from the start with the
+* hold-off ramp node set by .ic to 0, 0.9 and 1.8 V. i_ua is the largest, over
+* the four runs, of the current from VDD and VDDH together averaged over the
+* last 100 ns. The PD buffer has its own bench supply and is not counted.
+.include cells/yamaq_fe.spice
+.include cells/yamaq.spice
+.include benches/spad.inc
+.include benches/drive.inc
+.include benches/vref.inc
+.param pdrel=5n rampic=1.8
+VREFS vrefs 0 {vref_max}
+VPHL phl 0 pwl(0 0 30n 0 30.02n 1 30.07n 1 30.09n 0 40n 0 40.02n 1 40.07n 1 40.09n 0 50n 0 50.02n 1 50.07n 1 50.09n 0)
+VPHR phr 0 0
+VPDI pdi 0 pwl(0 {vdd} {pdrel} {vdd} {pdrel+0.1n} 0 51n 0 51.1n {vdd})
+.ic v(xdut.xho.rmp)={rampic}
+.option trtol=1
+* accumulators live in the plot that exists before the first transient
+.control
+let imax = 0
+let ok = 1
+save i(vdd) i(vddh) v(lat) v(pd)
+tran 10p 651n 0 1n
+meas tran ia avg i(vdd) from=551n to=651n
+meas tran ib avg i(vddh) from=551n to=651n
+meas tran nev when v(lat)=0.5 rise=3
+let i1 = (abs(ia) + abs(ib))*1e6
+let imax = i1
+if nev < 49n
+  let ok = 0
+end
+echo "powerdown: from activity: $&i1 uA"
+alterparam pdrel = 1
+foreach v 0 0.9 1.8
+  alterparam rampic = $v
+  reset
+  tran 10p 651n 0 1n
+  meas tran ia avg i(vdd) from=551n to=651n
+  meas tran ib avg i(vddh) from=551n to=651n
+  let i2 = (abs(ia) + abs(ib))*1e6
+  echo "powerdown: ramp node started at $v V: $&i2 uA"
+  if i2 > imax
+    let imax = i2
+  end
+end
+if ok = 1
+  echo "i_ua = $&imax"
+else
+  echo "powerdown: the activity before power-down is missing; no figure printed"
+end
+.endc
+.end

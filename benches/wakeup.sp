@@ -1,0 +1,72 @@
+YAMAQ wakeup bench: PD release to a settled dead time at the 20 ns setting
+* Whole channel with the bench SPAD. First the deck finds this corner's 20 ns
+* VREF by bisection (9 steps over vref_min..vref_max, one isolated photon per
+* step, dead time falling with VREF). Then it runs PD = 1 from the start
+* (operating point in power-down) with VREF at that value, releases PD at
+* 20 ns and fires photons every 5 ns (tests/cases/wakeup_photons.inc);
+* benches/measure.py takes each event's dead time and prints t_ns, the time
+* from PD release to the onset of the first event from which every dead time
+* is within 10 % of the settled value.
+.include cells/yamaq_fe.spice
+.include cells/yamaq.spice
+.include benches/spad.inc
+.include benches/drive.inc
+.include benches/vref.inc
+.include tests/cases/wakeup_photons.inc
+.param vref=1.0 pdrel=5n tstart=15n
+VREFS vrefs 0 pwl(0 {vref_max} {tstart} {vref_max} {tstart+0.1n} {vref})
+* bisection runs: one photon at 40 ns on PHR, the list masked (enl = 0);
+* the final run: the list, PHR off
+VPHS phs 0 pwl(0 0 40n 0 40.02n 1 40.07n 1 40.09n 0)
+BPHR phr 0 V = v(phs)*{1-enl}
+VPDI pdi 0 pwl(0 {vdd} {pdrel} {vdd} {pdrel+0.1n} 0)
+.option trtol=1
+.control
+save v(anode) v(lat) v(pd)
+let lo = @vrefmin[dc]
+let hi = @vrefmax[dc]
+let vmin = lo
+let vmax = hi
+let v20 = 0
+let ok = 1
+alterparam enl = 0
+let n = 0
+while n < 9
+  let mid = (lo + hi)/2
+  alterparam vref = $&mid
+  reset
+  tran 10p 140n 0 1n
+  meas tran ton when v(lat)=0.5 rise=1
+  meas tran tre when v(anode)=0.3 fall=1 from=41n
+  let dt = (tre - ton)*1e9
+  if ton < 39n or ton > 41n or tre < ton
+    let dt = 1000
+  end
+  echo "wakeup: bisection vref $&mid dead time $&dt ns"
+  if dt > 20
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let n = n + 1
+end
+let v20 = (lo + hi)/2
+echo "wakeup: 20 ns setting at vref $&v20"
+if v20 > vmax - 0.01 or v20 < vmin + 0.01
+  echo "wakeup: the 20 ns setting is not inside the declared range"
+  let ok = 0
+end
+alterparam vref = $&v20
+alterparam tstart = 0
+alterparam pdrel = 20n
+alterparam enl = 1
+reset
+tran 10p 430n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(lat) v(anode) v(pd)
+if ok = 0
+  echo "wakeup: no figure"
+end
+.endc
+.end

@@ -1,0 +1,210 @@
+* yamaq_holdoff: event gating, hold-off monostable (fixed floor + VREF-starved
+* ramp), reset latch with a 0.6 ns safety timer, HOLD for the sense sink.
+* VDD domain, 1.8 V devices only.
+*
+* Ports
+*   SCH      in   sense Schmitt output, 1 while the SPAD anode is up
+*   MRG_LOW  in   1 while the reset switch MR is off (from the reset block)
+*   PD       in   1 = power-down
+*   ISTV     io   starved-ramp current sink (bias cell NMOS drain, I_STV to VSS)
+*   EVT      out  SCH and ARMED, ARMED = not RST and MRG_LOW (divider clock)
+*   DLY      out  end of hold-off (Schmitt restore of the ramp)
+*   RST      out  reset request to the reset block (SR latch)
+*   HOLD     out  EVT or RST or PD, turns the sense node's sink off
+*
+* How
+*   GO = EVT and not PD (GOB low) starts the floor: node F, held at VSS,
+*   rises through RF into CF (RC floor, about 0.75 ns of the 1.1 ns). An NMOS
+*   straight on F (no resistor) clears it fast when GOB rises. FD = F buffered
+*   by two inverters starts the
+*   starved inverter: its PMOS precharges RMP (CR) to VDD, its NMOS switch
+*   discharges RMP into ISTV, so the ramp lasts C*dV/I_STV. ISTV is clamped
+*   to VSS while idle (GOB high), so the charge that the sink node's
+*   15 fF takes from RMP at the start is the same every event. A Schmitt on
+*   RMP gives DLY. Latch node N (N = not RST):
+*     N = not( PDB and ( MRG_LOW and (DLY or RST)  or  RST and SCH and TB ) )
+*   DLY sets it while MRG_LOW (ARMED); once MRG_LOW is low it holds only while
+*   SCH is high and the timer (RT/CT from MRG_LOW's fall, TB low = expired) runs.
+*   PD forces N high, so RST = not N is 0 in power-down. SCH and TB act on N
+*   directly: SCH fall to RST fall is two stages, DLY to RST rise two stages.
+*
+.subckt yamaq_holdoff SCH MRG_LOW PD ISTV EVT DLY RST HOLD VDD VSS
+
+*** PD inverter
+* PD inverter, PDB drives 3 gates, not timing critical
+XMPDBP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PD inverter NMOS, minimum width
+XMPDBN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** Latch node N = not(PDB and (MRG_LOW and (DLY or RST) or RST and SCH and TB))
+* set: DLY-MRG_LOW-PDB stack of 3, wide for DLY to RST under 0.1 ns
+XMNN1 N DLY na1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold while MR is off, minimum
+XMNN2 N RST na1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* set only while MR is off (ARMED)
+XMNN3 na1 MRG_LOW nc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold while MR is on ...
+XMNN4 N RST nb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ... and the anode is still up ...
+XMNN5 nb1 SCH nb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ... and the timer has not expired
+XMNN6 nb2 TB nc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* shared foot: no set and no hold in power-down
+XMNN7 nc PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PD forces N high (RST low), not timing critical
+XMNP1 N PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clear path, 2 PMOS in series to N: MRG_LOW low ...
+XMNP2 np1 MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* idle keeper (DLY and RST low), minimum
+XMNP3 np0 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* idle keeper
+XMNP4 np1 RST np0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ... and SCH low: SCH fall to RST fall in 2 stages
+XMNP5 N SCH np1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* ... or the timer expired (TB low)
+XMNP6 N TB np1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeps N high once RST is low
+XMNP7 N RST np1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*** RST = not(N or MRGB and SCHB): N drives it; SCH low (with MR on) also pulls it down directly
+* SCH inverter, light load: first of 2 stages SCH fall to RST fall
+XMSBP SCHB SCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* SCH inverter NMOS
+XMSBN SCHB SCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MRG_LOW inverter (settled long before SCH falls)
+XMMBP MRGB MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* MRG_LOW inverter NMOS
+XMMBN MRGB MRG_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* RST pull-up while armed (MRGB low), 2 in series: wide
+XMRSP1 rs1 MRGB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* RST pull-up while MR is on and SCH is high
+XMRSP2 rs1 SCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RST pull-up from the latch: 8 fF plus wire
+XMRSP3 RST N rs1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* RST pull-down from the latch (PD, timer)
+XMRSN1 RST N VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* direct clear: MR on ...
+XMRSN2 RST MRGB rs2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ... and SCH low, without waiting for N
+XMRSN3 rs2 SCHB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*** EVT = SCH and N and MRG_LOW
+* NAND3 pull-up, parallel
+XMEP1 EVTB SCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND3 pull-up on N: EVT falls with RST rising
+XMEP2 EVTB N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND3 pull-up, parallel
+XMEP3 EVTB MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND3 stack of 3, doubled width
+XMEN1 EVTB SCH en1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND3 stack
+XMEN2 en1 N en2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND3 stack
+XMEN3 en2 MRG_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* EVT driver, 10 fF divider load plus wire in about 60 ps
+XMEVP EVT EVTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* EVT driver NMOS
+XMEVN EVT EVTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+*** GOB = not(SCH and N and MRG_LOW and PDB): low while the hold-off runs
+* NAND4 pull-up, parallel: fast clear of floor and ramp
+XMGP1 GOB SCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND4 pull-up, clear starts with RST rising
+XMGP2 GOB N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND4 pull-up
+XMGP3 GOB MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND4 pull-up, held high in power-down
+XMGP4 GOB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND4 stack of 4 (start edge, part of the floor)
+XMGN1 GOB SCH gn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND4 stack
+XMGN2 gn1 N gn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND4 stack
+XMGN3 gn2 MRG_LOW gn3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND4 stack
+XMGN4 gn3 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+*** Floor: F held low, rises through RF into CF while GOB is low
+* charge switch, about 5 kOhm on, small beside RF
+XMPF fx GOB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRF fx F VSS sky130_fd_pr__res_high_po w=0.35 l=62
+* RF: about 60 kOhm narrowest high-po (l=62): with CF the RC is about 0.65 ns of the 1.06 ns floor, little VDD dependence
+XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+* CF: about 9 fF MIM (+3 fF parasitic), small because each event costs CF*VDD
+* clears F straight to VSS (no resistor) in well under 0.1 ns
+XMNF F GOB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* floor detector, trips near VDD/2 (ratiometric with the RC)
+XMF1P FDB F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* floor detector NMOS, minimum width
+XMF1N FDB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* buffer: a sharp edge on the ramp devices (about 3 fF of gates)
+XMF2P FD FDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* buffer NMOS
+XMF2N FD FDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+*** Starved ramp: RMP precharged to VDD, discharged into ISTV while FD
+* precharge, restores CR in about 0.2 ns (DLY itself is cleared by GOB)
+XMPR RMP FD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch into ISTV, passes 200 uA with a small drop
+XMNR RMP FD ISTV VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCR RMP VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* CR: about 21 fF MIM (+3 fF devices): after sharing with the 15 fF on ISTV, 12.5 fC to the trip at tt (25 ns at 0.5 uA, 0.45 ns at 40 uA)
+* clamp of ISTV to VSS while idle and in PD: same start charge every event
+XMCL ISTV GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** Schmitt restore of RMP: falling trip near the inverter point (hysteresis on the rising side only),
+*** gated by GOB so DLY clears one stage after GOB rises (whatever RMP does)
+* gate: DLY can rise only while the hold-off runs
+XMS0P sp0 GOB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* PMOS stack, with the NMOS stack sets V_L near 0.48 VDD
+XMS1P sp RMP sp0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* PMOS stack, 3 in series: wide for a prompt DLY rise
+XMS2P DLY RMP sp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* NMOS stack
+XMS2N DLY RMP sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NMOS stack
+XMS1N sn RMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feedback: raises V_H (no chatter on a 24 ns ramp)
+XMS3N sn DLY VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak feedback (long): snaps DLY high, lowers V_L only about 0.07 V
+XMS3P sp DLY VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clears DLY when GOB rises: DLY low within 0.4 ns of RST rising, and in PD
+XMS4N DLY GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+*** Timer: T held low, rises through RT into CT from MRG_LOW's fall
+* charge switch, on resistance small beside RT
+XMPT tx MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRT tx T VSS sky130_fd_pr__res_high_po w=0.35 l=40
+* RT: about 40 kOhm, with CT about 0.45 ns of the 0.7 ns timer
+XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* CT: about 6 fF, small for low switching charge
+* clears T fast when MRG_LOW rises
+XMNT T MRG_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* timer detector, trips near VDD/2
+XMTBP TB T VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* timer detector NMOS
+XMTBN TB T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** HOLD = not(EVTB and N and PDB) = EVT or RST or PD
+* NAND3 pull-up, 3 fF load
+XMHP1 HOLD EVTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND3 pull-up
+XMHP2 HOLD N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND3 pull-up
+XMHP3 HOLD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND3 stack
+XMHN1 HOLD EVTB hn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND3 stack
+XMHN2 hn1 N hn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND3 stack
+XMHN3 hn2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** wire estimates
+CWEVT EVT VSS 1f
+* wire estimate: EVT to the divider
+CWRST RST VSS 1f
+* wire estimate: RST to the reset block
+CWIS ISTV VSS 1f
+* wire estimate: ISTV to the bias cell
+CWRMP RMP VSS 0.5f
+* wire estimate: ramp node over CR
+.ends yamaq_holdoff

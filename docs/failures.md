@@ -1,0 +1,27 @@
+# Design failures
+
+Each failure met on the way to the first cut: what failed, its cause, its fix.
+Figures are from block benches (`benches/blocks/`) or channel decks run with
+ngspice at the corner named, schematic netlists.
+
+| # | block | what failed | cause | fix |
+|---|---|---|---|---|
+| 1 | yamaq_sense | First Schmitt (standard-Vt, 1 um NMOS stack): VT+ 1.10-1.24 V, VT- 0.27 V at ss_cold (DC ramp) | the NMOS stack could not pull the mid node down before the PMOS stack at 0.8-0.9 V; the PMOS side tripped too late at ss_cold | low-Vt input pairs, 3 um NMOS, 0.84/0.35 um PMOS, L 1 um feedback: VT+ 0.76-0.89 V, VT- 0.52-0.65 V over the five corners |
+| 2 | yamaq_bias | VCAS sat at 0.2 V after a power-down at the start of a run; the anode then floated | with the leg open VCAS is held by nothing but leakage, and junction leakage pulled it to ground | a small 5 V level shifter in the bias cell parks VCAS at VDD in power-down (MVC) and turns the PMOS mirror off (MPU) |
+| 3 | yamaq_bias / yamaq_quench | SENSE reached VDD + 0.15 V (ff_hot) and VDD + 0.38 V after adding a resistor to the replica (R5) | the replica ran at too high a current density; the resistor was first put in the replica's source, where the replica's own current raises VCAS instead of lowering it | replica 20 um wide; the replica's reference NRP sits below VDD, fed by a sink of twice the replica current through RRP |
+| 4 | yamaq_bias | With no MIM on VCAS the anode's 3 V onset kicked VCAS up 0.4 V and SENSE with it | MC's gate-drain capacitance against only the replica's gate capacitance | 5 x 5 um MIM on VCAS; the kick is about 0.15 V |
+| 5 | yamaq_quench | SENSE crept to VDD + 0.11 V during an 89 ns hold-off at tt (function bench) | with ML off the only current on SENSE is MC's subthreshold current, and SENSE rises with the log of the hold time | MT, a 0.1 uA trickle sink that stays on through HOLD (it drains the floating anode by at most 0.5 V over a 1.5 us hold) |
+| 6 | yamaq_quench | SENSE rose to VDD + 0.34 V right after PD release (function bench, tt) | MT's 25 fF of gate capacitance coupled VBQ's 0.8 V start-up step into SENSE | MTC, a minimum cascode with its gate on VDD, between SENSE and MT |
+| 7 | benches/spad.inc | The bench SPAD re-latched 0.5-0.9 ns after an onset (function bench re-arm sweep, tt) | its set and hold thresholds were sharp and without hysteresis, so a photon exactly at the 0.3 V line, and a clear exactly at 100 uA, could chatter | set threshold falls 0.5 V and clear threshold rises to 150 uA as the latch changes state |
+| 8 | benches/spad.inc | The avalanche latch and its output were shorted | SPICE names are case-blind: the latch's internal node `lat` was the port `LAT` | internal nodes renamed `nlat`, `nqc` |
+| 9 | benches | Every channel transient took 40-80 s per 100 ns | `.tran 5p` also sets the largest step to 5 ps | `.option trtol=1` with a 1 ns largest step: the same dead time within 0.1 % in a tenth of the time |
+| 10 | yamaq_reset | MR turn-off 0.42 ns | the 1.8 V-gated direct pull-down fought the driver PMOS while the shifter's node rose slowly | a self-timed pulse that lifts the driver's input; 0.33 ns at tt, still over the 0.2 ns budget |
+| 11 | yamaq_reset | the MRG sense node reached 2.12 V at ss_cold with VDD 1.98 V | coupling from MR's gate through the sense NMOS's gate-drain capacitance | a 1.8 V cascode on that node (which slowed MRG_LOW to 0.19 ns) |
+| 12 | yamaq_reset | power-down current 0.57 uA at ff_hot | leakage of L 0.15 um PMOS that are off in power-down | L 0.2 um on those devices: 0.019 uA |
+| 13 | yamaq_reset | Ron 490 Ohm at ss_hot with an 8 um MR | mobility at 105 C | MR 11 um: 393 Ohm |
+| 14 | yamaq_holdoff | DLY to RST took 0.30 ns | a three-PMOS series stack pulled RST up | the latch moved to its complement node N with an RST inverter: 0.17 ns, still over the 0.1 ns budget |
+| 15 | yamaq_holdoff | DLY took 0.51 ns to clear | the restore Schmitt's high threshold and a slow ramp precharge | the Schmitt gated by the event gate: 0.055 ns |
+| 16 | channel | A spurious Q3 flip 9 ns after its clock, once, in a tt function run before fix 7 | not established; it did not recur in the runs after fix 7 | open: watched by the function bench's edge census |
+| 17 | channel | charge per avalanche 2.79 pC when a photon arrives at re-arm while MR is still on (avalanche bench, tt; second review, case 5) | MR stays on 0.5-0.8 ns after the anode reaches 0.3 V, against an avalanche of 2.5 mA | open: pending; MR's turn-off must start before the 0.3 V line and take under 0.15 ns |
+| 18 | channel | spread 12 % sigma/mean at the 10 ns setting (30 mismatch samples, tt) against 6 % | VREF10 (0.585 V) puts the starving device in weak inversion, where the dead time doubles per 30 mV of VREF, so a few mV of threshold mismatch move it 10 % | open: pending |
+| 19 | channel | at the 20 ns setting in a 5 ns photon train the dead time cycles between 21.6 and 29.5 ns with a period of about 7 events and never settles within 10 % (wakeup bench, tt) | not established: the hold-off depends on the history of earlier events | open: pending |

@@ -1,0 +1,30 @@
+# YAMAQ review table
+
+The faults found in the plan's design review (R1 to R8) and in the second
+review (cases 1 to 5), each with the bench, row or test that shows it fixed,
+or "pending" with its reason. Rows and figures are those of
+`signoff run signoff/yamaq.toml` (schematic netlists); where a row holds only
+at some corners, the others stand in `signoff/pending`.
+
+## First review
+
+| id | fault | fixed by | shown by |
+|---|---|---|---|
+| R1 | MR on before the avalanche latch clears: anode pinned, lock-up | fixed unstarved floor ahead of the starved ramp (yamaq_holdoff) | deadtime prints quench_margin_ns; project row quench_margin (>= 0.2 ns, every corner); the function bench counts a latch held over 5 ns as a lock-up |
+| R2 | re-arm race: photon while MR is still on | RST is a latch with a width independent of SENSE; ARMED = not RST and MRG_LOW; delay cleared during RST | function bench: photons 0 to 1.5 ns after re-arm in 0.1 ns steps (re-arm-relative source, benches/rearm.inc) and 100 Mcps at VREF10, with EVT low under 0.6 ns counted as an error; the model's Poisson list: pending (model not built) |
+| R3 | longest setting too short at ff_hot and the ff 105 C 1.62 V crossing | VREF_MIN chosen low; ramp cap sized for 24 ns at 0.5 uA | longest_setting at every corner; the crossing run: pending (not run yet) |
+| R4 | bias mirrors: headroom, spread, wake-up slew | VREF drives the degenerated starving NMOS (W*L = 30 um^2) directly | spread (30 samples), wakeup and monotonic rows; spread and wakeup pending (see the list) |
+| R5 | SENSE overstress during long hold-offs | VCAS replica at low density with its reference below VDD, VCAS MIM, and a 0.1 uA trickle sink MT (docs/failures.md 3-6) | the function bench counts SENSE above VDD + 0.1 V as an error, at VREF_MIN and every corner |
+| R6 | PD release adds a count; floating SENSE in PD | SENSE pinned to VDD in PD, HOLD = 1, divider enabled at the first EVT fall after release, P5/MR break-before-make | function bench enters PD from activity, holds 1 us, releases and counts; powerdown row pd_current at 105 C; break-before-make in benches/blocks/yamaq_reset_tb.sp |
+| R7 | count rebuilt two ways | one definition (every OUT transition), self-correcting ring | tests/test_measure.py (200 events give 66 + 2, 7 give 2 + 1); burst rebuilds the count; model tests pending (model not built) |
+| R8 | sense headroom at ss_cold | VCAS replica mandatory; VT+ 0.76-0.89 V, VT- 0.52-0.65 V | function and deadtime at ss_cold |
+
+## Second review (issue 4)
+
+| case | fault | status | shown by |
+|---|---|---|---|
+| 1 | level shifters never checked at 1.62 V / 5.5 V, ss, -40 C | rows added | project rows function_cross_ls and dead_time_cross_ls (ss_cold with VDDH 5.5 V); yamaq_reset block bench at that crossing gives RST to MR on 0.60 ns (budget 0.8); the 1.98 V / 4.5 V crossing was run on the reset block only (0.375 ns) |
+| 2 | RST could end before MR turns on | fixed | RST holds until MRG_LOW has fallen, then clears on SCH low or a fixed width from MRG_LOW's fall; ARMED returns only on MRG_LOW's next rise (yamaq_holdoff); function bench re-arm sweep |
+| 3 | hold-off ramp node floats in power-down | fixed | floor and ramp held cleared while PD = 1 (yamaq_holdoff); powerdown bench runs PD with the ramp node started at 0, 0.9 and 1.8 V and takes the largest current |
+| 4 | entering PD adds an OUT edge that the host counts | fixed in the definition | E counts OUT transitions from PD release until PD next rises, and the host reads OUT and RES before raising PD; benches/measure.py reads the count just before PD rises; tests/test_measure.py test_count_is_read_before_pd_rises |
+| 5 | an avalanche during reset exceeds the charge limit | still open, listed | the avalanche bench sweeps a second photon 0 to 0.5 ns after re-arm: 2.79 pC at tt against 1.125 pC (row charge pending) |
