@@ -21,7 +21,7 @@ build:
 sim: build
 	$(SIGNOFF) sim signoff/yamaq.toml deadtime --corner tt
 	$(PYTHON) benches/plot_deadtime.py $(DT_LOG) docs/deadtime_vs_vref.png \
-	  "YAMAQ dead time vs VREF, tt, schematic (signoff sim deadtime --corner tt)"
+	  "dead time vs VREF, tt, schematic (make sim)"
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
