@@ -1,6 +1,6 @@
 YAMAQ avalanche bench: charge per avalanche at VREF_MAX
 * Whole channel with the bench SPAD at VREF_MAX; PD = 1 until 5 ns, one listed
-* photon at 40 ns. Run 1 takes that isolated avalanche's charge, integrated in
+* photon at 240 ns, after the bias has settled from the release. Run 1 takes that isolated avalanche's charge, integrated in
 * the SPAD's avalanche branch. Runs 2 to 7 add a second photon d = 0, 0.1,
 * 0.2, 0.3, 0.4, 0.5 ns after the anode is back at 0.3 V, while the reset
 * switch may still be on (second review, case 5), from the re-arm-relative
@@ -14,9 +14,9 @@ YAMAQ avalanche bench: charge per avalanche at VREF_MAX
 .include benches/rearm.inc
 .param dre=0 enr=0
 VREFS vrefs 0 {vref_max}
-VPHL phl 0 pwl(0 0 40n 0 40.02n 1 40.07n 1 40.09n 0)
+VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-VEN en 0 pwl(0 0 41n 0 41.1n {enr})
+VEN en 0 pwl(0 0 241n 0 241.1n {enr})
 VDR dr 0 {dre}
 .option trtol=1
 * accumulators live in the plot that exists before the first transient
@@ -24,11 +24,11 @@ VDR dr 0 {dre}
 let qmax = 0
 let ok = 1
 save v(anode) v(lat) v(qc)
-tran 10p 100n 0 1n
-meas tran q1 find v(qc) at=99n
+tran 10p 300n 0 1n
+meas tran q1 find v(qc) at=299n
 meas tran nq when v(lat)=0.5 rise=1
 let qmax = q1
-if nq < 39n or nq > 41n
+if nq < 239n or nq > 241n
   let ok = 0
 end
 echo "charge_isolated_pc = $&q1"
@@ -36,11 +36,11 @@ alterparam enr = 1
 foreach d 0 0.1 0.2 0.3 0.4 0.5
   alterparam dre = $d
   reset
-  tran 10p 100n 0 1n
+  tran 10p 300n 0 1n
   meas tran qa find v(qc) when v(lat)=0.5 rise=2
   meas tran qb find v(qc) when v(lat)=0.5 fall=2
   meas tran t2 when v(lat)=0.5 rise=2
-  if t2 > 41n
+  if t2 > 241n
     let q2 = qb - qa
     echo "avalanche: second photon $d ns after re-arm: charge $&q2 pC"
     if q2 > qmax

@@ -2,7 +2,8 @@ YAMAQ deadtime bench: one isolated photon at each of 8 VREF points
 * Whole channel (yamaq, first-cut transistors, divider in kit cells) with the
 * bench SPAD. Each point is its own transient: PD = 1 until 5 ns, the arming
 * cycle runs at VREF_MAX, VREF steps to the point at 15 ns (through 10 kOhm),
-* one photon at 40 ns; the run lasts 4 us at VREF_MIN and 540 ns elsewhere. Dead time = avalanche onset (latch set) to the anode
+* one photon at 240 ns, after the bias has settled from the release (wake-up is
+* the wakeup bench's); the run lasts 4.24 us at VREF_MIN and 740 ns elsewhere. Dead time = avalanche onset (latch set) to the anode
 * back below 0.3 V (within 10 % of the 3 V excess bias).
 * Figures: min_ns (at VREF_MAX), max_ns (at VREF_MIN), nonmonotonic (steps of
 * rising VREF at which the dead time fails to fall), quench_margin_ns (at
@@ -14,7 +15,7 @@ YAMAQ deadtime bench: one isolated photon at each of 8 VREF points
 .include benches/vref.inc
 .param vref=1.4
 VREFS vrefs 0 pwl(0 {vref_max} 15n {vref_max} 15.1n {vref})
-VPHL phl 0 pwl(0 0 40n 0 40.02n 1 40.07n 1 40.09n 0)
+VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
 VPHR phr 0 0
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .option trtol=1
@@ -35,20 +36,20 @@ while k < 8
   alterparam vref = $&vr
   reset
   if k = 0
-    tran 10p 4040n 0 1n
+    tran 10p 4240n 0 1n
   else
-    tran 10p 540n 0 1n
+    tran 10p 740n 0 1n
   end
   meas tran ton when v(lat)=0.5 rise=1
-  meas tran tre when v(anode)=0.3 fall=1 from=41n
-  if ton > 39n and ton < 41n and tre > ton
+  meas tran tre when v(anode)=0.3 fall=1 from=241n
+  if ton > 239n and ton < 241n and tre > ton
     let dts[k] = (tre - ton)*1e9
   else
     let ok = 0
     let dts[k] = -1
   end
   if k = 7
-    meas tran tmr when v(xdut.mrg_low)=0.9 fall=1 from=40n
+    meas tran tmr when v(xdut.mrg_low)=0.9 fall=1 from=240n
     meas tran tclr when v(lat)=0.5 fall=1
     let qm = (tmr - tclr)*1e9
   end

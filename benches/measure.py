@@ -26,7 +26,6 @@ import sys
 
 import numpy as np
 
-MATCH_NS = 3.0       # an EVT rise belongs to an avalanche whose onset is at most this earlier
 EDGE_NS = 1.5        # a divider flip-flop must change within this of its EVT rise
 LOCK_NS = 5.0        # an avalanche latch on for longer than this is a lock-up
 EVT_LOW_MIN_NS = 0.6
@@ -106,19 +105,26 @@ def windows(t, pd, threshold):
 
 
 def match_events(onsets, evt_rises):
-    """Pair avalanches with EVT rises in time order; return (missed, extra)."""
-    onsets = list(onsets)
+    """Pair avalanches with EVT rises by order; return (missed, extra).
+
+    Each avalanche owns the interval from its onset to the next onset: it must
+    see exactly one EVT rise there (an avalanche during reset gets its rise
+    only after the interlock re-arms, still before the next onset). An
+    interval with none is a missed edge; each rise beyond the first, and each
+    rise before the first onset, is extra."""
+    onsets = np.asarray(onsets, float)
+    evt_rises = np.asarray(evt_rises, float)
     missed = extra = 0
-    i = 0
-    for e in evt_rises:
-        while i < len(onsets) and e - onsets[i] > MATCH_NS:
-            missed += 1          # this avalanche never got its EVT rise
-            i += 1
-        if i < len(onsets) and onsets[i] <= e:
-            i += 1               # matched
+    if len(onsets) == 0:
+        return 0, len(evt_rises)
+    extra += int(np.sum(evt_rises < onsets[0]))
+    for k, o in enumerate(onsets):
+        nxt = onsets[k + 1] if k + 1 < len(onsets) else np.inf
+        n = int(np.sum((evt_rises >= o) & (evt_rises < nxt)))
+        if n == 0:
+            missed += 1
         else:
-            extra += 1           # an EVT rise with no avalanche
-    missed += len(onsets) - i
+            extra += n - 1
     return missed, extra
 
 

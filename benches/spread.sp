@@ -1,7 +1,7 @@
 YAMAQ spread bench: one photon at VREF10
 * Whole channel with the bench SPAD; PD = 1 until 5 ns, arming at VREF_MAX,
 * VREF steps to VREF10 (benches/vref.inc: 10 ns at tt) at 15 ns, one photon at
-* 40 ns. Run for each mismatch sample; dt_ns is the dead time, onset to the
+* 240 ns. Run for each mismatch sample; dt_ns is the dead time, onset to the
 * anode back below 0.3 V.
 .include cells/yamaq_fe.spice
 .include cells/yamaq.spice
@@ -9,16 +9,16 @@ YAMAQ spread bench: one photon at VREF10
 .include benches/drive.inc
 .include benches/vref.inc
 VREFS vrefs 0 pwl(0 {vref_max} 15n {vref_max} 15.1n {vref10})
-VPHL phl 0 pwl(0 0 40n 0 40.02n 1 40.07n 1 40.09n 0)
+VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
 VPHR phr 0 0
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .option trtol=1
 .control
 save v(anode) v(lat)
-tran 10p 540n 0 1n
+tran 10p 740n 0 1n
 meas tran ton when v(lat)=0.5 rise=1
-meas tran tre when v(anode)=0.3 fall=1 from=41n
-if ton > 39n and ton < 41n and tre > ton
+meas tran tre when v(anode)=0.3 fall=1 from=241n
+if ton > 239n and ton < 241n and tre > ton
   let dt = (tre - ton)*1e9
   echo "dt_ns = $&dt"
 else

@@ -15,9 +15,9 @@ YAMAQ wakeup bench: PD release to a settled dead time at the 20 ns setting
 .include tests/cases/wakeup_photons.inc
 .param vref=1.0 pdrel=5n tstart=15n
 VREFS vrefs 0 pwl(0 {vref_max} {tstart} {vref_max} {tstart+0.1n} {vref})
-* bisection runs: one photon at 40 ns on PHR, the list masked (enl = 0);
+* bisection runs: one photon at 240 ns (bias settled) on PHR, the list masked (enl = 0);
 * the final run: the list, PHR off
-VPHS phs 0 pwl(0 0 40n 0 40.02n 1 40.07n 1 40.09n 0)
+VPHS phs 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
 BPHR phr 0 V = v(phs)*{1-enl}
 VPDI pdi 0 pwl(0 {vdd} {pdrel} {vdd} {pdrel+0.1n} 0)
 .option trtol=1
@@ -35,11 +35,11 @@ while n < 9
   let mid = (lo + hi)/2
   alterparam vref = $&mid
   reset
-  tran 10p 140n 0 1n
+  tran 10p 340n 0 1n
   meas tran ton when v(lat)=0.5 rise=1
-  meas tran tre when v(anode)=0.3 fall=1 from=41n
+  meas tran tre when v(anode)=0.3 fall=1 from=241n
   let dt = (tre - ton)*1e9
-  if ton < 39n or ton > 41n or tre < ton
+  if ton < 239n or ton > 241n or tre < ton
     let dt = 1000
   end
   echo "wakeup: bisection vref $&mid dead time $&dt ns"

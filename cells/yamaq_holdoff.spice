@@ -18,9 +18,9 @@
 *   straight on F (no resistor) clears it fast when GOB rises. FD = F buffered
 *   by two inverters starts the
 *   starved inverter: its PMOS precharges RMP (CR) to VDD, its NMOS switch
-*   discharges RMP into ISTV, so the ramp lasts C*dV/I_STV. ISTV is clamped
-*   to VSS while idle (GOB high), so the charge that the sink node's
-*   15 fF takes from RMP at the start is the same every event. A Schmitt on
+*   discharges RMP into ISTV, so the ramp lasts C*dV/I_STV. While FD is low
+*   a PMOS steers I_STV from VDD, so ISTV starts every ramp at VDD and the
+*   starving device never leaves saturation. A Schmitt on
 *   RMP gives DLY. Latch node N (N = not RST):
 *     N = not( PDB and ( MRG_LOW and (DLY or RST)  or  RST and SCH and TB ) )
 *   DLY sets it while MRG_LOW (ARMED); once MRG_LOW is low it holds only while
@@ -146,10 +146,15 @@ XMF2N FD FDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMPR RMP FD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch into ISTV, passes 200 uA with a small drop
 XMNR RMP FD ISTV VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCR RMP VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-* CR: about 21 fF MIM (+3 fF devices): after sharing with the 15 fF on ISTV, 12.5 fC to the trip at tt (25 ns at 0.5 uA, 0.45 ns at 40 uA)
-* clamp of ISTV to VSS while idle and in PD: same start charge every event
-XMCL ISTV GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCR RMP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* CR: about 8 fF MIM (+3 fF devices); with ISTV's ~16 fF, both starting at
+* VDD, (CR + C_ISTV) x (VDD - trip) ~ 24 fC is removed by I_STV to the trip
+* steering switch: while FD is low (idle, floor, PD) MDS ties ISTV to VDD, so
+* the starving device in yamaq_bias carries its current all the time and stays
+* saturated; it never drops into triode between events, whose change of gate
+* charge kicked the 10 kOhm-fed VREF pin by several mV per event and made the
+* dead time depend on the previous events (wakeup bench, docs/failures.md)
+XMDS ISTV FD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** Schmitt restore of RMP: falling trip near the inverter point (hysteresis on the rising side only),
 *** gated by GOB so DLY clears one stage after GOB rises (whatever RMP does)

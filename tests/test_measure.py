@@ -142,6 +142,9 @@ def test_match_events_orders():
     assert m.match_events([1.0], [1.4, 5.4]) == (0, 1)
     # an EVT rise before its avalanche is extra, not matched
     assert m.match_events([5.0], [4.0]) == (1, 1)
+    # a late rise still belongs to its avalanche; two in one interval are one extra
+    assert m.match_events([1.0, 30.0], [12.0, 31.0]) == (0, 0)
+    assert m.match_events([1.0, 30.0], [1.4, 2.9, 31.0]) == (0, 1)
 
 
 def test_wakeup_time_known_answer():

@@ -23,5 +23,8 @@ ngspice at the corner named, schematic netlists.
 | 15 | yamaq_holdoff | DLY took 0.51 ns to clear | the restore Schmitt's high threshold and a slow ramp precharge | the Schmitt gated by the event gate: 0.055 ns |
 | 16 | channel | A spurious Q3 flip 9 ns after its clock, once, in a tt function run before fix 7 | not established; it did not recur in the runs after fix 7 | open: watched by the function bench's edge census |
 | 17 | channel | charge per avalanche 2.79 pC when a photon arrives at re-arm while MR is still on (avalanche bench, tt; second review, case 5) | MR stays on 0.5-0.8 ns after the anode reaches 0.3 V, against an avalanche of 2.5 mA | open: pending; MR's turn-off must start before the 0.3 V line and take under 0.15 ns |
-| 18 | channel | spread 12 % sigma/mean at the 10 ns setting (30 mismatch samples, tt) against 6 % | VREF10 (0.585 V) puts the starving device in weak inversion, where the dead time doubles per 30 mV of VREF, so a few mV of threshold mismatch move it 10 % | open: pending |
-| 19 | channel | at the 20 ns setting in a 5 ns photon train the dead time cycles between 21.6 and 29.5 ns with a period of about 7 events and never settles within 10 % (wakeup bench, tt) | not established: the hold-off depends on the history of earlier events | open: pending |
+| 18 | channel | spread 12 % sigma/mean at the 10 ns setting (30 mismatch samples, tt) against 6 %, with VREF10 = 0.585 V | VREF10 put the starving device in weak inversion, where the dead time doubled per 30 mV of VREF, so a few mV of threshold mismatch moved it 10 % | the steering fix (20) needs more ramp charge, which moves VREF10 to 0.725 V, where the dead time changes 0.6 % per mV; see signoff/pending for the figure now |
+| 19 | channel | at the 20 ns setting in a 5 ns photon train the dead time cycled between 21.6 and 29.5 ns with a period of about 7 events and never settled within 10 % (wakeup bench, tt) | the VREF pin is fed through 10 kOhm: idle, ISTV was clamped to VSS and the starving device sat in triode; each ramp took it into saturation, and the change of its gate charge kicked VREF by several mV per event (with the pin driven through 1 Ohm the same train settled: 19.6-21.3 ns) | 20 |
+| 20 | yamaq_holdoff | (fix of 19) | | ISTV is steered to VDD by a PMOS while the ramp is idle, so the starving device carries its current all the time and never leaves saturation; the ramp cap went from 21 to 8 fF as ISTV now starts each ramp at VDD. Wakeup at tt: dead times 19.8-20.7 ns, t_ns 50.8 ns. Cost: I_STV flows continuously (budgeted as the bias legs' 0.09 mW) and the ramp's minimum grew 0.7 ns (tt dead time at VREF_MAX 2.37 -> 3.07 ns) |
+| 21 | benches | dead time 18.4 ns at ss_cold at VREF_MAX in the first full run | the bench's photon came 35 ns after PD release, while VCAS was still settling (1.58 V at 39 ns, 2.66 V at 139 ns at ss_cold), so the figure was a wake-up, not a dead time | the isolated-photon benches (deadtime, spread, avalanche, the wakeup bisection) fire at 240 ns; wake-up is the wakeup row's |
+| 22 | benches/measure.py | at ss_cold an EVT rise that came 15 ns after its avalanche (VCAS still settling) counted as one missed and one extra edge | a fixed 3 ns matching window | each avalanche owns the interval to the next onset and must see exactly one EVT rise there |
