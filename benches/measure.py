@@ -207,16 +207,28 @@ def channel_errors(d, vdd):
     return c
 
 
-def dead_times(d, start_ns=0.0):
-    """[(onset_ns, dead_time_ns)] of every avalanche after start_ns whose anode re-arms."""
+def dead_times(d, start_ns=0.0, quenched_v=1.5):
+    """[(onset_ns, dead_time_ns)] of every avalanche after start_ns that re-arms.
+
+    The dead time ends at the anode's first fall through 0.3 V after it has
+    been quenched (risen above quenched_v) following the onset, or at the
+    next avalanche's onset if that comes first: the bench SPAD can only
+    avalanche with the anode at or below 0.3 V, so an onset proves the
+    re-arm even where the saved waveform does not resolve the crossing."""
     t = d["t"] * 1e9
     onsets, _ = crossings(t, d["lat"], 0.5)
+    q_r, _ = crossings(t, d["anode"], quenched_v)
     _, an_f = crossings(t, d["anode"], 0.3)
     out = []
-    for o in onsets[onsets > start_ns]:
-        f = an_f[an_f > o]
-        if len(f):
-            out.append((o, f[0] - o))
+    for k, o in enumerate(onsets):
+        if o <= start_ns:
+            continue
+        nxt = onsets[k + 1] if k + 1 < len(onsets) else np.inf
+        q = q_r[q_r > o]
+        f = an_f[an_f > q[0]] if len(q) else np.array([])
+        end = min(f[0] if len(f) else np.inf, nxt)
+        if np.isfinite(end):
+            out.append((o, end - o))
     return out
 
 

@@ -20,11 +20,12 @@ BAV cath ANODE I = v(nlat) * max(v(cath,ANODE) - vbd, 0) / rs
 * sg(x) is a steep logistic step (0 for x << 0, 1 for x >> 0), defined by the bench;
 * the hold term is off at time 0 so that the operating point starts unlatched;
 * the hold engages once the latch is past 0.3, so that a set that has begun
-* completes; the set threshold falls by 0.5 V as the latch turns on, so that a photon
-* arriving exactly at the 90 % line completes its set; the hold term's
+* completes; the set threshold falls by up to 0.4 V once the latch is past 0.2,
+* so that a photon arriving at the 90 % line completes its set, while below 0.2
+* the 90 % line stays sharp (no set starts above it); the hold term's
 * current threshold rises from 100 uA to 150 uA as the latch lets go, so
 * that a clear is decisive and cannot chatter at the threshold
-BLAT 0 nlat I = 1f/2p * ( 1 - (1 - sg((v(PH)-0.5)/0.02)*sg((v(cath,ANODE)-vbd-0.9*vex+0.5*v(nlat))/0.002))
+BLAT 0 nlat I = 1f/2p * ( 1 - (1 - sg((v(PH)-0.5)/0.02)*sg((v(cath,ANODE)-vbd-0.9*vex+0.5*max(v(nlat)-0.2,0))/0.002))
 +                          * (1 - sg((v(nlat)-0.3)/0.02)*sg((v(cath,ANODE)-vbd-iclr*rs*(1.5-0.5*v(nlat)))/0.001)*sg((time-10p)/1p)) - v(nlat) )
 CLAT nlat 0 1f
 RLAT nlat 0 1g

@@ -36,6 +36,9 @@ while n < 9
   alterparam vref = $&mid
   reset
   tran 10p 340n 0 1n
+* a failed meas keeps the value set here, which the test below rejects
+  let ton = 0
+  let tre = 0
   meas tran ton when v(lat)=0.5 rise=1
   meas tran tre when v(anode)=0.3 fall=1 from=241n
   let dt = (tre - ton)*1e9

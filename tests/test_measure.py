@@ -180,3 +180,25 @@ def test_main_fails_without_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert m.main(["measure.py", "function"]) == 1
     assert "errors =" not in capsys.readouterr().out
+
+
+def test_dead_times_ends_at_next_onset_or_requenched_fall():
+    t = np.arange(0.0, 100.0, 0.01)
+    lat = np.zeros_like(t)
+    anode = np.zeros_like(t)
+    # event 1 at 10 ns: quenched to 2.9 V, reset at 30 ns
+    lat[(t >= 10) & (t < 11)] = 1
+    anode[(t >= 10.2) & (t < 30)] = 2.9
+    # event 2 at 40 ns, reset at 60 ns, but event 3 starts at 60 ns before
+    # the waveform shows the anode under 0.3 V (it stops at 0.35 V)
+    lat[(t >= 40) & (t < 41)] = 1
+    anode[(t >= 40.2) & (t < 60)] = 2.9
+    anode[(t >= 60) & (t < 60.15)] = 0.35
+    lat[(t >= 60.05) & (t < 61)] = 1
+    anode[(t >= 60.15) & (t < 80)] = 2.9
+    d = {"t": t * 1e-9, "lat": lat, "anode": anode}
+    dts = m.dead_times(d)
+    assert [o for o, _ in dts] == pytest.approx([10.0, 40.0, 60.05], abs=0.02)
+    assert dts[0][1] == pytest.approx(20.0, abs=0.02)
+    assert dts[1][1] == pytest.approx(20.05, abs=0.02)   # ended by the next onset
+    assert dts[2][1] == pytest.approx(19.95, abs=0.03)

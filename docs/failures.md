@@ -28,3 +28,4 @@ ngspice at the corner named, schematic netlists.
 | 20 | yamaq_holdoff | (fix of 19) | | ISTV is steered to VDD by a PMOS while the ramp is idle, so the starving device carries its current all the time and never leaves saturation; the ramp cap went from 21 to 8 fF as ISTV now starts each ramp at VDD. Wakeup at tt: dead times 19.8-20.7 ns, t_ns 50.8 ns. Cost: I_STV flows continuously (budgeted as the bias legs' 0.09 mW) and the ramp's minimum grew 0.7 ns (tt dead time at VREF_MAX 2.37 -> 3.07 ns) |
 | 21 | benches | dead time 18.4 ns at ss_cold at VREF_MAX in the first full run | the bench's photon came 35 ns after PD release, while VCAS was still settling (1.58 V at 39 ns, 2.66 V at 139 ns at ss_cold), so the figure was a wake-up, not a dead time | the isolated-photon benches (deadtime, spread, avalanche, the wakeup bisection) fire at 240 ns; wake-up is the wakeup row's |
 | 22 | benches/measure.py | at ss_cold an EVT rise that came 15 ns after its avalanche (VCAS still settling) counted as one missed and one extra edge | a fixed 3 ns matching window | each avalanche owns the interval to the next onset and must see exactly one EVT rise there |
+| 23 | benches/measure.py, benches/spad.inc | at the 20 ns setting some events showed a 40 ns or a 0 ns dead time (wakeup bench, ff_cold, ff_hot, ss_hot) | a photon right at re-arm starts an avalanche within a few ps of the anode's dip under 0.3 V, which the saved waveform does not resolve, so the measured dead time ran on to the next reset; a dip during reset could also end a dead time at once | a dead time ends at the anode's fall through 0.3 V after it was quenched above 1.5 V, or at the next onset if earlier (an onset proves the re-arm); in the bench SPAD the set hysteresis now starts only once the latch is past 0.2, so no set can begin above the 90 % line |
