@@ -1,5 +1,6 @@
 # YAMAQ: SPAD active-recharge front end on SKY130.
 # make sim   the whole channel at typical: dead time against VREF, and its PNG
+# make blocks the block benches of yamaq_reset and yamaq_holdoff at typical
 # make test  builds what is built, runs pytest and signoff on every
 #            configuration in signoff/, then prints signoff/pending
 SHELL := /bin/bash
@@ -9,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DT_LOG := build/signoff/yamaq.sim.deadtime/spec/deadtime/tt/run.log
 
-.PHONY: all build sim test pytest signoff pending clean
+.PHONY: all build sim blocks test pytest signoff pending clean
 
 all: test
 
@@ -22,6 +23,11 @@ sim: build
 	$(SIGNOFF) sim signoff/yamaq.toml deadtime --corner tt
 	$(PYTHON) benches/plot_deadtime.py $(DT_LOG) docs/deadtime_vs_vref.png \
 	  "dead time vs VREF, tt, schematic (make sim)"
+
+# block benches at typical, outside CI (benches/blocks/run.sh)
+blocks:
+	bash benches/blocks/run.sh yamaq_reset
+	bash benches/blocks/run.sh yamaq_holdoff
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

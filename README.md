@@ -71,25 +71,33 @@ extracted are shown on the schematic. Rows not met stand in `signoff/pending`.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole channel with the divider: missed, extra or misplaced edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| the same whole-channel run at every corner | at least 0, at most 0 | 4 |  | ss_cold | 0 | 4 | missed on the schematic |
-| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 18.417 | ns | ss_cold | 1.6015 | 18.417 | missed on the schematic |
-| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.3735 | ns | tt | 2.3735 | 2.3735 | met on the schematic (stretch) |
-| dead time at the longest VREF setting of the declared range | at least 20 | 8.0703 | ns | ff_hot | 8.0703 | 1505.1 | missed on the schematic |
+| the same whole-channel run at every corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 4.442 | ns | ss_cold | 2.244 | 4.442 | missed on the schematic |
+| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 3.0726 | ns | tt | 3.0726 | 3.0726 | missed on the schematic (stretch) |
+| dead time at the longest VREF setting of the declared range | at least 20 | 55.304 | ns | ff_hot | 55.304 | 2127.4 | met on the schematic |
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.11916 |  | tt, sigma/mean of 30 samples | 0.11916 | 0.11916 | missed on the schematic |
-| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 4.1235 | pC | ss_hot | 2.0698 | 4.1235 | missed on the schematic |
-| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 2 |  | ss_hot | 0 | 2 | missed on the schematic |
-| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 |  | ns |  |  |  | not measured |
-| power-down current from both rails together, taken from a transient | at most 2 | 1.4799 | uA | ff_hot temp=105 | 0.03196 | 1.4799 | met on the schematic |
-| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.44833 | mW | tt | 0.44833 | 0.44833 | met on the schematic |
+| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.013346 |  | tt, sigma/mean of 30 samples | 0.013346 | 0.013346 | met on the schematic |
+| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 4.0815 | pC | ss_hot | 2.0659 | 4.0815 | missed on the schematic |
+| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 70.747 | ns | ss_cold | 25.775 | 70.747 | met on the schematic |
+| power-down current from both rails together, taken from a transient | at most 2 | 1.4877 | uA | ff_hot temp=105 | 0.039656 | 1.4877 | met on the schematic |
+| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.50477 | mW | tt | 0.50477 | 0.50477 | met on the schematic |
 | detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 |  | % |  |  |  | not measured |
 | self-checking divider bench around the model, with the reset test that fails on any unknown output | at least 0, at most 0 |  |  |  |  |  | not measured |
 | DRC, antenna and open or short violations of the routed divider | at least 0, at most 0 |  |  |  |  |  | not measured |
 | worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.63894 | ns | ff_cold | 0.63894 | 17.542 | met on the schematic |
-| the whole-channel function run at ss_cold with VDDH raised to 5.5 V | at least 0, at most 0 | 4 |  | ss_cold vddh=5.5 | 4 | 4 | missed on the schematic |
-| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 18.532 | ns | ss_cold vddh=5.5 | 18.532 | 18.532 | missed on the schematic |
+| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 1.2959 | ns | ff_cold | 1.2959 | 3.5779 | met on the schematic |
+| the whole-channel function run at ss_cold with VDDH raised to 5.5 V | at least 0, at most 0 | 0 |  | ss_cold vddh=5.5 | 0 | 0 | met on the schematic |
+| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 4.4518 | ns | ss_cold vddh=5.5 | 4.4518 | 4.4518 | missed on the schematic |
+
+Key figures at tt from the same run (schematic; `spec/values.csv`): dead time
+3.07 ns at VREF_MAX (1.40 V) and 221 ns at VREF_MIN (0.50 V); spread 1.3 %
+sigma/mean at VREF10 (0.725 V, 30 mismatch samples); charge 0.82 pC for an
+isolated avalanche (`charge_isolated_pc` of the avalanche bench) but 2.67 pC
+when a second photon arrives at re-arm while MR is still on; wake-up 30.8 ns;
+power 0.505 mW at 100 Mcps; power-down current 0.22 uA at 105 C (1.49 uA at
+ff_hot, 105 C); quench margin 2.17 ns.
 
 Dead time against VREF at tt, schematic, from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`):
 
@@ -98,6 +106,7 @@ Dead time against VREF at tt, schematic, from `make sim` (`signoff sim signoff/y
 ## Commands
 
     make sim      # the whole channel at typical: dead time against VREF, docs/deadtime_vs_vref.png
+    make blocks   # the block benches of yamaq_reset and yamaq_holdoff at typical (outside CI)
     make test     # photon lists checked, pytest, signoff run on every configuration, signoff/pending
     bash .ci/run  # what CI runs: installs the Python packages in build/venv, then make test
 
@@ -112,7 +121,7 @@ and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 |---|---|
 | cells/ | the leaves yamaq_quench, yamaq_sense, yamaq_holdoff, yamaq_reset, yamaq_bias, yamaq_div3; the levels yamaq_fe, yamaq |
 | benches/ | channel benches (function, deadtime, spread, avalanche, burst, wakeup, powerdown, power), the bench SPAD (spad.inc), the common drive (drive.inc), the re-arm-relative photon source (rearm.inc), the VREF settings (vref.inc), the photon-list generator (photons.py), the waveform measurements (measure.py), the plot (plot_deadtime.py) |
-| benches/blocks/ | block benches of yamaq_reset and yamaq_holdoff, run outside CI |
+| benches/blocks/ | block benches of yamaq_reset and yamaq_holdoff, run outside CI by `make blocks` (benches/blocks/run.sh) |
 | tests/ | pytest of the measurements and the generator; tests/cases/ the photon lists (generated by benches/photons.py) |
 | signoff/ | yamaq.limits.toml (the lock's equal copy), yamaq.toml, pending |
 | docs/ | review.md (review findings and what shows them fixed), failures.md (design failures: cause and fix), deadtime_vs_vref.png (`make sim`: dead time against VREF at tt, schematic) |
