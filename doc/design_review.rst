@@ -9,7 +9,8 @@ that show each one is ``docs/review.md``.
    together, so the shifters were never run at 1.62 V with VDDH at 5.5 V,
    where the input NMOS has least overdrive against the most strongly driven
    cross-coupled PMOS. The reset block is sized there (block bench: RST to MR
-   on 0.60 ns at ss_cold, 1.62/5.5 V, budget 0.8 ns), and the project keeps
+   on 0.60 ns at ss_cold, 1.62/5.5 V, budget 0.8 ns; block bench
+   benches/blocks/yamaq_reset_tb.sp, schematic), and the project keeps
    ss_cold with VDDH 5.5 V as two rows, function_cross_ls and
    dead_time_cross_ls.
 
@@ -33,5 +34,6 @@ that show each one is ``docs/review.md``.
 5. **An avalanche during reset.** A photon just after the anode crosses 0.3 V,
    while MR is still on, lets the SPAD conduct into MR. The avalanche bench now
    adds such a photon 0 to 0.5 ns after re-arm and reports the largest charge:
-   2.79 pC at tt against 1.125 pC. This case is still open and listed in
+   2.67 pC at tt and 4.08 pC at ss_hot against 1.125 pC (signoff run of
+   `.ci/run`, schematic). This case is still open and listed in
    ``signoff/pending``.

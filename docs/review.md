@@ -23,8 +23,8 @@ at some corners, the others stand in `signoff/pending`.
 
 | case | fault | status | shown by |
 |---|---|---|---|
-| 1 | level shifters never checked at 1.62 V / 5.5 V, ss, -40 C | rows added | project rows function_cross_ls and dead_time_cross_ls (ss_cold with VDDH 5.5 V); yamaq_reset block bench at that crossing gives RST to MR on 0.60 ns (budget 0.8); the 1.98 V / 4.5 V crossing was run on the reset block only (0.375 ns) |
+| 1 | level shifters never checked at 1.62 V / 5.5 V, ss, -40 C | rows added | project rows function_cross_ls and dead_time_cross_ls (ss_cold with VDDH 5.5 V); yamaq_reset block bench (schematic) at that crossing gives RST to MR on 0.60 ns (budget 0.8); the 1.98 V / 4.5 V crossing was run on the reset block only (0.375 ns); function_cross_ls is met, dead_time_cross_ls is pending with ss_cold |
 | 2 | RST could end before MR turns on | fixed | RST holds until MRG_LOW has fallen, then clears on SCH low or a fixed width from MRG_LOW's fall; ARMED returns only on MRG_LOW's next rise (yamaq_holdoff); function bench re-arm sweep |
 | 3 | hold-off ramp node floats in power-down | fixed | floor and ramp held cleared while PD = 1 (yamaq_holdoff); powerdown bench runs PD with the ramp node started at 0, 0.9 and 1.8 V and takes the largest current |
 | 4 | entering PD adds an OUT edge that the host counts | fixed in the definition | E counts OUT transitions from PD release until PD next rises, and the host reads OUT and RES before raising PD; benches/measure.py reads the count just before PD rises; tests/test_measure.py test_count_is_read_before_pd_rises |
-| 5 | an avalanche during reset exceeds the charge limit | still open, listed | the avalanche bench sweeps a second photon 0 to 0.5 ns after re-arm: 2.79 pC at tt against 1.125 pC (row charge pending) |
+| 5 | an avalanche during reset exceeds the charge limit | still open, listed | the avalanche bench sweeps a second photon 0 to 0.5 ns after re-arm: 2.67 pC at tt, 4.08 pC at ss_hot against 1.125 pC (row charge pending) |
