@@ -10,7 +10,7 @@ ngspice at the corner named, schematic netlists.
 | 2 | yamaq_bias | VCAS sat at 0.2 V after a power-down at the start of a run; the anode then floated | with the leg open VCAS is held by nothing but leakage, and junction leakage pulled it to ground | a small 5 V level shifter in the bias cell parks VCAS at VDD in power-down (MVC) and turns the PMOS mirror off (MPU) |
 | 3 | yamaq_bias / yamaq_quench | SENSE reached VDD + 0.15 V (ff_hot) and VDD + 0.38 V after adding a resistor to the replica (R5) | the replica ran at too high a current density; the resistor was first put in the replica's source, where the replica's own current raises VCAS instead of lowering it | replica 20 um wide; the replica's reference NRP sits below VDD, fed by a sink of twice the replica current through RRP |
 | 4 | yamaq_bias | With no MIM on VCAS the anode's 3 V onset kicked VCAS up 0.4 V and SENSE with it | MC's gate-drain capacitance against only the replica's gate capacitance | 5 x 5 um MIM on VCAS; the kick is about 0.15 V |
-| 5 | yamaq_quench | SENSE crept to VDD + 0.11 V during an 89 ns hold-off at tt (function bench) | with ML off the only current on SENSE is MC's subthreshold current, and SENSE rises with the log of the hold time | MT, a 0.1 uA trickle sink that stays on through HOLD (it drains the floating anode by at most 0.5 V over a 1.5 us hold) |
+| 5 | yamaq_quench | SENSE crept to VDD + 0.11 V during an 89 ns hold-off at tt (function bench) | with ML off the only current on SENSE is MC's subthreshold current, and SENSE rises with the log of the hold time | MT, a trickle sink of ~0.25 uA at tt that stays on through HOLD (it drains the floating anode by ~0.8 V per us; over the longest setting at ss_cold, 2.1 us, the anode may sag toward ~1.2 V, far from re-arm; SENSE's level over that hold was not measured) |
 | 6 | yamaq_quench | SENSE rose to VDD + 0.34 V right after PD release (function bench, tt) | MT's 25 fF of gate capacitance coupled VBQ's 0.8 V start-up step into SENSE | MTC, a minimum cascode with its gate on VDD, between SENSE and MT |
 | 7 | benches/spad.inc | The bench SPAD re-latched 0.5-0.9 ns after an onset (function bench re-arm sweep, tt) | its set and hold thresholds were sharp and without hysteresis, so a photon exactly at the 0.3 V line, and a clear exactly at 100 uA, could chatter | set threshold falls 0.5 V and clear threshold rises to 150 uA as the latch changes state |
 | 8 | benches/spad.inc | The avalanche latch and its output were shorted | SPICE names are case-blind: the latch's internal node `lat` was the port `LAT` | internal nodes renamed `nlat`, `nqc` |
