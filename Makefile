@@ -1,6 +1,6 @@
 # YAMAQ: SPAD active-recharge front end on SKY130.
 # make sim   the whole channel at typical: dead time against VREF, and its PNG
-# make blocks the block benches of yamaq_reset and yamaq_holdoff at typical
+# make blocks the block benches of yamaq_reset, yamaq_holdoff and yamaq_sense at typical
 # make test  builds what is built, runs pytest and signoff on every
 #            configuration in signoff/, then prints signoff/pending
 SHELL := /bin/bash
@@ -28,6 +28,7 @@ sim: build
 blocks:
 	bash benches/blocks/run.sh yamaq_reset
 	bash benches/blocks/run.sh yamaq_holdoff
+	bash benches/blocks/run.sh yamaq_sense
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

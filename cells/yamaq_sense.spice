@@ -3,8 +3,10 @@
 * SENSE that stops near 1.1 V at ss_cold, and VT- (>= 0.35 V) must stay above
 * the 0.3 V re-arm line of the anode. Low-Vt input devices put VT+ there with a
 * strong NMOS stack while the PMOS stack still trips early enough for VT-.
-* Block-bench figures (schematic, DC ramp, 15 fF load): VT+ 0.76-0.89 V,
-* VT- 0.52-0.65 V over tt, ss_hot, ss_cold, ff_hot, ff_cold.
+* Block bench benches/blocks/yamaq_sense_tb.sp (schematic, DC ramp, 15 fF
+* load): VT+ 0.83 V, VT- 0.59 V at tt (make blocks); VT+ 0.76-0.89 V and VT-
+* 0.52-0.65 V over tt, ss_hot, ss_cold, ff_hot, ff_cold when the same deck
+* was run with each corner's models during the design (not rerun since).
 * Ports: SENSE SCH VDD VSS
 .subckt yamaq_sense SENSE SCH VDD VSS
 * NMOS stack: lvt input pair, W 3 um so that it beats the feedback device

@@ -17,7 +17,7 @@ at some corners, the others stand in `signoff/pending`.
 | R5 | SENSE overstress during long hold-offs | VCAS replica at low density with its reference below VDD, VCAS MIM, and a ~0.25 uA trickle sink MT (docs/failures.md 3-6) | the function bench counts SENSE above VDD + 0.1 V as an error, at VREF_MIN and every corner |
 | R6 | PD release adds a count; floating SENSE in PD | SENSE pinned to VDD in PD, HOLD = 1, divider enabled at the first EVT fall after release, P5/MR break-before-make | function bench enters PD from activity, holds 1 us, releases and counts; powerdown row pd_current at 105 C; break-before-make in benches/blocks/yamaq_reset_tb.sp |
 | R7 | count rebuilt two ways | one definition (every OUT transition), self-correcting ring | tests/test_measure.py (200 events give 66 + 2, 7 give 2 + 1); burst rebuilds the count; model tests pending (model not built) |
-| R8 | sense headroom at ss_cold | VCAS replica mandatory; VT+ 0.76-0.89 V, VT- 0.52-0.65 V | function and deadtime at ss_cold |
+| R8 | sense headroom at ss_cold | VCAS replica mandatory; VT+ 0.76-0.89 V, VT- 0.52-0.65 V over the five corners (benches/blocks/yamaq_sense_tb.sp, schematic) | function and deadtime at ss_cold |
 
 ## Second review (issue 4)
 
