@@ -1,8 +1,8 @@
 YAMAQ avalanche bench: charge per avalanche at VREF_MAX
 * Whole channel with the bench SPAD at VREF_MAX; PD = 1 until 5 ns, one listed
 * photon at 240 ns, after the bias has settled from the release. Run 1 takes that isolated avalanche's charge, integrated in
-* the SPAD's avalanche branch. Runs 2 to 7 add a second photon d = 0, 0.1,
-* 0.2, 0.3, 0.4, 0.5 ns after the anode is back at 0.3 V, while the reset
+* the SPAD's avalanche branch. Runs 2 to 12 add a second photon d = 0, 0.05,
+* 0.1, ... 0.5 ns (0.05 ns steps) after the anode is back at 0.3 V, while the reset
 * switch may still be on (second review, case 5), from the re-arm-relative
 * source of benches/rearm.inc, and take the charge of that second avalanche.
 * charge_pc is the largest of all; charge_isolated_pc the isolated one.
@@ -33,7 +33,7 @@ if nq < 239n or nq > 241n
 end
 echo "charge_isolated_pc = $&q1"
 alterparam enr = 1
-foreach d 0 0.1 0.2 0.3 0.4 0.5
+foreach d 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
   alterparam dre = $d
   reset
   tran 10p 300n 0 1n

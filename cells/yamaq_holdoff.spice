@@ -4,7 +4,7 @@
 *
 * Ports
 *   SCH      in   sense Schmitt output, 1 while the SPAD anode is up
-*   MRG_LOW  in   1 while the reset switch MR is off (from the reset block)
+*   MRG_LOW  in   1 while the reset switch MR is off and RST is low (reset block)
 *   PD       in   1 = power-down
 *   ISTV     io   starved-ramp current sink (bias cell NMOS drain, I_STV to VSS)
 *   EVT      out  SCH and ARMED, ARMED = not RST and MRG_LOW (divider clock)
@@ -13,18 +13,18 @@
 *   HOLD     out  EVT or RST or PD, turns the sense node's sink off
 *
 * How
-*   GO = EVT and not PD (GOB low) starts the floor: node F, held at VSS,
-*   rises through RF into CF (RC floor, about 0.75 ns of the 1.1 ns). An NMOS
-*   straight on F (no resistor) clears it fast when GOB rises. FD = F buffered
-*   by two inverters starts the
-*   starved inverter: its PMOS precharges RMP (CR) to VDD, its NMOS switch
-*   discharges RMP into ISTV, so the ramp lasts C*dV/I_STV. While FD is low
-*   a PMOS steers I_STV from VDD, so ISTV starts every ramp at VDD and the
-*   starving device never leaves saturation. A Schmitt on
-*   RMP gives DLY. Latch node N (N = not RST):
+*   GO = EVT and not PD (GOB low) starts the floor and the starved ramp side
+*   by side (review C1: the hold-off is the longer of the two, not their sum).
+*   Floor: node F, held at VSS, rises through RF into CF (RC floor); an NMOS
+*   straight on F clears it fast when GOB rises; FDB = not F ends it. Ramp: a
+*   PMOS precharges RMP (CR) to VDD, an NMOS switch discharges it into ISTV, so
+*   the ramp lasts C*dV/I_STV; while GO is low a PMOS steers I_STV from VDD, so
+*   ISTV starts every ramp at VDD and the starving device never leaves
+*   saturation. A Schmitt on RMP, whose top PMOS is FDB, gives DLY once both
+*   are over. Latch node N (N = not RST):
 *     N = not( PDB and ( MRG_LOW and (DLY or RST)  or  RST and SCH and TB ) )
 *   DLY sets it while MRG_LOW (ARMED); once MRG_LOW is low it holds only while
-*   SCH is high and the timer (RT/CT from MRG_LOW's fall, TB low = expired) runs.
+*   SCH is high and the timer (RT/CT from MRG_LOW's fall, i.e. RST's rise; TB low = expired) runs.
 *   PD forces N high, so RST = not N is 0 in power-down. SCH and TB act on N
 *   directly: SCH fall to RST fall is two stages, DLY to RST rise two stages.
 *
@@ -132,34 +132,38 @@ XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 * CF: about 9 fF MIM (+3 fF parasitic), small because each event costs CF*VDD
 * clears F straight to VSS (no resistor) in well under 0.1 ns
 XMNF F GOB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* floor detector, trips near VDD/2 (ratiometric with the RC)
+* floor detector, trips near VDD/2 (ratiometric with the RC); FDB low ends the
+* floor and lets the ramp's restore Schmitt drive DLY (its top PMOS XMS0P)
 XMF1P FDB F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * floor detector NMOS, minimum width
 XMF1N FDB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* buffer: a sharp edge on the ramp devices (about 3 fF of gates)
-XMF2P FD FDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* buffer NMOS
-XMF2N FD FDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-*** Starved ramp: RMP precharged to VDD, discharged into ISTV while FD
+*** GO = not GOB: starts the starved ramp with the floor, side by side (review C1:
+*** the hold-off is the longer of the two, not their sum)
+* GO inverter: drives XMPR, XMNR, XMDS (about 5 fF) with a sharp edge
+XMGOP GO GOB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* GO inverter NMOS
+XMGON GO GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+*** Starved ramp: RMP precharged to VDD, discharged into ISTV while GO
 * precharge, restores CR in about 0.2 ns (DLY itself is cleared by GOB)
-XMPR RMP FD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR RMP GO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch into ISTV, passes 200 uA with a small drop
-XMNR RMP FD ISTV VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNR RMP GO ISTV VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XCR RMP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * CR: about 8 fF MIM (+3 fF devices); with ISTV's ~16 fF, both starting at
 * VDD, (CR + C_ISTV) x (VDD - trip) ~ 24 fC is removed by I_STV to the trip
-* steering switch: while FD is low (idle, floor, PD) MDS ties ISTV to VDD, so
+* steering switch: while GO is low (idle, PD) MDS ties ISTV to VDD, so
 * the starving device in yamaq_bias carries its current all the time and stays
 * saturated; it never drops into triode between events, whose change of gate
 * charge kicked the 10 kOhm-fed VREF pin by several mV per event and made the
 * dead time depend on the previous events (wakeup bench, docs/failures.md)
-XMDS ISTV FD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDS ISTV GO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** Schmitt restore of RMP: falling trip near the inverter point (hysteresis on the rising side only),
 *** gated by GOB so DLY clears one stage after GOB rises (whatever RMP does)
-* gate: DLY can rise only while the hold-off runs
-XMS0P sp0 GOB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* gate: DLY can rise only once the floor is over (FDB low, only while the hold-off runs)
+XMS0P sp0 FDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * PMOS stack, with the NMOS stack sets V_L near 0.48 VDD
 XMS1P sp RMP sp0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * PMOS stack, 3 in series: wide for a prompt DLY rise

@@ -1,76 +1,63 @@
 * yamaq_reset: SPAD anode reset switch MR and power-down clamp P5.
 *
-* RST (1.8 V, 1 = reset) is gated with PD in 1.8 V logic (EN = RST & !PD),
-* level-shifted to VDDH by LS_RST (cross-coupled g5v0d10v5 pair, differential
-* 1.8 V input), buffered by a 5 V inverter onto MRG, the gate of MR
-* (nfet_g5v0d10v5, ANODE to VSS). A g5v0d10v5 NMOS driven by ENB (1.8 V) pulls
-* MRG low directly, so turn-off does not wait for the shifter to flip.
-* MRG_LOW = 1 while MRG is below MR's threshold: a g5v0d10v5 NMOS senses MRG
-* (through a 1.8 V cascode) against a 1.8 V pull-up, two inverters square it up.
-* A self-timed pulse (kb) lifts the shifter node la at turn-off, so the driver's
-* PMOS lets go of MRG soon after RST falls.
+* MR is a g5v0d10v5 NMOS from ANODE to VSS (its drain takes the anode's 0..3 V
+* swing, VDDH in power-down) driven straight from the 1.8 V domain: a wide
+* device with a small gate swing (review C2) in place of a narrow one behind a
+* level shifter. Its gate G = RST and SENSE high: RST turns MR on two thin
+* gates later, and MR turns off two thin gates after SENSE, which follows the
+* anode down through the cascode MC, falls through ~0.7 V, without waiting for
+* the Schmitt, the hold-off latch or a 5 V gate to discharge.
+* MRG_LOW = 1 once MR's gate is below threshold and RST has cleared; the
+* hold-off latch re-arms on it.
 * PD (1 = power-down) enables P5 (pfet_g5v0d10v5, VDDH to ANODE) only when
 * MRG_LOW = 1 (P5EN = PD & MRG_LOW), through LS_PD and a 5 V inverter whose
 * pull-up turns P5 off on the shifter's fast edge (break-before-make).
 * Static current is leakage only: every ratioed node is driven differentially
-* or sits at a rail when idle (the MRG sense draws current only while MR is on).
+* or sits at a rail when idle.
 *
-* Ports: RST PD ANODE MRG_LOW VDD VDDH VSS
-.subckt yamaq_reset RST PD ANODE MRG_LOW VDD VDDH VSS
+* Ports: RST SENSE PD ANODE MRG_LOW VDD VDDH VSS
+.subckt yamaq_reset RST SENSE PD ANODE MRG_LOW VDD VDDH VSS
 
-*** 1.8 V input logic (VDD) ***
-* PDB = !PD
-XMIPN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, drives one NAND input
-XMIPP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ off in PD: l=0.2 cuts ff_hot leakage 100x
-* ENB = !(RST & PDB); drives XMNB (4 um), XMPD (8 um), XMK1 (6 um), the EN inverter: about 35 fF
-XMG1A enb RST g1m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair 2 um: ENB falls fast into 35 fF (turn-on path)
-XMG1B g1m pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair with XMG1A
-XMG1C enb RST VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ENB rise starts turn-off (XMPD, XMK1): 4 um into 35 fF
-XMG1D enb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD path is not timing critical
-* EN = !ENB; drives XMNA (4 um g5v0d10v5 gate, about 8 fF)
-XMEN en enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN fall ends shifter pull-down at turn-off
-XMEP en enb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ EN rise is on the turn-on path; off in PD, l=0.2 for leakage
-
-*** LS_RST: level shifter to VDDH (g5v0d10v5) ***
-* la is pulled low by EN (reset on), lb by ENB (reset off)
-XMNA la en VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.62 V gate at ss_cold must beat XMPA at 5.5 V with margin
-XMNB lb enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMNA, sets the turn-off flip
-XMPA la lb VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min width: loses 1:2 to XMNA at ss_cold 1.62/5.5 V
-XMPB lb la VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XMPA
-
-*** turn-off accelerator on la ***
-* XMPA must be weak so that the 1.8 V-driven XMNA wins at turn-on, so la would
-* rise slowly at turn-off. kb pulses low for one flip: pulled down through ENB
-* (1.8 V) and lan (= !la, high while MR is on), it turns on the strong XMPU,
-* which lifts la; lan then falls and ends the pulse. kb is held high by XMKP
-* (la high) or XMKK (la low), so no node floats and no static current flows.
-XMLP lan la VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size, lan timing is not critical
-XMLN lan la VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
-XMK1 kx enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.8 V gate, source on VSS for full overdrive: pulls kb down in about 50 ps
-XMK2 kb lan kx VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series with XMK1 (5 V gate, top), enables the pulse only while la is low
-XMKP kb lan VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores kb once la is up (ends the pulse)
-XMKK kb la VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper while MR is on, loses to XMK1/XMK2
-XMPU la kb VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts la (driver input, about 15 fF) in about 50 ps at turn-off
-
-*** MR gate driver (VDDH), input la ***
-XMDP mrg la VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges about 25 fF on MRG to 2.7 V in about 0.1 ns
-XMDN mrg la VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XMPD pulls MRG down once la is up; holds it low
-* direct pull-down of MRG from ENB (1.8 V), on as soon as RST falls
-XMPD mrg enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.8 V gate: starts MRG down one gate after RST falls, holds it low
-CWMRG mrg VSS 2f $ wire estimate: driver to MR gate
+*** MR's gate: G = RST and SENSE high and K (1.8 V) ***
+* GB's SENSE input (a wide low-Vt PMOS against a three-high NMOS stack) trips
+* as SENSE, which follows the anode down through the cascode MC, falls through
+* ~1 V, so MR lets go about 0.1 ns after the anode crosses 0.3 V (0.07-0.15 ns
+* over the five corners, breakdown bench, schematic).
+* K, a latch, keeps MR off for the rest of the reset once SENSE has been low:
+* K = not(RST and (KB or SL)), SL = SENSE low; without it a photon at re-arm
+* lifted SENSE again while RST was still high and MR turned back on into the
+* new avalanche (docs/failures.md).
+XMNA gb RST gn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
+XMNK gn1 K gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack; K is high from the idle state
+XMNS gn2 SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak beside XMPS, which sets the trip high; ~3 fF on SENSE
+XMPS gb SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-Vt, wide: strong while SENSE is still near 1 V, even at ss_cold (the turn-off edge); ~30 fF on SENSE
+XMPR gb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GB high while RST is low
+XMPK gb K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GB high once K has fallen
+XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
+XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.58 ps=17.58 $ charges it in ~50 ps (turn-on)
+* SL: SENSE low, skewed (long, weak NMOS) so that it trips at or above GB's trip
+XMSLP SL SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ SL rises as SENSE falls
+XMSLN SL SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: weak, lifts the trip
+* K latch: AOI21 K = not(RST and (KB or SL)) and its inverter KB
+XMKN1 K RST kn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K falls only while RST is high
+XMKN2 kn SL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cleared by SENSE low
+XMKN3 kn KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K low
+XMKP1 K RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ RST low sets K
+XMKP2 kp SL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K high while SENSE is high ...
+XMKP3 K KB kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ... and K is high
+XMKBN KB K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch inverter
+XMKBP KB K VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch inverter
 
 *** reset switch MR ***
-XMR ANODE mrg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ Ron <= 400 Ohm at VDDH 4.5 V ss_hot (10 um gave 416), drain cap about 6 fF
+XMR ANODE G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.62 V gate: ~170 Ohm at ss_hot (665 Ohm for 10 um); drain ~25 fF on ANODE
+CWG G VSS 2f $ wire estimate: driver to MR's gate
 CWAN ANODE VSS 5f $ wire estimate: anode route
 
-*** MRG sense -> MRG_LOW (1.8 V) ***
-XMS sx mrg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats XMSP once MRG is about 1.2 V; sets the MRG_LOW trip
-XMSC sn VDD sx VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode: keeps the MRG edge (via XMS Cgd) off sn, so sn stays below VDD + 0.1 V
-XMSP sn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pull-up: loses to XMS above about 1 V, restores sn fast below 0.7 V
-XMI1N snb sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares up sn
-XMI1P snb sn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares up sn; off in PD, l=0.2 for leakage
-XMI2N MRG_LOW snb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 5 fF out plus the P5EN NAND
-XMI2P MRG_LOW snb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 5 fF out plus the P5EN NAND
+*** MRG_LOW = not(RST or G above ~0.5 V) ***
+XMLN1 MRG_LOW G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against the series PMOS: trips with G near 0.5 V
+XMLN2 MRG_LOW RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RST high holds MRG_LOW low (the latch clears first)
+XMLP1 ml1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up
+XMLP2 MRG_LOW G ml1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up; drives ~10 fF of hold-off gates
 
 *** P5 enable: P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB ***
 XMG2A p5enb PD g2m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ P5 turn-on is not timing critical

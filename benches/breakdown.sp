@@ -1,0 +1,89 @@
+YAMAQ breakdown bench: each step of one avalanche's dead time at VREF_MAX
+* Whole channel with the bench SPAD; PD = 1 until 5 ns, arming at VREF_MAX,
+* one photon at 240 ns (bias settled). Times in ns between the steps of the
+* dead-time budget, logic levels at VDD/2 (architecture, "Budgets"):
+*   onset_sch_ns    avalanche onset (latch set) to SCH up
+*   sch_evt_ns      SCH up to EVT up
+*   evt_dly_ns      EVT up to DLY up (the floor and the starved ramp, side by side)
+*   dly_rst_ns      DLY up to RST up
+*   rst_mr_ns       RST up to MR on (MRG_LOW falls: MR's gate above its threshold)
+*   mr_rearm_ns     MR on to the anode back at 0.3 V (within 10 % of the excess bias)
+*   dead_ns         onset to the anode back at 0.3 V
+*   clear_ns        onset to the avalanche latch's clear (end of the quench)
+*   margin_ns       MR on minus the latch's clear (review R1)
+*   off_ns          anode back at 0.3 V to the reset path open: MRS's gate G
+*                   below 0.5 V (under the g5v0d10v5 threshold at every corner)
+*   rst_width_ns    RST up to RST down
+.include cells/yamaq_fe.spice
+.include cells/yamaq.spice
+.include benches/spad.inc
+.include benches/drive.inc
+.include benches/vref.inc
+VREFS vrefs 0 {vref_max}
+VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
+VPHR phr 0 0
+VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+.option trtol=1
+.control
+save v(anode) v(lat) v(xdut.sch) v(xdut.evt) v(xdut.dly) v(xdut.rst) v(xdut.mrg_low) v(xdut.xfe.xr.g)
+tran 10p 260n 0 0.2n
+let h = @vdd[dc]/2
+* each measure starts from a value that the checks below reject
+let ton = 0
+let tsch = 0
+let tevt = 0
+let tdly = 0
+let trst = 0
+let tmr = 0
+let tre = 0
+let tclr = 0
+let toff = 0
+let trstf = 0
+meas tran ton when v(lat)=0.5 rise=1
+meas tran tsch when v(xdut.sch)=$&h rise=1 from=239n
+meas tran tevt when v(xdut.evt)=$&h rise=1 from=239n
+meas tran tdly when v(xdut.dly)=$&h rise=1 from=239n
+meas tran trst when v(xdut.rst)=$&h rise=1 from=239n
+meas tran tmr when v(xdut.mrg_low)=$&h fall=1 from=239n
+meas tran tre when v(anode)=0.3 fall=1 from=241n
+meas tran tclr when v(lat)=0.5 fall=1 from=239n
+meas tran toff when v(xdut.xfe.xr.g)=0.5 fall=1 from=241n
+meas tran trstf when v(xdut.rst)=$&h fall=1 from=239n
+let ok = 1
+if ton < 239n or ton > 241n
+  let ok = 0
+end
+if tsch < ton or tevt < tsch or tdly < tevt or trst < tdly or tmr < trst or tre < tmr
+  let ok = 0
+end
+if tclr < ton or toff < ton or trstf < trst
+  let ok = 0
+end
+if ok = 1
+  let x = (tsch - ton)*1e9
+  echo "onset_sch_ns = $&x"
+  let x = (tevt - tsch)*1e9
+  echo "sch_evt_ns = $&x"
+  let x = (tdly - tevt)*1e9
+  echo "evt_dly_ns = $&x"
+  let x = (trst - tdly)*1e9
+  echo "dly_rst_ns = $&x"
+  let x = (tmr - trst)*1e9
+  echo "rst_mr_ns = $&x"
+  let x = (tre - tmr)*1e9
+  echo "mr_rearm_ns = $&x"
+  let x = (tre - ton)*1e9
+  echo "dead_ns = $&x"
+  let x = (tclr - ton)*1e9
+  echo "clear_ns = $&x"
+  let x = (tmr - tclr)*1e9
+  echo "margin_ns = $&x"
+  let x = (toff - tre)*1e9
+  echo "off_ns = $&x"
+  let x = (trstf - trst)*1e9
+  echo "rst_width_ns = $&x"
+else
+  echo "breakdown: a step was not measured (no event, or out of order); no figure printed"
+end
+.endc
+.end
