@@ -111,6 +111,27 @@ def test_parser_flattens_classes_and_stack_nodes(tmp_path):
     assert o.bench_devices(nl) == ["xdrv (sky130_fd_sc_hd__inv_1)"]
 
 
+def test_parser_reads_a_flat_extracted_level(tmp_path):
+    # yamaq_mid as an extraction writes it: flat, the schematic's ports, inner
+    # nets as xa_mid, devices renumbered, parasitic capacitors on every net
+    flat = f""".subckt yamaq_mid IN OUT VDD VSS
+X0 OUT IN xa_mid VSS {NFET} ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 xa_mid vbias VSS VSS {NFET} ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X2 vbias vbias VSS VSS {NFET} w=1 l=1
+C0 xa_mid VSS 0.31f
+C1 OUT VSS 1.2f
+.ends
+"""
+    start = CELLS.index(".subckt yamaq_mid")
+    end = CELLS.index(".ends yamaq_mid") + len(".ends yamaq_mid")
+    write_run(tmp_path, cells=CELLS[:start] + flat + CELLS[end:])
+    devices, _, ports = o.flatten(o.parse_netlist(str(tmp_path / "run.sp"), "/pdk"))
+    by = {dv.name: dv for dv in devices}
+    assert (by["x1.xm.x0"].d, by["x1.xm.x0"].s) == ("out", "x1.xm.xa_mid")
+    assert by["x1.xm.x1"].g == "x1.xm.vbias"
+    assert set(o.stack_nodes(devices, ports)) == {"x1.xm.xa_mid", "x1.outb"}
+
+
 def test_parser_rejects_unparsed_line(tmp_path):
     write_run(tmp_path, cells=CELLS.replace("CW mid VSS 1f", "?? mid VSS"))
     with pytest.raises(o.OverstressError, match="unparsed"):
