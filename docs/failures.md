@@ -29,3 +29,5 @@ ngspice at the corner named, schematic netlists.
 | 21 | benches | dead time 18.4 ns at ss_cold at VREF_MAX in the first full run | the bench's photon came 35 ns after PD release, while VCAS was still settling (1.58 V at 39 ns, 2.66 V at 139 ns at ss_cold), so the figure was a wake-up, not a dead time | the isolated-photon benches (deadtime, spread, avalanche, the wakeup bisection) fire at 240 ns; wake-up is the wakeup row's |
 | 22 | benches/measure.py | at ss_cold an EVT rise that came 15 ns after its avalanche (VCAS still settling) counted as one missed and one extra edge | a fixed 3 ns matching window | each avalanche owns the interval to the next onset and must see exactly one EVT rise there |
 | 23 | benches/measure.py, benches/spad.inc | at the 20 ns setting some events showed a 40 ns or a 0 ns dead time (wakeup bench, ff_cold, ff_hot, ss_hot) | a photon right at re-arm starts an avalanche within a few ps of the anode's dip under 0.3 V, which the saved waveform does not resolve, so the measured dead time ran on to the next reset; a dip during reset could also end a dead time at once | a dead time ends at the anode's fall through 0.3 V after it was quenched above 1.5 V, or at the next onset if earlier (an onset proves the re-arm); in the bench SPAD the set hysteresis now starts only once the latch is past 0.2, so no set can begin above the 90 % line |
+| 24 | yamaq_quench | NT, the node between MTC and MT, reached 6.0 V at ff_cold and 8.4 V at ff_hot about 4 ns after PD release, across 1.8 V devices, and held it over 0.1 ns (overstress bench) | not established; suspected: ngspice's quasi-static charge partition puts part of the channel charge of the long MT (0.42/16 um) onto a ~1 fF node as VBQ rises, and MTC (gate at VDD, SENSE pinned at VDD) cannot drain it | open: pending (overstress_stack_node and the lv rows) |
+| 25 | yamaq_reset, yamaq_bias | the 5 V level shifters' PMOS saw 6.11 V gate-source at ff_cold and 5.98 V at ff_hot against 5.5 V (overstress bench; 5.95 and 5.86 V held over 0.1 ns) | their cross-coupled nodes undershoot 0.45-0.6 V below VSS on the shifter edges while the PMOS sources sit at VDDH 5.5 V; why they undershoot so far is not established | open: pending (overstress_hv rows) |
