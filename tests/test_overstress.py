@@ -53,7 +53,7 @@ XINV OUT VSS VSS VDD VDD outb sky130_fd_sc_hd__inv_1
 
 RUN = """
 * run at the corner
-.include /pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include kit/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include cells.spice
 VDD vdd 0 1.8
 XDRV in 0 0 vdd vdd inb sky130_fd_sc_hd__inv_1
@@ -72,6 +72,11 @@ def write_run(d, cells=CELLS, run=RUN):
     (d / "run.sp").write_text(run)
 
 
+def parse(d):
+    """The run folder's netlist, with the kit at d/kit."""
+    return o.parse_netlist(str(d / "run.sp"), str(d / "kit"))
+
+
 def write_raw(path, names, data):
     """An ngspice binary raw file of one real plot."""
     head = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
@@ -86,8 +91,9 @@ def write_raw(path, names, data):
 
 def test_parser_flattens_classes_and_stack_nodes(tmp_path):
     write_run(tmp_path)
-    nl = o.parse_netlist(str(tmp_path / "run.sp"), "/pdk")
-    assert nl.skipped == ["/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice"]
+    nl = parse(tmp_path)
+    # the kit's model library (here a path that does not exist) is not read
+    assert nl.skipped == [str(tmp_path / "kit/sky130A/libs.tech/combined/continuous/models_fet.spice")]
     devices, others, ports = o.flatten(nl)
     by = {dv.name: dv for dv in devices}
     # the bench's inverter XDRV is outside the macro
@@ -125,7 +131,7 @@ C1 OUT VSS 1.2f
     start = CELLS.index(".subckt yamaq_mid")
     end = CELLS.index(".ends yamaq_mid") + len(".ends yamaq_mid")
     write_run(tmp_path, cells=CELLS[:start] + flat + CELLS[end:])
-    devices, _, ports = o.flatten(o.parse_netlist(str(tmp_path / "run.sp"), "/pdk"))
+    devices, _, ports = o.flatten(parse(tmp_path))
     by = {dv.name: dv for dv in devices}
     assert (by["x1.xm.x0"].d, by["x1.xm.x0"].s) == ("out", "x1.xm.xa_mid")
     assert by["x1.xm.x1"].g == "x1.xm.vbias"
@@ -135,30 +141,30 @@ C1 OUT VSS 1.2f
 def test_parser_rejects_unparsed_line(tmp_path):
     write_run(tmp_path, cells=CELLS.replace("CW mid VSS 1f", "?? mid VSS"))
     with pytest.raises(o.OverstressError, match="unparsed"):
-        o.parse_netlist(str(tmp_path / "run.sp"), "/pdk")
+        parse(tmp_path)
 
 
 def test_parser_rejects_unknown_element_and_mos_class(tmp_path):
     write_run(tmp_path, cells=CELLS.replace("CW mid VSS 1f", "BX mid VSS V=1"))
     with pytest.raises(o.OverstressError, match="not read inside the macro"):
-        o.flatten(o.parse_netlist(str(tmp_path / "run.sp"), "/pdk"))
+        o.flatten(parse(tmp_path))
     write_run(tmp_path, cells=CELLS.replace(f"XMC g3 IN VSS VSS {NFET}",
                                             "XMC g3 IN VSS VSS sky130_fd_pr__nfet_03v3_nvt"))
     with pytest.raises(o.OverstressError, match="no limit"):
-        o.flatten(o.parse_netlist(str(tmp_path / "run.sp"), "/pdk"))
+        o.flatten(parse(tmp_path))
     write_run(tmp_path, cells=CELLS.replace("yamaq_leaf\n.subckt yamaq_mid", "yamaq_leaf\n.subckt yamaq_midx"))
     with pytest.raises(o.OverstressError, match="neither defined"):
-        o.flatten(o.parse_netlist(str(tmp_path / "run.sp"), "/pdk"))
+        o.flatten(parse(tmp_path))
 
 
 def test_parser_rejects_missing_include_and_port_count(tmp_path):
     write_run(tmp_path, run=RUN.replace("cells.spice", "nocells.spice"))
     with pytest.raises(o.OverstressError, match="no such netlist"):
-        o.parse_netlist(str(tmp_path / "run.sp"), "/pdk")
+        parse(tmp_path)
     write_run(tmp_path, cells=CELLS.replace("XA IN OUT vbias VDD VSS yamaq_leaf",
                                             "XA IN OUT VDD VSS yamaq_leaf"))
     with pytest.raises(o.OverstressError, match="ports"):
-        o.flatten(o.parse_netlist(str(tmp_path / "run.sp"), "/pdk"))
+        o.flatten(parse(tmp_path))
 
 
 def test_empty_macro_fails(tmp_path):
@@ -166,7 +172,7 @@ def test_empty_macro_fails(tmp_path):
         CELLS.split(".subckt yamaq IN")[0]
     write_run(tmp_path, cells=cells)
     with pytest.raises(o.OverstressError, match="no MOS"):
-        o.flatten(o.parse_netlist(str(tmp_path / "run.sp"), "/pdk"))
+        o.flatten(parse(tmp_path))
 
 
 # ---------------------------------------------------------- the maxima ----
@@ -260,7 +266,7 @@ def good_run(d, avalanches=(2e-9, 8e-9)):
     at 1 ns, entered at 4 ns, released at 7 ns) and LAT (a 0.5 ns avalanche at
     each of `avalanches`); returns the net order."""
     write_run(d)
-    nl = o.parse_netlist(str(d / "run.sp"), "/pdk")
+    nl = parse(d)
     devices, _, ports = o.flatten(nl)
     nets = sorted({n for dv in devices for n in (dv.d, dv.g, dv.s)} - {"0"}) + ["pd", "lat"]
     t = np.linspace(0, 10e-9, 101)
