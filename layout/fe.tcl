@@ -1,0 +1,465 @@
+# yamaq_fe: the layout of YAMAQ's front-end core (yamaq_quench, yamaq_sense,
+# yamaq_reset), written to build/layout/yamaq_fe.gds. From the project root
+# (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fe.tcl
+# Every device is the kit's own (magic::gencell_makecell on the sky130 device
+# generators), placed by one line each; guard rings and taps are the kit's
+# procedures; wires are straight: m1 stubs from the device contacts, m2
+# trunks along x, m3 columns along y, one N line per net. Units are um.
+# The script exits 1 on a wire conflict or a Magic DRC error (the sign-off is
+# signoff/yamaq_fe.toml).
+
+set TOP yamaq_fe
+set OUT build/layout
+set ERRORS 0
+file mkdir $OUT
+drc off
+snap internal
+cellname create $TOP
+load $TOP -silent
+box values 0 0 0 0
+proc ERR {msg} { puts "layout error: $msg"; incr ::ERRORS }
+
+# ---- drawing primitives ------------------------------------------------------
+proc q {v} { return [expr {round($v * 200.0)}] }            ;# um -> 5 nm grid
+proc bx {x1 y1 x2 y2} { box values [q $x1] [q $y1] [q $x2] [q $y2] }
+proc R {layer x1 y1 x2 y2} {
+    bx $x1 $y1 $x2 $y2; paint $layer
+    if {$::NET ne "" && $layer in {m1 m2 m3}} { lappend ::SHAPES [list $layer $::NET $x1 $y1 $x2 $y2] }
+}
+set NET ""
+set SHAPES {}
+# via1 (m1 pad along y, m2 pad along x) and via2 (m2 along x, m3 along y)
+proc V1 {x y} {
+    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    R m1   [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    R m2   [expr {$x-0.18}] [expr {$y-0.13}] [expr {$x+0.18}] [expr {$y+0.13}]
+}
+proc V2 {x y} {
+    R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    R m2   [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
+    R m3   [expr {$x-0.165}] [expr {$y-0.19}] [expr {$x+0.165}] [expr {$y+0.19}]
+}
+
+# ---- devices -------------------------------------------------------------------
+# A row: the y of the diffusion edge on the gate side, where the gates leave
+# (+1 up: contacts on top, source/drain strips run down; -1 down), the
+# diffusion spacing that packs it, its left edge, and the row whose devices
+# stand in the same columns.
+proc ROW {name y dir {space 0.28} {x0 0} {partner ""}} {
+    set ::ROWY($name) $y; set ::ROWD($name) $dir; set ::ROWS($name) $space
+    set ::ROWX($name) [expr {$x0 - $space}]
+    set ::ROWP($name) [expr {$partner eq "" ? $name : $partner}]
+}
+
+# M NAME KIND ROW X W L ?NF?: one kit device (guard ring off: rings and taps
+# are drawn per row). X is the centre, or "+" (next free place in the row),
+# "+G" (that plus G um), or "^DEV" (under or over DEV). Its contacts are pins
+# NAME.0 .. NAME.NF from left to right, its gate contacts pin NAME.g.
+proc M {name kind row x w l {nf 1}} {
+    set dir $::ROWD($row)
+    set p [string match *pfet* $kind]
+    set mv [string match *g5v0d10v5 $kind]
+    set gpc [expr {$p ? 0.32 : 0.275}]
+    set effl [expr {($nf > 1 && !$mv) ? 0.185 : $l}]
+    set dx [expr {max($l, $effl) + 0.29}]
+    set hw [expr {$nf * $dx / 2.0 + 0.145}]            ;# half the diffusion
+    set free [expr {$::ROWX($row) + $::ROWS($row) + $hw}]
+    if {[string index $x 0] eq "+"} {
+        # a column: leave room for the partner row's device too
+        set free [expr {max($free, $::ROWX($::ROWP($row)) + $::ROWS($row) + $hw + 0.05)}]
+        set x [expr {$free + ([string length $x] > 1 ? [string range $x 1 end] : 0)}]
+    } elseif {[string index $x 0] eq "^"} {
+        set x $::DEVX([string range $x 1 end])
+    }
+    set x [expr {ceil($x * 100.0 - 1e-6) / 100.0}]
+    if {$x < $free - 0.004} { ERR "$name at $x overlaps its row neighbour (free from $free)" }
+    set ::ROWX($row) [expr {$x + $hw}]
+    set ::DEVX($name) $x
+    set yc [expr {$::ROWY($row) - $dir * $w / 2.0}]
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__$kind w $w l $l nf $nf \
+               guard 0 topc [expr {$dir > 0}] botc [expr {$dir < 0}]]
+    # the generator centres the cell's bounding box, which the one-sided gate
+    # contact makes taller on the gate side: the diffusion sits half of
+    # (gate-to-contact + 0.035) off the cell's origin, away from the contact
+    set sh [expr {$dir * round(($gpc + 0.035) / 2.0 * 200.0) / 200.0}]
+    box values 0 0 0 0
+    getcell $g child 0 0 parent [q $x]i [q [expr {$yc + $sh}]]i
+    identify $name
+    set x0 [expr {$x - $nf * $dx / 2.0}]
+    set gates {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set ::PIN($name.$k) [list sd [expr {$x0 + $k*$dx}] [expr {$yc - $w/2.0}] [expr {$yc + $w/2.0}]]
+        if {$k < $nf} {
+            lappend gates [list [expr {$x0 + ($k+0.5)*$dx}] [expr {$yc + $dir*($w/2.0 + $gpc)}]]
+        }
+    }
+    set ::PIN($name.g) [linsert $gates 0 g]
+    lappend ::DEVS [list $name $kind $x $w $l $nf]
+}
+
+# ---- taps, rails, rings --------------------------------------------------------
+# TAP NAME NET KIND X1 X2 Y: a horizontal tap strip (LV ptap or ntap) with li, mcon and
+# an m1 rail 0.4 um wide on it; its y is a rail that pins and m3 reach.
+proc TAP {name net kind x1 x2 y} {
+    set ::NET $net
+    set c [expr {$kind eq "ptap" ? "psc" : "nsc"}]
+    set d [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+    R $d [expr {$x1-0.12}] [expr {$y-0.085}] [expr {$x2+0.12}] [expr {$y+0.085}]
+    R li [expr {$x1-0.08}] [expr {$y-0.085}] [expr {$x2+0.08}] [expr {$y+0.085}]
+    R $c $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}]
+    R mcon [expr {$x1+0.03}] [expr {$y-0.085}] [expr {$x2-0.03}] [expr {$y+0.085}]
+    R m1 [expr {$x1-0.08}] [expr {$y-0.2}] [expr {$x2+0.08}] [expr {$y+0.2}]
+    set ::RAIL($name) $y
+    set ::NET ""
+}
+
+# V1t: a via1 on a trunk, once for each place; two at one height must be
+# 0.32 um apart (cut spacing), 0.5 um if their nets differ (m2 pads); two of
+# one net closer than 0.5 um get their m1 pads joined
+proc V1t {net x y} {
+    set key [format %.3f $y]
+    if {[info exists ::VIAS($key)]} {
+        foreach v $::VIAS($key) {
+            lassign $v vx vn
+            if {abs($vx - $x) < 0.001 && $vn eq $net} { return }
+            if {abs($vx - $x) < ($vn eq $net ? 0.32 : 0.5)} {
+                ERR "net $net: via1 at $x $y is [expr {abs($vx-$x)}] um from one of $vn"
+            } elseif {$vn eq $net && abs($vx - $x) < 0.5} {
+                R m1 [expr {min($vx,$x)}] [expr {$y-0.18}] [expr {max($vx,$x)}] [expr {$y+0.18}]
+            }
+        }
+    }
+    lappend ::VIAS($key) [list $x $net]
+    V1 $x $y
+}
+
+# RING NAME NET KIND X1 Y1 X2 Y2 EDGES: a thick-oxide guard ring on the centre
+# lines X1..X2, Y1..Y2, drawn by the kit (mvptap: p+ ring in the substrate;
+# mvnwell: n+ ring and the n-well inside it); each edge of EDGES (b, t) also
+# gets mcon and an m1 rail 0.4 um wide, which pins and m3 reach as NAME_b/_t.
+proc RING {name net kind x1 y1 x2 y2 edges} {
+    bx $x1 $y1 $x2 $y2
+    if {$kind eq "mvptap"} { sky130::mvsubconn_guard_draw } else { sky130::mvnwell_draw }
+    foreach e $edges {
+        set y [expr {$e eq "b" ? $y1 : $y2}]
+        R mcon [expr {$x1+0.4}] [expr {$y-0.085}] [expr {$x2-0.4}] [expr {$y+0.085}]
+        set ::NET $net
+        R m1 [expr {$x1-0.085}] [expr {$y-0.2}] [expr {$x2+0.085}] [expr {$y+0.2}]
+        set ::NET ""
+        set ::RAIL(${name}_$e) $y
+    }
+}
+
+# ---- wires ---------------------------------------------------------------------
+# N NET {Y PIN ...} ... ?-x X ...?: one m2 trunk at each Y (a number, or a
+# rail) joining the pins listed with it by m1 stubs and via1, and an m3
+# column at each X (a number, or @PIN+-OFFSET) through all the trunks.
+proc N {net args} {
+    set ::NET $net
+    set trunks {}
+    set xs {}
+    set ys {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set a [lindex $args $i]
+        if {$a ne "-x"} { lappend trunks $a; continue }
+        set a [lindex $args [incr i]]
+        if {[regexp {^@([^+-]+)([+-][0-9.]+)?$} $a - pin off]} {
+            set a [expr {[lindex $::PIN($pin) 1] + ($off eq "" ? 0 : $off)}]
+        }
+        lappend xs $a
+    }
+    foreach t $trunks {
+        set ky [lindex $t 0]
+        set rail [info exists ::RAIL($ky)]
+        set y [expr {$rail ? $::RAIL($ky) : $ky}]
+        set px {}
+        foreach pin [lrange $t 1 end] {
+            if {![info exists ::PIN($pin)]} { ERR "net $net: no pin $pin"; continue }
+            set P $::PIN($pin)
+            if {[lindex $P 0] eq "sd"} {
+                lassign $P - x y1 y2
+                lappend ::SHAPES [list m1 $net [expr {$x-0.115}] $y1 [expr {$x+0.115}] $y2]
+                if {$y < $y1 + 0.18 || $y > $y2 - 0.18} {
+                    R m1 [expr {$x-0.115}] [expr {min($y,$y1)}] [expr {$x+0.115}] [expr {max($y,$y2)}]
+                }
+                if {!$rail} { V1t $net $x $y }
+                lappend px $x
+            } else {
+                foreach xy [lrange $P 1 end] {
+                    lassign $xy x yg
+                    R m1 [expr {$x-0.115}] [expr {min($y,$yg)}] [expr {$x+0.115}] [expr {max($y,$yg)}]
+                    if {!$rail} { V1t $net $x $y }
+                    lappend px $x
+                }
+            }
+        }
+        set all [concat $px $xs]
+        if {!$rail && [llength $all] > 1} {
+            R m2 [expr {[tcl::mathfunc::min {*}$all]-0.18}] [expr {$y-0.13}] \
+                 [expr {[tcl::mathfunc::max {*}$all]+0.18}] [expr {$y+0.13}]
+        }
+        lappend ys [list $y $rail]
+    }
+    foreach x $xs {
+        set lo [tcl::mathfunc::min {*}[lmap t $ys {lindex $t 0}]]
+        set hi [tcl::mathfunc::max {*}[lmap t $ys {lindex $t 0}]]
+        R m3 [expr {$x-0.165}] [expr {$lo-0.19}] [expr {$x+0.165}] [expr {$hi+0.19}]
+        foreach t $ys {
+            lassign $t y rail
+            if {$rail} { V1 $x $y }
+            V2 $x $y
+        }
+    }
+    set ::NET ""
+}
+
+# CHECK: metal of different nets closer than its spacing, among the wires,
+# rails and the source/drain strips that the nets use (the generators' own
+# metal is left to DRC and LVS)
+proc CHECK {} {
+    set n 0
+    foreach {layer sp} {m1 0.14 m2 0.14 m3 0.3} {
+        set L [lsort -real -index 2 [lsearch -all -inline -index 0 $::SHAPES $layer]]
+        set len [llength $L]
+        for {set i 0} {$i < $len} {incr i} {
+            lassign [lindex $L $i] - na ax1 ay1 ax2 ay2
+            for {set j [expr {$i+1}]} {$j < $len} {incr j} {
+                lassign [lindex $L $j] - nb bx1 by1 bx2 by2
+                if {$bx1 >= $ax2 + $sp - 1e-6} break
+                if {$na eq $nb} continue
+                if {$by1 < $ay2 + $sp - 1e-6 && $ay1 < $by2 + $sp - 1e-6} {
+                    if {[incr n] <= 60} {
+                        ERR "$layer $na [format {(%.3f %.3f %.3f %.3f)} $ax1 $ay1 $ax2 $ay2] and $nb [format {(%.3f %.3f %.3f %.3f)} $bx1 $by1 $bx2 $by2]"
+                    }
+                }
+            }
+        }
+    }
+    puts "wire check: $n conflicts"
+}
+
+# L NET LAYER X Y: the port label of NET on metal at X Y
+proc L {net layer x y} {
+    bx [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
+    label $net c $layer
+    port make
+}
+
+# ================================================================================
+# Floor plan (y up): the 1.8 V stripe below (VBQ devices ML and MT in a row
+# of their own under the VSS tap; NMOS row; gate channel; PMOS row in the VDD
+# n-well), the 5 V stripe above (NMOS in a p+ guard ring, gate channel, PMOS
+# in an n-well guard ring on VDDH). The quench and the Schmitt sit under MC,
+# the reset logic on both sides under its 5 V devices.
+
+# ym: the 5 V stripe's base, the centre line of its VSS guard-ring edge
+set ym 12.3
+ROW lb 0.70 -1
+ROW ln 5.00  1 0.28 0 lp
+ROW lp 7.92 -1 0.28 0 ln
+ROW mn [expr {$ym+4.70}]  1 0.31 0 mp
+ROW mp [expr {$ym+7.77}] -1 0.31 0 mn
+
+# ---- 1.8 V NMOS (ln) and PMOS (lp), one column per gate net --------------------
+# yamaq_reset: P5 enable, P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB
+M XR.XMG2A   nfet_01v8 ln +    1    0.15
+M XR.XMG2C   pfet_01v8 lp ^XR.XMG2A 1 0.2
+M XR.XMG2B   nfet_01v8 ln +    1    0.15
+M XR.XMG2D   pfet_01v8 lp ^XR.XMG2B 1 0.2
+M XR.XMP5EN  nfet_01v8 ln +    0.42 0.15
+M XR.XMP5EP  pfet_01v8 lp ^XR.XMP5EN 0.84 0.15
+# yamaq_reset: MRG sense cascode and pull-up, two inverters to MRG_LOW
+M XR.XMI2N   nfet_01v8 ln +    1    0.15
+M XR.XMI2P   pfet_01v8 lp ^XR.XMI2N 2 0.15
+M XR.XMI1N   nfet_01v8 ln +    0.42 0.15
+M XR.XMI1P   pfet_01v8 lp ^XR.XMI1N 0.84 0.2
+M XR.XMSC    nfet_01v8 ln +1.4 3    0.15
+M XR.XMSP    pfet_01v8 lp ^XR.XMSC 0.84 0.15
+# yamaq_quench: PD and HOLD inverters, PD pin MPD, series switch MS, MTC
+M XQ.XMPN    nfet_01v8 ln +0.6 0.42 0.15
+M XQ.XMPP    pfet_01v8 lp ^XQ.XMPN 0.84 0.15
+M XQ.XMHN    nfet_01v8 ln +    0.42 0.15
+M XQ.XMHP    pfet_01v8 lp ^XQ.XMHN 0.84 0.15
+M XQ.XMS     nfet_01v8 ln +    0.42 0.15
+M XQ.XMPD    pfet_01v8 lp ^XQ.XMS 0.42 0.15
+M XQ.XMTC    nfet_01v8 ln +    0.42 0.15
+# yamaq_sense: the two stacks side by side, then the feedback pair and buffer
+M XS.XMN1    nfet_01v8_lvt ln +0.2 3 0.15
+M XS.XMP1    pfet_01v8_lvt lp ^XS.XMN1 0.84 0.35
+M XS.XMN2    nfet_01v8_lvt ln +0.1 3 0.15
+M XS.XMP2    pfet_01v8_lvt lp ^XS.XMN2 0.84 0.35
+M XS.XMN3    nfet_01v8     ln +    0.42 1
+M XS.XMP3    pfet_01v8     lp ^XS.XMN3 0.42 1
+M XS.XMBN    nfet_01v8     ln +    0.84 0.15
+M XS.XMBP    pfet_01v8     lp ^XS.XMBN 1.68 0.15
+# yamaq_reset: PDB inverter, ENB = !(RST & PDB), EN = !ENB
+M XR.XMIPN   nfet_01v8 ln +0.2 0.42 0.15
+M XR.XMIPP   pfet_01v8 lp ^XR.XMIPN 0.84 0.2
+M XR.XMG1B   nfet_01v8 ln +    2    0.15
+M XR.XMG1D   pfet_01v8 lp ^XR.XMG1B 1 0.15
+M XR.XMG1A   nfet_01v8 ln +    2    0.15
+# XMG1C (4 um) and XMEP (2.5 um) are drawn as two halves in parallel, which
+# keeps the PMOS row 2 um tall
+M XR.XMG1C_a pfet_01v8 lp ^XR.XMG1A 2 0.15
+M XR.XMG1C_b pfet_01v8 lp +    2    0.15
+M XR.XMEN    nfet_01v8 ln +    1    0.15
+M XR.XMEP_a  pfet_01v8 lp ^XR.XMEN 1.25 0.2
+M XR.XMEP_b  pfet_01v8 lp +    1.25 0.2
+# yamaq_quench: the VBQ sink ML and the trickle MT (L 16 um) under the VSS tap
+M XQ.XML     nfet_01v8 lb 6.0  0.42 2
+M XQ.XMT     nfet_01v8 lb +    0.42 16
+
+# ---- 5 V NMOS (mn) and PMOS (mp) ---------------------------------------------------
+# LS_PD and the P5 gate driver
+M XR.XMQA    nfet_g5v0d10v5 mn +    2    0.5
+M XR.XMQPA   pfet_g5v0d10v5 mp ^XR.XMQA 0.42 0.5
+M XR.XMQB    nfet_g5v0d10v5 mn +    3    0.5
+M XR.XMQPB   pfet_g5v0d10v5 mp ^XR.XMQB 0.42 0.5
+M XR.XMFN    nfet_g5v0d10v5 mn +    0.42 0.5
+M XR.XMFP    pfet_g5v0d10v5 mp ^XR.XMFN 1 0.5
+# the anode: cascode MC and reset switch MR with ANODE on their inner
+# contacts, power-down clamp P5 over MC
+M XQ.XMC     nfet_g5v0d10v5 mn +    2    0.5 2
+M XR.XMP5    pfet_g5v0d10v5 mp ^XQ.XMC 0.42 0.5
+M XR.XMR     nfet_g5v0d10v5 mn +    2.75 0.5 4
+# MRG sense, the direct pull-down of MR's gate and the driver
+M XR.XMS     nfet_g5v0d10v5 mn +    4    0.5
+M XR.XMPD    nfet_g5v0d10v5 mn +    4    0.5 2
+M XR.XMDN    nfet_g5v0d10v5 mn +    2    0.5
+M XR.XMDP    pfet_g5v0d10v5 mp ^XR.XMDN 2 0.5 2
+# LS_RST: the pairs alike and side by side
+M XR.XMNA    nfet_g5v0d10v5 mn +    4    0.5
+M XR.XMNB    nfet_g5v0d10v5 mn +    4    0.5
+M XR.XMPA    pfet_g5v0d10v5 mp ^XR.XMNA 0.42 0.5
+M XR.XMPB    pfet_g5v0d10v5 mp ^XR.XMNB 0.42 0.5
+# turn-off accelerator
+M XR.XMK1    nfet_g5v0d10v5 mn +    3    0.5 2
+M XR.XMPU    pfet_g5v0d10v5 mp ^XR.XMK1 1.5 0.5 2
+M XR.XMK2    nfet_g5v0d10v5 mn +    4    0.5
+M XR.XMKP    pfet_g5v0d10v5 mp ^XR.XMK2 1    0.5
+M XR.XMLN    nfet_g5v0d10v5 mn +    0.42 0.5
+M XR.XMLP    pfet_g5v0d10v5 mp ^XR.XMLN 0.42 0.5
+M XR.XMKK    pfet_g5v0d10v5 mp +    0.42 2
+
+
+# ---- taps, rings, wells --------------------------------------------------------------
+TAP  vssl VSS ptap -0.6 24.4 1.55
+TAP  vddl VDD ntap -0.3 24.6 10.45
+R nwell -0.7 7.3 25.0 10.85
+RING mvn VSS  mvptap  -0.45 $ym 23.8 [expr {$ym+5.48}] b
+RING mvp VDDH mvnwell -0.45 [expr {$ym+6.95}] 26.75 [expr {$ym+10.4}] t
+
+# ---- wires: tracks ---------------------------------------------------------------------
+# 1.8 V: lb row gates and strips, NMOS source/drain tracks, strips of the short
+# NMOS, gate channel, strips of the short PMOS, PMOS tracks
+set lbg 0.425; set lbs 0.91
+set nss 4.8; set ns1 4.35; set ns2 3.9; set ns3 3.45; set ns4 3.0; set ns5 2.55; set ns6 2.1
+set g1 5.75; set g2 6.2; set g3 6.65; set g4 7.1
+set pss 8.45; set ps1 8.9; set ps2 9.35; set ps3 9.8
+# 5 V: NMOS source/drain tracks, strips of the short NMOS, gate channel, PMOS
+foreach {v d} {mss 4.5 ms1 4.05 ms2 3.6 ms3 3.15 ms4 2.7 ms5 2.25 ms6 1.8 ms7 1.35
+               mg1 5.45 mg2 5.9 mg3 6.35 mg4 6.8 mps 8.15 mp1 8.6 mp2 9.05 mtop 10.6} {
+    set $v [expr {$ym + $d}]
+}
+
+# ---- wires: supplies -----------------------------------------------------------------
+# sources run straight to the rails; VSS of the two stripes meets in metal
+N VSS  [list vssl XR.XMG2B.1 XR.XMP5EN.1 XR.XMI2N.1 XR.XMI1N.1 XQ.XMPN.1 XQ.XMHN.1 \
+            XS.XMN1.0 XS.XMBN.0 XR.XMIPN.1 XR.XMG1B.0 XR.XMEN.0 XQ.XML.0 XQ.XMT.1] \
+       [list mvn_b XR.XMQA.0 XR.XMQB.0 XR.XMFN.0 XR.XMR.0 XR.XMR.2 XR.XMR.4 XR.XMS.0 \
+            XR.XMPD.0 XR.XMPD.2 XR.XMDN.1 XR.XMNA.1 XR.XMNB.1 XR.XMK1.0 XR.XMK1.2 XR.XMLN.1] -x -0.45
+N VDD  [list vddl XR.XMG2C.1 XR.XMG2D.0 XR.XMP5EP.1 XR.XMI2P.1 XR.XMI1P.1 XR.XMSP.0 \
+            XQ.XMPP.1 XQ.XMHP.1 XQ.XMPD.0 XS.XMP1.0 XS.XMBP.0 XR.XMIPP.1 XR.XMG1D.0 \
+            XR.XMG1C_a.0 XR.XMG1C_b.1 XR.XMEP_a.0 XR.XMEP_b.1]
+N VDDH [list mvp_t XR.XMQPA.0 XR.XMQPB.0 XR.XMFP.0 XR.XMP5.0 XR.XMDP.0 XR.XMDP.2 \
+            XR.XMPA.1 XR.XMPB.1 XR.XMPU.0 XR.XMPU.2 XR.XMKP.1 XR.XMLP.1 XR.XMKK.1]
+# gates tied to a rail, and the Schmitt's drains on the far rail
+N VDD  [list vddl] [list $g1 XR.XMSC.g] -x 5.5
+N VSS  [list vssl] [list $g3 XR.XMSP.g] -x 2.6
+N VDD  [list vddl] [list $g1 XQ.XMTC.g] -x @XQ.XMTC.0+0.22
+N VDD  [list vddl] [list $nss XS.XMN3.1] -x @XS.XMN3.1
+N VSS  [list vssl] [list $pss XS.XMP3.1] -x @XS.XMP3.1-0.655
+
+# ---- wires: 1.8 V ----------------------------------------------------------------------------
+# yamaq_quench
+N NL     [list $lbs XQ.XML.1] [list $ns4 XQ.XMS.0] -x @XQ.XML.1
+N NT     [list $lbs XQ.XMT.0] [list $ns5 XQ.XMTC.1] -x @XQ.XMT.0+0.035
+N PDB    [list $nss XQ.XMPN.0] [list $g3 XQ.XMPD.g] [list $pss XQ.XMPP.0] -x @XQ.XMPN.0
+N HOLDB  [list $nss XQ.XMHN.0] [list $g1 XQ.XMS.g] [list $pss XQ.XMHP.0] -x @XQ.XMHN.0
+N HOLD   [list $g2 XQ.XMHN.g XQ.XMHP.g]
+N VBQ    [list $lbg XQ.XML.g XQ.XMT.g]
+N SENSE  [list $nss XQ.XMS.1 XQ.XMTC.0] [list $pss XQ.XMPD.1] \
+         [list $g2 XS.XMN1.g XS.XMN2.g XS.XMP1.g XS.XMP2.g] [list $ms3 XQ.XMC.0 XQ.XMC.2] -x @XQ.XMS.1
+# yamaq_sense
+N X      [list $ns1 XS.XMN1.1 XS.XMN2.0 XS.XMN3.0]
+N Y      [list $pss XS.XMP1.1 XS.XMP2.0 XS.XMP3.0]
+N SB     [list $ns3 XS.XMN2.1] [list $g1 XS.XMN3.g XS.XMP3.g XS.XMBN.g XS.XMBP.g] \
+         [list $ps1 XS.XMP2.1] -x @XS.XMN2.1
+N SCH    [list $nss XS.XMBN.1] [list $pss XS.XMBP.1] -x @XS.XMBN.1
+# yamaq_reset, 1.8 V side
+N p5enb  [list $ns1 XR.XMG2A.0] [list $pss XR.XMG2C.0 XR.XMG2D.1] \
+         [list $g1 XR.XMP5EN.g XR.XMP5EP.g] [list $mg2 XR.XMQB.g] -x @XR.XMG2A.0
+N g2m    [list $nss XR.XMG2A.1 XR.XMG2B.0]
+N p5en   [list $ns2 XR.XMP5EN.0] [list $ps1 XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -x 1.7
+N MRG_LOW [list $nss XR.XMI2N.0] [list $pss XR.XMI2P.0] [list $g2 XR.XMG2B.g XR.XMG2D.g] -x @XR.XMI2N.0
+N snb    [list $nss XR.XMI1N.0] [list $pss XR.XMI1P.0] [list $g1 XR.XMI2N.g XR.XMI2P.g] -x @XR.XMI1N.0
+N sn     [list $nss XR.XMSC.1] [list $pss XR.XMSP.1] [list $g2 XR.XMI1N.g XR.XMI1P.g] -x @XR.XMSC.1
+N sx     [list $ns5 XR.XMSC.0] [list $ms7 XR.XMS.1] -x 6.2
+N pdb    [list $nss XR.XMIPN.0] [list $pss XR.XMIPP.0] [list $g1 XR.XMG1B.g XR.XMG1D.g] -x @XR.XMIPN.0
+N g1m    [list $nss XR.XMG1B.1 XR.XMG1A.0]
+N enb    [list $ns1 XR.XMG1A.1] [list $pss XR.XMG1D.1 XR.XMG1C_a.1 XR.XMG1C_b.0] \
+         [list $g2 XR.XMEN.g XR.XMEP_a.g XR.XMEP_b.g] \
+         [list $mg1 XR.XMPD.g XR.XMNB.g XR.XMK1.g] -x @XR.XMG1D.1
+N en     [list $nss XR.XMEN.1] [list $pss XR.XMEP_a.1 XR.XMEP_b.0] [list $mg2 XR.XMNA.g] -x @XR.XMEN.1
+N PD     [list $g4 XR.XMG2A.g XR.XMG2C.g XQ.XMPN.g XQ.XMPP.g XR.XMIPN.g XR.XMIPP.g]
+N RST    [list $g1 XR.XMG1A.g XR.XMG1C_a.g XR.XMG1C_b.g]
+
+# ---- wires: 5 V ------------------------------------------------------------------------------
+N ANODE  [list $ms1 XQ.XMC.1 XR.XMR.1 XR.XMR.3] [list $mps XR.XMP5.1] [list $mtop] -x @XQ.XMC.1
+N VCAS   [list $mg1 XQ.XMC.g]
+N pa     [list $ms1 XR.XMQA.1] [list $mg4 XR.XMQPB.g] [list $mps XR.XMQPA.1] -x @XR.XMQA.1
+N pb     [list $ms1 XR.XMQB.1] [list $mg3 XR.XMQPA.g XR.XMFN.g XR.XMFP.g] [list $mps XR.XMQPB.1] -x @XR.XMQB.1
+N p5g    [list $mss XR.XMFN.1] [list $mg4 XR.XMP5.g] [list $mps XR.XMFP.1] -x @XR.XMFN.1
+N mrg    [list $ms2 XR.XMPD.1 XR.XMDN.0] [list $mg2 XR.XMR.g XR.XMS.g] [list $mp1 XR.XMDP.1] -x @XR.XMDN.0
+N la     [list $ms4 XR.XMNA.0] [list $mg3 XR.XMDN.g XR.XMDP.g XR.XMPB.g XR.XMLN.g XR.XMLP.g XR.XMKK.g] \
+         [list $mp2 XR.XMPA.0 XR.XMPU.1] -x @XR.XMNA.0
+N lb     [list $ms4 XR.XMNB.0] [list $mg4 XR.XMPA.g] [list $mps XR.XMPB.0] -x @XR.XMNB.0
+N kx     [list $ms5 XR.XMK1.1 XR.XMK2.1]
+N kb     [list $ms3 XR.XMK2.0] [list $mg4 XR.XMPU.g] [list $mp2 XR.XMKP.0 XR.XMKK.0] -x @XR.XMK2.0
+N lan    [list $mss XR.XMLN.0] [list $mg1 XR.XMK2.g XR.XMKP.g] [list $mps XR.XMLP.0] -x @XR.XMLN.0
+
+# ---- ports ---------------------------------------------------------------------------------
+L VSS   m1 10.0 $RAIL(vssl)
+L VDD   m1 10.0 $RAIL(vddl)
+L VDDH  m1 10.0 $RAIL(mvp_t)
+L VBQ   m2 12.0 $lbg
+L PD    m2 3.0  $g4
+L HOLD  m2 [lindex $PIN(XQ.XMHN.g) 1 0] $g2
+L RST   m2 [lindex $PIN(XR.XMG1A.g) 1 0] $g1
+L SCH   m3 [lindex $PIN(XS.XMBN.1) 1] 6.4
+L MRG_LOW m3 [lindex $PIN(XR.XMI2N.0) 1] 6.6
+L VCAS  m2 [lindex $PIN(XQ.XMC.g) 1 0] $mg1
+L ANODE m3 [lindex $PIN(XQ.XMC.1) 1] [expr {$mtop - 0.1}]
+
+# ---- out -------------------------------------------------------------------------
+CHECK
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "yamaq_fe: %.2f x %.2f um" [expr {($x2-$x1)*0.005}] [expr {($y2-$y1)*0.005}]]
+drc on
+drc check
+drc catchup
+foreach {rule boxes} [drc listall why] {
+    ERR "magic drc: [llength $boxes] x $rule, first at [lmap v [lindex $boxes 0] {expr {$v*0.005}}] um"
+}
+# written flat: Magic then makes the thick-oxide marker (HVI) once for the
+# whole block instead of cell by cell (which it reports as parent and child
+# disagreeing on CIF)
+flatten ${TOP}_flat
+load ${TOP}_flat
+cellname delete $TOP
+cellname rename ${TOP}_flat $TOP
+gds write $OUT/$TOP.gds
+if {$ERRORS > 0} { puts "yamaq_fe: $ERRORS layout errors"; exit 1 }
+quit -noprompt
