@@ -11,4 +11,9 @@ CWISTV ISTV VSS 3f
 CWEVT EVT VSS 4f
 CWRST RST VSS 3f
 CWMRGL MRG_LOW VSS 3f
+* the front end is drawn (layout/fe.tcl): its own wires are extracted, and
+* only the routes that leave it are estimated here: SCH to the hold-off
+* block (30 um), the anode from the macro pin to the front end (25 um)
+CWSCH SCH VSS 3f
+CWAN ANODE VSS 5f
 .ends yamaq

@@ -40,6 +40,4 @@ XMPP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * MPD: pins SENSE to VDD in power-down; 0.42 um is ample against MC's
 * leakage and keeps the capacitance on SENSE small
 XMPD SENSE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire estimate: SENSE route to the Schmitt, 20 um of metal 1
-CWSENSE SENSE VSS 2f
 .ends yamaq_quench

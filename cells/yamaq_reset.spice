@@ -57,11 +57,9 @@ XMDP mrg la VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=
 XMDN mrg la VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with XMPD pulls MRG down once la is up; holds it low
 * direct pull-down of MRG from ENB (1.8 V), on as soon as RST falls
 XMPD mrg enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.8 V gate: starts MRG down one gate after RST falls, holds it low
-CWMRG mrg VSS 2f $ wire estimate: driver to MR gate
 
 *** reset switch MR ***
 XMR ANODE mrg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ Ron <= 400 Ohm at VDDH 4.5 V ss_hot (10 um gave 416), drain cap about 6 fF
-CWAN ANODE VSS 5f $ wire estimate: anode route
 
 *** MRG sense -> MRG_LOW (1.8 V) ***
 XMS sx mrg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats XMSP once MRG is about 1.2 V; sets the MRG_LOW trip

@@ -24,6 +24,4 @@ XMP3 VSS SB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42
 * buffer: SB falls on an event, SCH rises; sized for ~15 fF of holdoff input
 XMBN SCH SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBP SCH SB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* wire estimate: SCH route to the holdoff block, 30 um of metal 1
-CWSCH SCH VSS 3f
 .ends yamaq_sense
