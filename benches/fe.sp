@@ -1,0 +1,64 @@
+YAMAQ front-end bench: the anode's capacitance from the front end, MR's turn-on
+* yamaq_fe alone (drawn: signoff/yamaq_fe.toml) with its loads in the channel:
+* the bench SPAD on ANODE (no photon), 15 fF on SCH (the hold-off's inputs),
+* 10 fF on MRG_LOW; RST through a kit inverter from a PWL edge; HOLD and PD as
+* logic levels. VBQ and VCAS come from the two bias legs of yamaq_bias built of
+* the same kit devices (the VBQ diode, the VCAS replica on VDD with its MIM),
+* fed by ideal reference currents equal to that cell's at tt (3.5 uA and
+* 1.9 uA): this bench judges the front end, not the bias cell's spread.
+* A twin SPAD with the same charging step and nothing else on its anode gives
+* the SPAD's own share, so that no SPAD value is written here twice.
+* PD = 0 throughout. HOLD rises at 2 ns (ML off: the anode floats as in a
+* hold-off); from 5 ns a 100 uA step charges both anodes for 8 ns.
+* anode_cap_ff: I dt/dV of ANODE between 2.2 and 2.8 V (SENSE has stopped near
+* VDD there, so MC adds only its drain), less the twin's, in fF.
+* mr_on_ns: RST rises at 20 ns; from RST through VDD/2 to ANODE falling
+* through 0.3 V, in ns.
+.include cells/yamaq_fe.spice
+.include cells/yamaq_quench.spice
+.include cells/yamaq_sense.spice
+.include cells/yamaq_reset.spice
+.include benches/spad.inc
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+* VBQ leg: the diode of yamaq_bias (0.42/1), fed 3.5 uA
+IBQ vdd vbq 3.5u
+XMQD vbq vbq 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VCAS leg: the replica diode of yamaq_bias (20/0.5 g5v0d10v5) on VDD, fed
+* 1.9 uA from VDDH, with its 5 x 5 um MIM
+ICAS vddh vcas 1.9u
+XMRP vcas vcas vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCVC vcas 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* logic: PD low, HOLD up at 2 ns, RST up at 20 ns through a kit inverter
+VPD pd 0 0
+VHOLD hold 0 pwl(0 0 2n 0 2.1n {vdd})
+VRSTB rstb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+XRI rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
+* the anode: bench SPAD, no photon, and the charging step
+VPH ph 0 0
+XSP anode ph lat qc spad
+IAN 0 anode pwl(0 0 5n 0 5.05n 100u 13n 100u 13.05n 0)
+XDUT anode rst pd hold vbq vcas sch mrg_low vdd vddh 0 yamaq_fe
+CSCH sch 0 15f
+CMRG mrg_low 0 10f
+* the twin SPAD alone
+XSP2 anode2 ph lat2 qc2 spad
+IAN2 0 anode2 pwl(0 0 5n 0 5.05n 100u 13n 100u 13.05n 0)
+* nothing else holds its anode at DC: start it at 0 V as the front end does
+.ic v(anode2)=0
+.control
+save v(anode) v(anode2) v(rst)
+tran 5p 30n
+meas tran ta1 when v(anode)=2.2 rise=1
+meas tran ta2 when v(anode)=2.8 rise=1
+meas tran tb1 when v(anode2)=2.2 rise=1
+meas tran tb2 when v(anode2)=2.8 rise=1
+meas tran trst when v(rst)=0.9 rise=1
+meas tran tan when v(anode)=0.3 fall=1
+* the step is 100 uA (IAN, IAN2)
+let cfe = 100e-6 * ((ta2 - ta1) - (tb2 - tb1)) / 0.6 * 1e15
+let ton = (tan - trst) * 1e9
+echo "anode_cap_ff = $&cfe"
+echo "mr_on_ns = $&ton"
+.endc
+.end
