@@ -52,25 +52,36 @@ proc ROW {name y dir {space 0.28} {x0 0} {partner ""}} {
     set ::ROWP($name) [expr {$partner eq "" ? $name : $partner}]
 }
 
-# M NAME KIND ROW X W L ?NF?: one kit device (guard ring off: rings and taps
-# are drawn per row). X is the centre, or "+" (next free place in the row),
-# "+G" (that plus G um), or "^DEV" (under or over DEV). Its contacts are pins
-# NAME.0 .. NAME.NF from left to right, its gate contacts pin NAME.g.
-proc M {name kind row x w l {nf 1}} {
+# M NAME KIND ROW X W L ?NF? ?PARAMS?: one kit device (guard ring off: rings
+# and taps are drawn per row), NF fingers side by side in one diffusion. X is
+# the centre, or "+" (next free place in the row and its partner row), "+G"
+# (that plus G um), ">" (next free place in the row alone), or "^DEV" (under
+# or over DEV, or over one of its gates: "^DEV.gK"). Its contacts are pins NAME.0 .. NAME.NF from
+# left to right, its gate contacts pin NAME.g (finger K alone: NAME.gK).
+# PARAMS go to the generator: a series stack is NF fingers whose gates are
+# wired apart, with min_effl 0.25 (finger pitch 0.54 um, room for a poly
+# contact on every finger) and min_allc 0 (all contacts on the gate side).
+proc M {name kind row x w l {nf 1} {params {}}} {
     set dir $::ROWD($row)
     set p [string match *pfet* $kind]
     set mv [string match *g5v0d10v5 $kind]
     set gpc [expr {$p ? 0.32 : 0.275}]
-    set effl [expr {($nf > 1 && !$mv) ? 0.185 : $l}]
+    set effl [expr {$mv ? 0 : 0.185}]
+    if {[dict exists $params min_effl]} { set effl [dict get $params min_effl] }
+    if {$nf == 1} { set effl $l }
     set dx [expr {max($l, $effl) + 0.29}]
     set hw [expr {$nf * $dx / 2.0 + 0.145}]            ;# half the diffusion
     set free [expr {$::ROWX($row) + $::ROWS($row) + $hw}]
-    if {[string index $x 0] eq "+"} {
+    set c [string index $x 0]
+    if {$c eq "+"} {
         # a column: leave room for the partner row's device too
         set free [expr {max($free, $::ROWX($::ROWP($row)) + $::ROWS($row) + $hw + 0.05)}]
         set x [expr {$free + ([string length $x] > 1 ? [string range $x 1 end] : 0)}]
-    } elseif {[string index $x 0] eq "^"} {
-        set x $::DEVX([string range $x 1 end])
+    } elseif {$c eq ">"} {
+        set x [expr {$free + ([string length $x] > 1 ? [string range $x 1 end] : 0)}]
+    } elseif {$c eq "^"} {
+        set t [string range $x 1 end]
+        set x [expr {[info exists ::DEVX($t)] ? $::DEVX($t) : [lindex $::PIN($t) 1 0]}]
     }
     set x [expr {ceil($x * 100.0 - 1e-6) / 100.0}]
     if {$x < $free - 0.004} { ERR "$name at $x overlaps its row neighbour (free from $free)" }
@@ -78,7 +89,7 @@ proc M {name kind row x w l {nf 1}} {
     set ::DEVX($name) $x
     set yc [expr {$::ROWY($row) - $dir * $w / 2.0}]
     set g [magic::gencell_makecell sky130::sky130_fd_pr__$kind w $w l $l nf $nf \
-               guard 0 topc [expr {$dir > 0}] botc [expr {$dir < 0}]]
+               guard 0 topc [expr {$dir > 0}] botc [expr {$dir < 0}] {*}$params]
     # the generator centres the cell's bounding box, which the one-sided gate
     # contact makes taller on the gate side: the diffusion sits half of
     # (gate-to-contact + 0.035) off the cell's origin, away from the contact
@@ -91,11 +102,12 @@ proc M {name kind row x w l {nf 1}} {
     for {set k 0} {$k <= $nf} {incr k} {
         set ::PIN($name.$k) [list sd [expr {$x0 + $k*$dx}] [expr {$yc - $w/2.0}] [expr {$yc + $w/2.0}]]
         if {$k < $nf} {
-            lappend gates [list [expr {$x0 + ($k+0.5)*$dx}] [expr {$yc + $dir*($w/2.0 + $gpc)}]]
+            set gk [list [expr {$x0 + ($k+0.5)*$dx}] [expr {$yc + $dir*($w/2.0 + $gpc)}]]
+            lappend gates $gk
+            set ::PIN($name.g$k) [list g $gk]
         }
     }
     set ::PIN($name.g) [linsert $gates 0 g]
-    lappend ::DEVS [list $name $kind $x $w $l $nf]
 }
 
 # ---- taps, rails, rings --------------------------------------------------------
@@ -262,11 +274,11 @@ ROW mn [expr {$ym+4.70}]  1 0.31 0 mp
 ROW mp [expr {$ym+7.77}] -1 0.31 0 mn
 
 # ---- 1.8 V NMOS (ln) and PMOS (lp), one column per gate net --------------------
-# yamaq_reset: P5 enable, P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB
-M XR.XMG2A   nfet_01v8 ln +    1    0.15
-M XR.XMG2C   pfet_01v8 lp ^XR.XMG2A 1 0.2
-M XR.XMG2B   nfet_01v8 ln +    1    0.15
-M XR.XMG2D   pfet_01v8 lp ^XR.XMG2B 1 0.2
+# yamaq_reset: P5 enable, P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB; the NAND's
+# series pair XMG2A (finger 0) and XMG2B (finger 1) in one diffusion, the
+# parallel pair XMG2C, XMG2D on one drain
+M XR.XMG2AB  nfet_01v8 ln +    1    0.15 2 {min_effl 0.25 min_allc 0}
+M XR.XMG2CD  pfet_01v8 lp ^XR.XMG2AB 1 0.2 2 {min_effl 0.25 min_allc 0}
 M XR.XMP5EN  nfet_01v8 ln +    0.42 0.15
 M XR.XMP5EP  pfet_01v8 lp ^XR.XMP5EN 0.84 0.15
 # yamaq_reset: MRG sense cascode and pull-up, two inverters to MRG_LOW
@@ -284,11 +296,11 @@ M XQ.XMHP    pfet_01v8 lp ^XQ.XMHN 0.84 0.15
 M XQ.XMS     nfet_01v8 ln +    0.42 0.15
 M XQ.XMPD    pfet_01v8 lp ^XQ.XMS 0.42 0.15
 M XQ.XMTC    nfet_01v8 ln +    0.42 0.15
-# yamaq_sense: the two stacks side by side, then the feedback pair and buffer
-M XS.XMN1    nfet_01v8_lvt ln +0.2 3 0.15
-M XS.XMP1    pfet_01v8_lvt lp ^XS.XMN1 0.84 0.35
-M XS.XMN2    nfet_01v8_lvt ln +0.1 3 0.15
-M XS.XMP2    pfet_01v8_lvt lp ^XS.XMN2 0.84 0.35
+# yamaq_sense: each stack in one diffusion (XMN1 finger 0, XMN2 finger 1;
+# XMP1 finger 0, XMP2 finger 1; the NMOS at the PMOS's finger pitch, 0.64 um),
+# then the feedback pair and the buffer
+M XS.XMN12   nfet_01v8_lvt ln +0.2 3 0.15 2 {min_effl 0.35 min_allc 0}
+M XS.XMP12   pfet_01v8_lvt lp ^XS.XMN12 0.84 0.35 2
 M XS.XMN3    nfet_01v8     ln +    0.42 1
 M XS.XMP3    pfet_01v8     lp ^XS.XMN3 0.42 1
 M XS.XMBN    nfet_01v8     ln +    0.84 0.15
@@ -296,16 +308,16 @@ M XS.XMBP    pfet_01v8     lp ^XS.XMBN 1.68 0.15
 # yamaq_reset: PDB inverter, ENB = !(RST & PDB), EN = !ENB
 M XR.XMIPN   nfet_01v8 ln +0.2 0.42 0.15
 M XR.XMIPP   pfet_01v8 lp ^XR.XMIPN 0.84 0.2
-M XR.XMG1B   nfet_01v8 ln +    2    0.15
-M XR.XMG1D   pfet_01v8 lp ^XR.XMG1B 1 0.15
-M XR.XMG1A   nfet_01v8 ln +    2    0.15
+# the NAND's series pair XMG1A (finger 0, RST) and XMG1B (finger 1, PDB);
 # XMG1C (4 um) and XMEP (2.5 um) are drawn as two halves in parallel, which
 # keeps the PMOS row 2 um tall
-M XR.XMG1C_a pfet_01v8 lp ^XR.XMG1A 2 0.15
-M XR.XMG1C_b pfet_01v8 lp +    2    0.15
+M XR.XMG1AB  nfet_01v8 ln +    2    0.15 2 {min_effl 0.25 min_allc 0}
+M XR.XMG1C_a pfet_01v8 lp ^XR.XMG1AB.g0 2 0.15
+M XR.XMG1C_b pfet_01v8 lp >    2    0.15
+M XR.XMG1D   pfet_01v8 lp >    1    0.15
 M XR.XMEN    nfet_01v8 ln +    1    0.15
 M XR.XMEP_a  pfet_01v8 lp ^XR.XMEN 1.25 0.2
-M XR.XMEP_b  pfet_01v8 lp +    1.25 0.2
+M XR.XMEP_b  pfet_01v8 lp >    1.25 0.2
 # yamaq_quench: the VBQ sink ML and the trickle MT (L 16 um) under the VSS tap
 M XQ.XML     nfet_01v8 lb 6.0  0.42 2
 M XQ.XMT     nfet_01v8 lb +    0.42 16
@@ -365,18 +377,18 @@ foreach {v d} {mss 4.5 ms1 4.05 ms2 3.6 ms3 3.15 ms4 2.7 ms5 2.25 ms6 1.8 ms7 1.
 
 # ---- wires: supplies -----------------------------------------------------------------
 # sources run straight to the rails; VSS of the two stripes meets in metal
-N VSS  [list vssl XR.XMG2B.1 XR.XMP5EN.1 XR.XMI2N.1 XR.XMI1N.1 XQ.XMPN.1 XQ.XMHN.1 \
-            XS.XMN1.0 XS.XMBN.0 XR.XMIPN.1 XR.XMG1B.0 XR.XMEN.0 XQ.XML.0 XQ.XMT.1] \
+N VSS  [list vssl XR.XMG2AB.2 XR.XMP5EN.1 XR.XMI2N.1 XR.XMI1N.1 XQ.XMPN.1 XQ.XMHN.1 \
+            XS.XMN12.0 XS.XMBN.0 XR.XMIPN.1 XR.XMG1AB.2 XR.XMEN.0 XQ.XML.0 XQ.XMT.1] \
        [list mvn_b XR.XMQA.0 XR.XMQB.0 XR.XMFN.0 XR.XMR.0 XR.XMR.2 XR.XMR.4 XR.XMS.0 \
             XR.XMPD.0 XR.XMPD.2 XR.XMDN.1 XR.XMNA.1 XR.XMNB.1 XR.XMK1.0 XR.XMK1.2 XR.XMLN.1] -x -0.45
-N VDD  [list vddl XR.XMG2C.1 XR.XMG2D.0 XR.XMP5EP.1 XR.XMI2P.1 XR.XMI1P.1 XR.XMSP.0 \
-            XQ.XMPP.1 XQ.XMHP.1 XQ.XMPD.0 XS.XMP1.0 XS.XMBP.0 XR.XMIPP.1 XR.XMG1D.0 \
+N VDD  [list vddl XR.XMG2CD.0 XR.XMG2CD.2 XR.XMP5EP.1 XR.XMI2P.1 XR.XMI1P.1 XR.XMSP.0 \
+            XQ.XMPP.1 XQ.XMHP.1 XQ.XMPD.0 XS.XMP12.0 XS.XMBP.0 XR.XMIPP.1 XR.XMG1D.1 \
             XR.XMG1C_a.0 XR.XMG1C_b.1 XR.XMEP_a.0 XR.XMEP_b.1]
 N VDDH [list mvp_t XR.XMQPA.0 XR.XMQPB.0 XR.XMFP.0 XR.XMP5.0 XR.XMDP.0 XR.XMDP.2 \
             XR.XMPA.1 XR.XMPB.1 XR.XMPU.0 XR.XMPU.2 XR.XMKP.1 XR.XMLP.1 XR.XMKK.1]
 # gates tied to a rail, and the Schmitt's drains on the far rail
-N VDD  [list vddl] [list $g1 XR.XMSC.g] -x 5.5
-N VSS  [list vssl] [list $g3 XR.XMSP.g] -x 2.6
+N VDD  [list vddl] [list $g1 XR.XMSC.g] -x 5.0
+N VSS  [list vssl] [list $g3 XR.XMSP.g] -x 2.33
 N VDD  [list vddl] [list $g1 XQ.XMTC.g] -x @XQ.XMTC.0+0.22
 N VDD  [list vddl] [list $nss XS.XMN3.1] -x @XS.XMN3.1
 N VSS  [list vssl] [list $pss XS.XMP3.1] -x @XS.XMP3.1-0.655
@@ -390,30 +402,28 @@ N HOLDB  [list $nss XQ.XMHN.0] [list $g1 XQ.XMS.g] [list $pss XQ.XMHP.0] -x @XQ.
 N HOLD   [list $g2 XQ.XMHN.g XQ.XMHP.g]
 N VBQ    [list $lbg XQ.XML.g XQ.XMT.g]
 N SENSE  [list $nss XQ.XMS.1 XQ.XMTC.0] [list $pss XQ.XMPD.1] \
-         [list $g2 XS.XMN1.g XS.XMN2.g XS.XMP1.g XS.XMP2.g] [list $ms3 XQ.XMC.0 XQ.XMC.2] -x @XQ.XMS.1
+         [list $g2 XS.XMN12.g XS.XMP12.g] [list $ms3 XQ.XMC.0 XQ.XMC.2] -x @XQ.XMS.1
 # yamaq_sense
-N X      [list $ns1 XS.XMN1.1 XS.XMN2.0 XS.XMN3.0]
-N Y      [list $pss XS.XMP1.1 XS.XMP2.0 XS.XMP3.0]
-N SB     [list $ns3 XS.XMN2.1] [list $g1 XS.XMN3.g XS.XMP3.g XS.XMBN.g XS.XMBP.g] \
-         [list $ps1 XS.XMP2.1] -x @XS.XMN2.1
+N X      [list $ns1 XS.XMN12.1 XS.XMN3.0]
+N Y      [list $pss XS.XMP12.1 XS.XMP3.0]
+N SB     [list $ns3 XS.XMN12.2] [list $g1 XS.XMN3.g XS.XMP3.g XS.XMBN.g XS.XMBP.g] \
+         [list $ps1 XS.XMP12.2] -x @XS.XMN12.2
 N SCH    [list $nss XS.XMBN.1] [list $pss XS.XMBP.1] -x @XS.XMBN.1
 # yamaq_reset, 1.8 V side
-N p5enb  [list $ns1 XR.XMG2A.0] [list $pss XR.XMG2C.0 XR.XMG2D.1] \
-         [list $g1 XR.XMP5EN.g XR.XMP5EP.g] [list $mg2 XR.XMQB.g] -x @XR.XMG2A.0
-N g2m    [list $nss XR.XMG2A.1 XR.XMG2B.0]
-N p5en   [list $ns2 XR.XMP5EN.0] [list $ps1 XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -x 1.7
-N MRG_LOW [list $nss XR.XMI2N.0] [list $pss XR.XMI2P.0] [list $g2 XR.XMG2B.g XR.XMG2D.g] -x @XR.XMI2N.0
+N p5enb  [list $ns1 XR.XMG2AB.0] [list $pss XR.XMG2CD.1] \
+         [list $g1 XR.XMP5EN.g XR.XMP5EP.g] [list $mg2 XR.XMQB.g] -x @XR.XMG2AB.0
+N p5en   [list $nss XR.XMP5EN.0] [list $pss XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -x 1.7
+N MRG_LOW [list $nss XR.XMI2N.0] [list $pss XR.XMI2P.0] [list $g2 XR.XMG2AB.g1 XR.XMG2CD.g1] -x @XR.XMI2N.0
 N snb    [list $nss XR.XMI1N.0] [list $pss XR.XMI1P.0] [list $g1 XR.XMI2N.g XR.XMI2P.g] -x @XR.XMI1N.0
 N sn     [list $nss XR.XMSC.1] [list $pss XR.XMSP.1] [list $g2 XR.XMI1N.g XR.XMI1P.g] -x @XR.XMSC.1
-N sx     [list $ns5 XR.XMSC.0] [list $ms7 XR.XMS.1] -x 6.2
-N pdb    [list $nss XR.XMIPN.0] [list $pss XR.XMIPP.0] [list $g1 XR.XMG1B.g XR.XMG1D.g] -x @XR.XMIPN.0
-N g1m    [list $nss XR.XMG1B.1 XR.XMG1A.0]
-N enb    [list $ns1 XR.XMG1A.1] [list $pss XR.XMG1D.1 XR.XMG1C_a.1 XR.XMG1C_b.0] \
-         [list $g2 XR.XMEN.g XR.XMEP_a.g XR.XMEP_b.g] \
-         [list $mg1 XR.XMPD.g XR.XMNB.g XR.XMK1.g] -x @XR.XMG1D.1
-N en     [list $nss XR.XMEN.1] [list $pss XR.XMEP_a.1 XR.XMEP_b.0] [list $mg2 XR.XMNA.g] -x @XR.XMEN.1
-N PD     [list $g4 XR.XMG2A.g XR.XMG2C.g XQ.XMPN.g XQ.XMPP.g XR.XMIPN.g XR.XMIPP.g]
-N RST    [list $g1 XR.XMG1A.g XR.XMG1C_a.g XR.XMG1C_b.g]
+N sx     [list $ns5 XR.XMSC.0] [list $ms7 XR.XMS.1] -x 5.9
+N pdb    [list $nss XR.XMIPN.0] [list $pss XR.XMIPP.0] [list $g1 XR.XMG1AB.g1 XR.XMG1D.g] -x @XR.XMIPN.0
+N enb    [list $ns1 XR.XMG1AB.0] [list $pss XR.XMG1C_a.1 XR.XMG1C_b.0 XR.XMG1D.0] \
+         [list $g3 XR.XMEN.g XR.XMEP_a.g XR.XMEP_b.g] \
+         [list $mg1 XR.XMPD.g XR.XMNB.g XR.XMK1.g] -x @XR.XMG1AB.0
+N en     [list $nss XR.XMEN.1] [list $pss XR.XMEP_a.1 XR.XMEP_b.0] [list $mg2 XR.XMNA.g] -x 21.68
+N PD     [list $g4 XR.XMG2AB.g0 XR.XMG2CD.g0 XQ.XMPN.g XQ.XMPP.g XR.XMIPN.g XR.XMIPP.g]
+N RST    [list $g2 XR.XMG1AB.g0 XR.XMG1C_a.g XR.XMG1C_b.g]
 
 # ---- wires: 5 V ------------------------------------------------------------------------------
 N ANODE  [list $ms1 XQ.XMC.1 XR.XMR.1 XR.XMR.3] [list $mps XR.XMP5.1] [list $mtop] -x @XQ.XMC.1
@@ -436,7 +446,7 @@ L VDDH  m1 10.0 $RAIL(mvp_t)
 L VBQ   m2 12.0 $lbg
 L PD    m2 3.0  $g4
 L HOLD  m2 [lindex $PIN(XQ.XMHN.g) 1 0] $g2
-L RST   m2 [lindex $PIN(XR.XMG1A.g) 1 0] $g1
+L RST   m2 [lindex $PIN(XR.XMG1AB.g0) 1 0] $g2
 L SCH   m3 [lindex $PIN(XS.XMBN.1) 1] 6.4
 L MRG_LOW m3 [lindex $PIN(XR.XMI2N.0) 1] 6.6
 L VCAS  m2 [lindex $PIN(XQ.XMC.g) 1 0] $mg1
