@@ -29,3 +29,9 @@ ngspice at the corner named, schematic netlists.
 | 21 | benches | dead time 18.4 ns at ss_cold at VREF_MAX in the first full run | the bench's photon came 35 ns after PD release, while VCAS was still settling (1.58 V at 39 ns, 2.66 V at 139 ns at ss_cold), so the figure was a wake-up, not a dead time | the isolated-photon benches (deadtime, spread, avalanche, the wakeup bisection) fire at 240 ns; wake-up is the wakeup row's |
 | 22 | benches/measure.py | at ss_cold an EVT rise that came 15 ns after its avalanche (VCAS still settling) counted as one missed and one extra edge | a fixed 3 ns matching window | each avalanche owns the interval to the next onset and must see exactly one EVT rise there |
 | 23 | benches/measure.py, benches/spad.inc | at the 20 ns setting some events showed a 40 ns or a 0 ns dead time (wakeup bench, ff_cold, ff_hot, ss_hot) | a photon right at re-arm starts an avalanche within a few ps of the anode's dip under 0.3 V, which the saved waveform does not resolve, so the measured dead time ran on to the next reset; a dip during reset could also end a dead time at once | a dead time ends at the anode's fall through 0.3 V after it was quenched above 1.5 V, or at the next onset if earlier (an onset proves the re-arm); in the bench SPAD the set hysteresis now starts only once the latch is past 0.2, so no set can begin above the 90 % line |
+| 24 | yamaq_fe layout | PMOS gates left unconnected and m1 minimum-area errors on their contacts after the first placement (Magic DRC) | Magic's device generator centres the cell's bounding box; with the gate contact on one side only, the diffusion sits 0.155 um (NMOS) or 0.18 um (PMOS) off the cell's origin, away from the contact, so pins computed from the origin missed | layout/fe.tcl places each cell by that offset, half of (gate-to-contact + 0.035 um) |
+| 25 | yamaq_fe layout | LVS refused the schematic: it holds ideal elements (CWSCH, CWSENSE, CWMRG, CWAN) | the leaves carried wire-estimate capacitors | removed from the leaves, whose wires are now extracted; the two routes that leave the front end (SCH to the hold-off block, the anode from the macro pin) are estimated in cells/yamaq.spice |
+| 26 | yamaq_fe layout | eleven "parent and child disagree on CIF" errors on the thick-oxide marker (HVI) when Magic wrote the GDS | HVI is derived from the 5 V diffusions, once in each device cell and again in the parent where guard rings and devices meet | the GDS is written flat, so HVI is made once for the whole block |
+| 27 | yamaq_fe layout | diffusion (0.195 um) and m1 (0.08 um) spacing errors between the VDD tap and the 4 um PMOS XMG1C, which also made the 1.8 V stripe 2 um taller | one tall device set the PMOS row's height | XMG1C and XMEP drawn as two halves in parallel (LVS merges them), the row 2 um tall, the tap 0.45 um above it |
+| 28 | yamaq_fe layout | LVS: en, enb and p5en unmatched after the halves were added | the VDD rail ended short of the last PMOS half, whose source floated, so the two halves were not in parallel and every net through them differed | the rails run past the last device |
+| 29 | yamaq_fe layout | m2 spacing errors between via2 pads on neighbouring tracks, m1 spacing between a gate stub from below and one from above in one column | tracks 0.40 um apart under via2 pads 0.28 um tall; facing stubs of two nets need two tracks between their ends | tracks 0.45 um apart, facing stubs of different nets on tracks two apart; the script's wire check names any two nets whose metal is closer than its spacing |
