@@ -50,8 +50,6 @@ XMKBP KB K VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 
 *** reset switch MR ***
 XMR ANODE G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.62 V gate: ~170 Ohm at ss_hot (665 Ohm for 10 um); drain ~25 fF on ANODE
-CWG G VSS 2f $ wire estimate: driver to MR's gate
-CWAN ANODE VSS 5f $ wire estimate: anode route
 
 *** MRG_LOW = not(RST or G above ~0.5 V) ***
 XMLN1 MRG_LOW G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against the series PMOS: trips with G near 0.5 V
