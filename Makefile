@@ -1,22 +1,44 @@
 # YAMAQ: SPAD active-recharge front end on SKY130.
-# make sim   the whole channel at typical: dead time against VREF, and its PNG
+# make sim    the whole channel at typical: dead time against VREF, and its PNG
 # make blocks the block benches of yamaq_reset, yamaq_holdoff and yamaq_sense at typical
-# make test  builds what is built, runs pytest and signoff on every
-#            configuration in signoff/, then prints signoff/pending
+# make test   builds what is built, runs pytest and signoff on every
+#             configuration in signoff/, then prints signoff/pending
+# The Python packages live in build/venv, made once by the first target that
+# needs them (python3 -m venv, then pip); its bin comes first on PATH for every
+# recipe, so signoff's post scripts ("python3 benches/...") run from it too.
 SHELL := /bin/bash
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DT_LOG := build/signoff/yamaq.sim.deadtime/spec/deadtime/tt/run.log
 
-.PHONY: all build sim blocks test pytest signoff pending clean
+VENV := build/venv
+VENV_STAMP := $(VENV)/made
+PY_PACKAGES := numpy scipy matplotlib pytest
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# nothing is written under HOME: matplotlib's and pip's caches stay in build/
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+
+.PHONY: all venv build sim blocks test pytest signoff pending clean
 
 all: test
 
+# made once; a failed install leaves no stamp, and the next make starts afresh
+$(VENV_STAMP):
+	rm -rf $(VENV)
+	mkdir -p build
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet $(PY_PACKAGES)
+	touch $@
+
+venv: $(VENV_STAMP)
+
 # the only generated inputs so far are the photon lists; they are committed,
 # and the build fails if they differ from their generator
-build:
+build: $(VENV_STAMP)
 	$(PYTHON) benches/photons.py --check
 
 sim: build

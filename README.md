@@ -108,10 +108,21 @@ Dead time against VREF at tt, schematic, from `make sim` (`signoff sim signoff/y
     make sim      # the whole channel at typical: dead time against VREF, docs/deadtime_vs_vref.png
     make blocks   # the block benches of yamaq_reset, yamaq_holdoff, yamaq_sense at typical (outside CI)
     make test     # photon lists checked, pytest, signoff run on every configuration, signoff/pending
-    bash .ci/run  # what CI runs: installs the Python packages in build/venv, then make test
+    bash .ci/run  # what CI runs: checks the tools, then make test
+
+The first of `make sim` and `make test` makes `build/venv` (python3 -m venv;
+pip installs numpy, scipy, matplotlib and pytest) and leaves a stamp,
+`build/venv/made`, so that it is made once; `make clean` removes it with the
+rest of `build/`. Every recipe runs with `build/venv/bin` first on PATH, so
+the benches' `post` scripts run from the venv too, and with pip's and
+matplotlib's caches under `build/`, so nothing is written under HOME. To run
+one bench by hand once the venv is made:
+
+    PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/yamaq.toml burst --corner tt
 
 The project needs the tool `signoff` (the sign-off; `signoff help`), ngspice,
-and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+python3 with its venv module and access to the Python package index, and the
+SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means every failure stands in
 `signoff/pending`, which `make test` prints.
 
