@@ -22,25 +22,34 @@ VDR dr 0 {dre}
 * accumulators live in the plot that exists before the first transient
 .control
 let qmax = 0
+let qiso = 0
 let ok = 1
 save v(anode) v(lat) v(qc)
 tran 10p 300n 0 1n
+* a failed meas keeps the value its vector had: each starts at an impossible
+* -1 (charges and times are never negative here) and is tested below
+let q1 = -1
+let nq = -1
 meas tran q1 find v(qc) at=299n
 meas tran nq when v(lat)=0.5 rise=1
 let qmax = q1
-if nq < 239n or nq > 241n
+let qiso = q1
+if nq < 239n or nq > 241n or q1 < 0
   let ok = 0
+  echo "avalanche: the isolated avalanche at 240 ns is missing (nq $&nq, q1 $&q1)"
 end
-echo "charge_isolated_pc = $&q1"
 alterparam enr = 1
 foreach d 0 0.1 0.2 0.3 0.4 0.5
   alterparam dre = $d
   reset
   tran 10p 300n 0 1n
+  let qa = -1
+  let qb = -1
+  let t2 = -1
   meas tran qa find v(qc) when v(lat)=0.5 rise=2
   meas tran qb find v(qc) when v(lat)=0.5 fall=2
   meas tran t2 when v(lat)=0.5 rise=2
-  if t2 > 241n
+  if t2 > 241n and qa >= 0 and qb >= qa
     let q2 = qb - qa
     echo "avalanche: second photon $d ns after re-arm: charge $&q2 pC"
     if q2 > qmax
@@ -48,12 +57,14 @@ foreach d 0 0.1 0.2 0.3 0.4 0.5
     end
   else
     let ok = 0
+    echo "avalanche: second photon $d ns after re-arm: no second avalanche or no charge (t2 $&t2, qa $&qa, qb $&qb)"
   end
 end
 if ok = 1
+  echo "charge_isolated_pc = $&qiso"
   echo "charge_pc = $&qmax"
 else
-  echo "avalanche: an avalanche is missing; no figure printed"
+  echo "avalanche: a measure failed (see above); no figure printed"
 end
 .endc
 .end

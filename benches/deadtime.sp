@@ -40,6 +40,10 @@ while k < 8
   else
     tran 10p 740n 0 1n
   end
+* a failed meas keeps the value its vector had: each starts at an impossible
+* -1 in this run's plot, and the tests below void the run if one is left there
+  let ton = -1
+  let tre = -1
   meas tran ton when v(lat)=0.5 rise=1
   meas tran tre when v(anode)=0.3 fall=1 from=241n
   if ton > 239n and ton < 241n and tre > ton
@@ -47,11 +51,19 @@ while k < 8
   else
     let ok = 0
     let dts[k] = -1
+    echo "deadtime: point $&k has no onset at 240 ns or no re-arm (ton $&ton, tre $&tre)"
   end
   if k = 7
+    let tmr = -1
+    let tclr = -1
     meas tran tmr when v(xdut.mrg_low)=0.9 fall=1 from=240n
     meas tran tclr when v(lat)=0.5 fall=1
-    let qm = (tmr - tclr)*1e9
+    if tmr > 240n and tclr > ton and ton > 239n
+      let qm = (tmr - tclr)*1e9
+    else
+      let ok = 0
+      echo "deadtime: no MRG_LOW fall or no latch clear at VREF_MAX (tmr $&tmr, tclr $&tclr)"
+    end
   end
   let dtk = dts[k]
   echo "point $&k vref $&vr dt_ns $&dtk"
@@ -73,7 +85,7 @@ if ok = 1
   echo "nonmonotonic = $&nonmono"
   echo "quench_margin_ns = $&qm"
 else
-  echo "deadtime: a point measured no event or no re-arm; no figure printed"
+  echo "deadtime: a measure failed (see above); no figure printed"
 end
 .endc
 .end

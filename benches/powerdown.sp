@@ -23,13 +23,23 @@ let imax = 0
 let ok = 1
 save i(vdd) i(vddh) v(lat) v(pd)
 tran 10p 651n 0 1n
+* a failed meas keeps the value its vector had: each starts impossible (1e30
+* for the averages, -1 for the time) in this run's plot and is tested below
+let ia = 1e30
+let ib = 1e30
+let nev = -1
 meas tran ia avg i(vdd) from=551n to=651n
 meas tran ib avg i(vddh) from=551n to=651n
 meas tran nev when v(lat)=0.5 rise=3
 let i1 = (abs(ia) + abs(ib))*1e6
 let imax = i1
+if ia > 1e29 or ib > 1e29
+  let ok = 0
+  echo "powerdown: a supply average failed in the run from activity"
+end
 if nev < 49n
   let ok = 0
+  echo "powerdown: the third photon before power-down has no avalanche (nev $&nev)"
 end
 echo "powerdown: from activity: $&i1 uA"
 alterparam pdrel = 1
@@ -37,8 +47,14 @@ foreach v 0 0.9 1.8
   alterparam rampic = $v
   reset
   tran 10p 651n 0 1n
+  let ia = 1e30
+  let ib = 1e30
   meas tran ia avg i(vdd) from=551n to=651n
   meas tran ib avg i(vddh) from=551n to=651n
+  if ia > 1e29 or ib > 1e29
+    let ok = 0
+    echo "powerdown: a supply average failed with the ramp node started at $v V"
+  end
   let i2 = (abs(ia) + abs(ib))*1e6
   echo "powerdown: ramp node started at $v V: $&i2 uA"
   if i2 > imax
@@ -48,7 +64,7 @@ end
 if ok = 1
   echo "i_ua = $&imax"
 else
-  echo "powerdown: the activity before power-down is missing; no figure printed"
+  echo "powerdown: a measure failed (see above); no figure printed"
 end
 .endc
 .end

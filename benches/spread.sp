@@ -16,13 +16,16 @@ VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .control
 save v(anode) v(lat)
 tran 10p 740n 0 1n
+* a failed meas keeps the value its vector had: both start at an impossible -1
+let ton = -1
+let tre = -1
 meas tran ton when v(lat)=0.5 rise=1
 meas tran tre when v(anode)=0.3 fall=1 from=241n
 if ton > 239n and ton < 241n and tre > ton
   let dt = (tre - ton)*1e9
   echo "dt_ns = $&dt"
 else
-  echo "spread: no event or no re-arm; no figure printed"
+  echo "spread: no onset at 240 ns or no re-arm (ton $&ton, tre $&tre); no figure printed"
 end
 .endc
 .end

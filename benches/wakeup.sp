@@ -36,13 +36,20 @@ while n < 9
   alterparam vref = $&mid
   reset
   tran 10p 340n 0 1n
-* a failed meas keeps the value set here, which the test below rejects
-  let ton = 0
-  let tre = 0
+* a failed meas keeps the value its vector had: both start at an impossible
+* -1 in this step's plot. No onset at 240 ns voids the run; no re-arm within
+* the step's transient (tre left at -1) counts as longer than 20 ns
+  let ton = -1
+  let tre = -1
   meas tran ton when v(lat)=0.5 rise=1
   meas tran tre when v(anode)=0.3 fall=1 from=241n
   let dt = (tre - ton)*1e9
-  if ton < 239n or ton > 241n or tre < ton
+  if ton < 239n or ton > 241n
+    let ok = 0
+    let dt = 1000
+    echo "wakeup: bisection vref $&mid has no onset at 240 ns (ton $&ton)"
+  end
+  if tre < ton
     let dt = 1000
   end
   echo "wakeup: bisection vref $&mid dead time $&dt ns"
@@ -59,17 +66,20 @@ if v20 > vmax - 0.01 or v20 < vmin + 0.01
   echo "wakeup: the 20 ns setting is not inside the declared range"
   let ok = 0
 end
-alterparam vref = $&v20
-alterparam tstart = 0
-alterparam pdrel = 20n
-alterparam enl = 1
-reset
-tran 10p 430n 0 1n
-set wr_singlescale
-set wr_vecnames
-wrdata wakeup.txt v(lat) v(anode) v(pd)
-if ok = 0
-  echo "wakeup: no figure"
+* the final run writes wakeup.txt only if the search held; without it
+* benches/measure.py fails and prints no figure
+if ok = 1
+  alterparam vref = $&v20
+  alterparam tstart = 0
+  alterparam pdrel = 20n
+  alterparam enl = 1
+  reset
+  tran 10p 430n 0 1n
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wakeup.txt v(lat) v(anode) v(pd)
+else
+  echo "wakeup: the search failed (see above); no waveform written, no figure"
 end
 .endc
 .end
