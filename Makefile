@@ -1,6 +1,6 @@
 # YAMAQ: SPAD active-recharge front end on SKY130.
 # make sim    the whole channel at typical: dead time against VREF, and its PNG
-# make blocks the block benches of yamaq_reset, yamaq_holdoff and yamaq_sense at typical
+# make blocks the block bench of yamaq_sense (the Schmitt's DC thresholds) at typical
 # make test   builds what is built, runs pytest and signoff on every
 #             configuration in signoff/, then prints signoff/pending
 # The Python packages live in build/venv, made once by the first target that
@@ -46,10 +46,9 @@ sim: build
 	$(PYTHON) benches/plot_deadtime.py $(DT_LOG) docs/deadtime_vs_vref.png \
 	  "dead time vs VREF, tt, schematic (make sim)"
 
-# block benches at typical, outside CI (benches/blocks/run.sh)
+# the one block bench, at typical, outside CI (benches/blocks/run.sh): the
+# Schmitt's DC thresholds, which no channel bench reads directly
 blocks:
-	bash benches/blocks/run.sh yamaq_reset
-	bash benches/blocks/run.sh yamaq_holdoff
 	bash benches/blocks/run.sh yamaq_sense
 
 pytest: build

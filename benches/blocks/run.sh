@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Runs one block bench at typical with ngspice, outside signoff and CI:
-#   bash benches/blocks/run.sh yamaq_reset     (bench benches/blocks/yamaq_reset_tb.sp)
+#   bash benches/blocks/run.sh yamaq_sense     (bench benches/blocks/yamaq_sense_tb.sp)
 # Builds build/blocks/CELL/run.sp from the bench's title, the kit's tt models
 # (sky130.lib.spice, tt), .temp 27, .param vdd=1.8 vddh=5.0, the cell
 # cells/CELL.spice and the rest of the bench without its own .include of the

@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met on the way to the first cut: what failed, its cause, its fix.
-Figures are from block benches (`benches/blocks/`) or channel decks run with
+Figures are from block benches (`benches/blocks/`; those of yamaq_reset and
+yamaq_holdoff were removed after the first cut) or channel decks run with
 ngspice at the corner named, schematic netlists.
 
 | # | block | what failed | cause | fix |
