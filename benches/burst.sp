@@ -1,10 +1,13 @@
 YAMAQ burst bench: 200 photons 5 ns apart at VREF_MAX
 * Whole channel with the divider; PD = 1 until 5 ns, arming at VREF_MAX,
-* photons from 30 ns every 5 ns (tests/cases/burst_photons.inc). The
-* divider's edges are counted against the avalanches and the count rebuilt
-* from OUT and RES (N = 3 E + r) by benches/measure.py; errors is missed plus
-* extra EVT rises and divider edges, plus a wrong rebuilt count, lock-ups,
-* SENSE overstress and short EVT pulses.
+* 200 photons every 5 ns from 250 ns to 1245 ns, once the bias has settled
+* from the release (tests/cases/burst_photons.inc); the run ends 20 ns after
+* the last. benches/measure.py counts the avalanches against the photon list
+* (tests/cases/burst_photons.txt: each listed photon must start an avalanche
+* within 0.3 ns), the EVT rises and the divider's edges against the
+* avalanches, and rebuilds the count from OUT and RES (N = 3 E + r); errors
+* is the missed photons, missed plus extra EVT rises and divider edges, a
+* wrong rebuilt count, lock-ups, SENSE overstress and short EVT pulses.
 .include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
@@ -18,7 +21,7 @@ VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 * the largest step is 0.2 ns, as in the function bench
 .control
 save v(lat) v(xdut.evt) v(res0) v(res1) v(out) v(pd) v(xdut.xfe.sense) v(anode)
-tran 10p 1045n 0 0.2n
+tran 10p 1265n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata burst.txt v(lat) v(xdut.evt) v(res0) v(res1) v(out) v(pd) v(xdut.xfe.sense) v(anode)

@@ -8,7 +8,10 @@ module reads them and prints the figures as `name = number`. It is called as
     python3 benches/measure.py function|burst|wakeup  [FILE]
 
 where FILE defaults to $SIGNOFF_DIR/NAME.txt. Any missing column, unparsed
-line or failed measurement exits non-zero and prints no figure.
+line or failed measurement exits non-zero and prints no figure. The burst
+measurement also reads its photon list, tests/cases/burst_photons.txt (from
+benches/photons.py), and counts every listed photon that starts no avalanche;
+a missing or garbled list fails it the same way.
 
 Definitions (architecture, "Macro pins" and "Operation"):
 - an avalanche is a rise of the bench SPAD's latch LAT through 0.5 V;
@@ -19,18 +22,29 @@ Definitions (architecture, "Macro pins" and "Operation"):
   window, r = (Q1 xor Q3) + (Q2 xor Q3) read just before the window ends
   (OUT = Q3, RES1 = Q2, RES0 = Q1);
 - dead time is from an avalanche's onset to the anode's next fall through
-  0.3 V (10 % of the 3 V excess bias).
+  0.3 V (10 % of the 3 V excess bias);
+- a listed photon starts an avalanche if an onset follows it within
+  PHOTON_WINDOW_NS (the bench SPAD sets in a few ps once the photon pulse
+  is up).
 """
 import os
+import pathlib
 import sys
 
 import numpy as np
+
+import photons
 
 EDGE_NS = 1.5        # a divider flip-flop must change within this of its EVT rise
 LOCK_NS = 5.0        # an avalanche latch on for longer than this is a lock-up
 EVT_LOW_MIN_NS = 0.6
 EVT_HIGH_MIN_NS = 0.4
 READ_GUARD_NS = 0.05  # the count is read this long before PD rises
+PHOTON_WINDOW_NS = 0.3   # a listed photon's avalanche must start within this after it
+PHOTON_LEAD_NS = 0.02    # an onset this much before its photon still counts: the
+                         # waveform is saved at up to 0.2 ns steps and read linearly
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BURST_PHOTONS = ROOT / "tests" / "cases" / "burst_photons.txt"
 
 
 class MeasureError(Exception):
@@ -147,9 +161,38 @@ def pulse_widths(rises, falls, start, end):
     return np.array(lows), np.array(highs)
 
 
-def channel_errors(d, vdd):
+def read_photons(path):
+    """Arrival times (ns) of a photon list NAME.txt; MeasureError if it is
+    missing, garbled, empty or not rising."""
+    try:
+        return np.array(photons.read_list(path), float)
+    except (OSError, ValueError) as e:
+        raise MeasureError(f"photon list: {e}") from None
+
+
+def missed_photons(onsets_ns, photons_ns, window_ns=PHOTON_WINDOW_NS, lead_ns=PHOTON_LEAD_NS):
+    """Listed photons that start no avalanche: no onset from lead_ns before
+    the photon to window_ns after it."""
+    onsets = np.sort(np.asarray(onsets_ns, float))
+    n = 0
+    for p in np.asarray(photons_ns, float):
+        lo = np.searchsorted(onsets, p - lead_ns, side="left")
+        hi = np.searchsorted(onsets, p + window_ns, side="right")
+        if hi <= lo:
+            n += 1
+    return n
+
+
+INFO_KEYS = ("photons", "avalanches")   # census entries that are not errors
+
+
+def channel_errors(d, vdd, photons_ns=None):
     """Error census of a channel run. `d` holds t (s) and lat, evt, q1, q2,
-    q3, pd, sense, anode; returns a dict of counts (errors = their sum)."""
+    q3, pd, sense, anode; returns a dict of counts (errors = their sum).
+    With photons_ns (the listed arrivals, ns) every listed photon that starts
+    no avalanche is an error too (missed_photons); without it, as in the
+    function bench, where photons in dead time are part of the test, none is
+    counted."""
     t = d["t"] * 1e9
     th = vdd / 2
     wins = windows(t, d["pd"], th)
@@ -203,7 +246,10 @@ def channel_errors(d, vdd):
         c["lockup"] += 1
     r, _ = crossings(t, d["sense"], vdd + 0.1)
     c["overstress"] += len(r) + int(d["sense"][0] > vdd + 0.1)
-    c["errors"] = sum(v for k, v in c.items() if k != "avalanches")
+    if photons_ns is not None:
+        c["photons"] = len(photons_ns)
+        c["missed_photons"] = missed_photons(onsets, photons_ns)
+    c["errors"] = sum(v for k, v in c.items() if k not in INFO_KEYS)
     return c
 
 
@@ -271,7 +317,8 @@ def main(argv):
     try:
         vdd = _vdd()
         if what in ("function", "burst"):
-            c = channel_errors(load(path, CHANNEL_COLUMNS), vdd)
+            listed = read_photons(BURST_PHOTONS) if what == "burst" else None
+            c = channel_errors(load(path, CHANNEL_COLUMNS), vdd, listed)
             print(f"{what}: " + ", ".join(f"{k} {v}" for k, v in c.items()))
             print(f"errors = {c['errors']}")
         else:

@@ -34,8 +34,10 @@ def function_list():
 
 
 def burst_list():
-    """Burst bench: 200 photons 5 ns apart from 30 ns."""
-    return [30.0 + 5.0 * k for k in range(200)]
+    """Burst bench: 200 photons 5 ns apart from 250 ns. PD is released at
+    5 ns and the bias settles in 100-200 ns at ss_cold, so every photon comes
+    after the channel has woken, and each must start an avalanche."""
+    return [250.0 + 5.0 * k for k in range(200)]
 
 
 def power_list():

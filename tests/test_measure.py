@@ -202,3 +202,88 @@ def test_dead_times_ends_at_next_onset_or_requenched_fall():
     assert dts[0][1] == pytest.approx(20.0, abs=0.02)
     assert dts[1][1] == pytest.approx(20.05, abs=0.02)   # ended by the next onset
     assert dts[2][1] == pytest.approx(19.95, abs=0.03)
+
+
+# ---- photon census of the burst bench (missed_photons) ----------------------
+
+BURST = [20.0 + 5 * k for k in range(7)]
+SET_NS = 0.03   # the bench SPAD's latch crosses 0.5 this long after its photon
+
+
+def test_photon_census_all_present():
+    d = ideal_channel([p + SET_NS for p in BURST])
+    c = m.channel_errors(d, VDD, BURST)
+    assert c["photons"] == 7 and c["avalanches"] == 7
+    assert c["missed_photons"] == 0
+    assert c["errors"] == 0
+
+
+def test_photon_census_one_listed_photon_without_onset():
+    # the channel behaves for the avalanches it sees, but the fourth listed
+    # photon starts none: exactly one error, and only from the census
+    seen = [p + SET_NS for k, p in enumerate(BURST) if k != 3]
+    c = m.channel_errors(ideal_channel(seen), VDD, BURST)
+    assert c["avalanches"] == 6
+    assert c["missed_photons"] == 1
+    assert c["errors"] == 1
+    # without the list (the function bench) the same run shows no error
+    c = m.channel_errors(ideal_channel(seen), VDD)
+    assert "missed_photons" not in c
+    assert c["errors"] == 0
+
+
+def test_photon_census_late_onset_is_missed():
+    assert m.missed_photons([10.0 + SET_NS, 20.0 + m.PHOTON_WINDOW_NS + 0.05], [10.0, 20.0]) == 1
+    assert m.missed_photons([10.0 - m.PHOTON_LEAD_NS / 2, 20.1], [10.0, 20.0]) == 0
+    # one onset cannot stand for two photons far apart, nor a photon past the run
+    assert m.missed_photons([10.03], [10.0, 15.0, 99.0]) == 2
+
+
+def test_photon_list_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_photons(tmp_path / "missing.txt")
+    p = tmp_path / "l.txt"
+    for text in ("# list\n250.0\nabc\n", "260.0\n250.0\n", "# only a comment\n"):
+        p.write_text(text)
+        with pytest.raises(m.MeasureError):
+            m.read_photons(p)
+    p.write_text("# list\n250.0\n255.0\n")
+    assert list(m.read_photons(p)) == [250.0, 255.0]
+
+
+def _write_wrdata(path, d):
+    names = ["time"] + list(m.CHANNEL_COLUMNS.values())
+    cols = [d["t"]] + [d[k] for k in m.CHANNEL_COLUMNS]
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*cols):
+            f.write(" ".join(f"{v:.6e}" for v in row) + "\n")
+
+
+def test_main_burst_counts_photons_and_fails_on_bad_list(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    wave = tmp_path / "burst.txt"
+    seen = [p + SET_NS for k, p in enumerate(BURST) if k != 3]
+    _write_wrdata(wave, ideal_channel(seen))
+    lst = tmp_path / "burst_photons.txt"
+    lst.write_text("".join(f"{p:.3f}\n" for p in BURST))
+    monkeypatch.setattr(m, "BURST_PHOTONS", lst)
+    assert m.main(["measure.py", "burst", str(wave)]) == 0
+    out = capsys.readouterr().out
+    assert "missed_photons 1" in out and "errors = 1" in out
+    # the function measurement reads no list and counts no photon
+    assert m.main(["measure.py", "function", str(wave)]) == 0
+    out = capsys.readouterr().out
+    assert "missed_photons" not in out and "errors = 0" in out
+    # a garbled or missing list prints no figure
+    lst.write_text("250.0\nnot a time\n")
+    assert m.main(["measure.py", "burst", str(wave)]) == 1
+    assert "errors =" not in capsys.readouterr().out
+    monkeypatch.setattr(m, "BURST_PHOTONS", tmp_path / "none.txt")
+    assert m.main(["measure.py", "burst", str(wave)]) == 1
+    assert "errors =" not in capsys.readouterr().out
+
+
+def test_burst_list_is_the_committed_one():
+    listed = m.read_photons(m.BURST_PHOTONS)
+    assert len(listed) == 200 and listed[0] == 250.0

@@ -11,7 +11,7 @@ import photons as p  # noqa: E402
 def test_burst_list_known_answer():
     t = p.burst_list()
     assert len(t) == 200
-    assert t[0] == 30.0 and t[1] - t[0] == 5.0 and t[-1] == 30.0 + 5.0 * 199
+    assert t[0] == 250.0 and t[1] - t[0] == 5.0 and t[-1] == 250.0 + 5.0 * 199
 
 
 def test_poisson_rate_and_seed():
