@@ -62,8 +62,10 @@ PD (raising PD resets the divider).
 ## Results
 
 The table below is signoff's `spec/table.md`, copied unchanged from the run
-`signoff run signoff/yamaq.toml` of `bash .ci/run` on a clean clone
-(2026-12-23, verdict SIGNOFF OPEN). Every figure is from **schematic** netlists
+`signoff run signoff/yamaq.toml` of `make test` on a clean clone with an
+empty HOME (2026-12-24). That run ended SIGNOFF FAIL: the burst row, which
+fails at ss_cold and ss_hot since the burst bench counts listed photons that
+start no avalanche, was put in `signoff/pending` after it. Every figure is from **schematic** netlists
 (first-cut transistors, estimated wire loads, the divider's kit cells as
 transistors); no layout is drawn yet, so rows that the specification judges
 extracted are shown on the schematic. Rows not met stand in `signoff/pending`.
@@ -78,7 +80,7 @@ extracted are shown on the schematic. Rows not met stand in `signoff/pending`.
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.013346 |  | tt, sigma/mean of 30 samples | 0.013346 | 0.013346 | met on the schematic |
 | charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 4.0815 | pC | ss_hot | 2.0659 | 4.0815 | missed on the schematic |
-| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 50 |  | ss_hot | 0 | 50 | missed on the schematic |
 | PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 70.747 | ns | ss_cold | 25.775 | 70.747 | met on the schematic |
 | power-down current from both rails together, taken from a transient | at most 2 | 1.4877 | uA | ff_hot temp=105 | 0.039656 | 1.4877 | met on the schematic |
 | supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.50477 | mW | tt | 0.50477 | 0.50477 | met on the schematic |

@@ -31,4 +31,4 @@ ngspice at the corner named, schematic netlists.
 | 22 | benches/measure.py | at ss_cold an EVT rise that came 15 ns after its avalanche (VCAS still settling) counted as one missed and one extra edge | a fixed 3 ns matching window | each avalanche owns the interval to the next onset and must see exactly one EVT rise there |
 | 23 | benches/measure.py, benches/spad.inc | at the 20 ns setting some events showed a 40 ns or a 0 ns dead time (wakeup bench, ff_cold, ff_hot, ss_hot) | a photon right at re-arm starts an avalanche within a few ps of the anode's dip under 0.3 V, which the saved waveform does not resolve, so the measured dead time ran on to the next reset; a dip during reset could also end a dead time at once | a dead time ends at the anode's fall through 0.3 V after it was quenched above 1.5 V, or at the next onset if earlier (an onset proves the re-arm); in the bench SPAD the set hysteresis now starts only once the latch is past 0.2, so no set can begin above the 90 % line |
 | 24 | benches | a measure that fails in a deck's loop or accumulation could leave a figure standing on another run's value (design review: deadtime reads ton and tre once per VREF point) | ngspice leaves a vector as it was when its `meas` fails, and the decks tested only some of their measures | every measured vector of every deck (deadtime, spread, avalanche, powerdown, power, wakeup) is set to an impossible value (-1 for times and charges, 1e30 for averages and levels) in the run's own plot before its `meas` and tested after; one left there voids the run, which prints why and no figure. A copy of deadtime.sp with the photon of one point removed prints `point 3 has no onset at 240 ns or no re-arm (ton -1, tre -1)` and no min_ns or max_ns |
-| 25 | benches/measure.py, benches/burst.sp | at ss_cold only 146 of the 200 listed photons avalanched, and burst still printed errors = 0 (design review) | the census matched EVT rises against avalanches but never avalanches against the listed photons; and the burst began at 30 ns, while the bias was still settling from the PD release at 5 ns (100-200 ns at ss_cold) | the burst measurement reads tests/cases/burst_photons.txt and counts each listed photon with no latch rise within 0.3 ns as an error (missed_photons); the function bench counts none, as its photons may fall in dead time; the burst starts at 250 ns and the run lasts 1265 ns. At tt: 200 photons, 200 avalanches, missed_photons 0, errors 0; the ss corners have not been run since |
+| 25 | benches/measure.py, benches/burst.sp | at ss_cold only 146 of the 200 listed photons avalanched, and burst still printed errors = 0 (design review) | the census matched EVT rises against avalanches but never avalanches against the listed photons; and the burst began at 30 ns, while the bias was still settling from the PD release at 5 ns (100-200 ns at ss_cold) | the burst measurement reads tests/cases/burst_photons.txt and counts each listed photon with no latch rise within 0.3 ns as an error (missed_photons); the function bench counts none, as its photons may fall in dead time; the burst starts at 250 ns and the run lasts 1265 ns. At tt and both ff corners: 200 photons, 200 avalanches, errors 0. At ss_cold and ss_hot 150 avalanche (missed_photons 50, errors 50): in the train the dead time at VREF_MAX grows from 4.4 to 5.8 ns, past the 5 ns spacing, and every fourth photon finds the anode still held near 2.9 V; open, in signoff/pending |
