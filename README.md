@@ -62,8 +62,10 @@ PD (raising PD resets the divider).
 ## Results
 
 The table below is signoff's `spec/table.md`, copied unchanged from the run
-`signoff run signoff/yamaq.toml` of `bash .ci/run` on a clean clone
-(2026-12-23, verdict SIGNOFF OPEN). Every figure is from **schematic** netlists
+`signoff run signoff/yamaq.toml` of `make test` on a clean clone with an
+empty HOME (2026-12-24). That run ended SIGNOFF FAIL: the burst row, which
+fails at ss_cold and ss_hot since the burst bench counts listed photons that
+start no avalanche, was put in `signoff/pending` after it. Every figure is from **schematic** netlists
 (first-cut transistors, estimated wire loads, the divider's kit cells as
 transistors); no layout is drawn yet, so rows that the specification judges
 extracted are shown on the schematic. Rows not met stand in `signoff/pending`.
@@ -78,7 +80,7 @@ extracted are shown on the schematic. Rows not met stand in `signoff/pending`.
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.013346 |  | tt, sigma/mean of 30 samples | 0.013346 | 0.013346 | met on the schematic |
 | charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 4.0815 | pC | ss_hot | 2.0659 | 4.0815 | missed on the schematic |
-| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 50 |  | ss_hot | 0 | 50 | missed on the schematic |
 | PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 70.747 | ns | ss_cold | 25.775 | 70.747 | met on the schematic |
 | power-down current from both rails together, taken from a transient | at most 2 | 1.4877 | uA | ff_hot temp=105 | 0.039656 | 1.4877 | met on the schematic |
 | supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.50477 | mW | tt | 0.50477 | 0.50477 | met on the schematic |
@@ -130,14 +132,25 @@ with P5 over MC; the anode route is 0.26 to 0.33 um wide and about 10 um long
 ## Commands
 
     make sim      # the whole channel at typical: dead time against VREF, docs/deadtime_vs_vref.png
-    make blocks   # the block benches of yamaq_reset, yamaq_holdoff, yamaq_sense at typical (outside CI)
+    make blocks   # the block bench of yamaq_sense (Schmitt DC thresholds) at typical (outside CI)
     make layout   # the front end's GDS, build/layout/yamaq_fe.gds (Magic, layout/fe.tcl)
     make layout-png  # docs/yamaq_fe_layout.png from that GDS (KLayout, layout/png.py)
     make test     # photon lists checked, pytest, signoff run on every configuration, signoff/pending
-    bash .ci/run  # what CI runs: installs the Python packages in build/venv, then make test
+    bash .ci/run  # what CI runs: checks the tools, then make test
+
+The first of `make sim` and `make test` makes `build/venv` (python3 -m venv;
+pip installs numpy, scipy, matplotlib and pytest) and leaves a stamp,
+`build/venv/made`, so that it is made once; `make clean` removes it with the
+rest of `build/`. Every recipe runs with `build/venv/bin` first on PATH, so
+the benches' `post` scripts run from the venv too, and with pip's and
+matplotlib's caches under `build/`, so nothing is written under HOME. To run
+one bench by hand once the venv is made:
+
+    PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/yamaq.toml burst --corner tt
 
 The project needs the tool `signoff` (the sign-off; `signoff help`), ngspice,
-Magic, the SKY130 kit under `$PDK_ROOT`, and for the picture a Python with the
+Magic, python3 with its venv module and access to the Python package index,
+the SKY130 kit under `$PDK_ROOT`, and for the picture a Python with the
 klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means every failure stands in
 `signoff/pending`, which `make test` prints.
@@ -147,13 +160,9 @@ klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
 | path | what |
 |---|---|
 | cells/ | the leaves yamaq_quench, yamaq_sense, yamaq_holdoff, yamaq_reset, yamaq_bias, yamaq_div3; the levels yamaq_fe, yamaq |
-| benches/ | channel benches (function, deadtime, spread, avalanche, burst, wakeup, powerdown, power, breakdown, overstress), the front-end bench (fe), the bench SPAD (spad.inc), the common drive (drive.inc), the re-arm-relative photon source (rearm.inc), the VREF settings (vref.inc), the photon-list generator (photons.py), the waveform measurements (measure.py), the overstress post script (overstress.py: terminal-pair voltages of every MOS from the netlist as simulated), the plot (plot_deadtime.py) |
-| benches/blocks/ | block benches of yamaq_reset, yamaq_holdoff and yamaq_sense, run outside CI by `make blocks` (benches/blocks/run.sh) |
-| tests/ | pytest of the measurements, the generator and the overstress script; tests/cases/ the photon lists (generated by benches/photons.py) |
-| layout/ | fe.tcl (the front end's layout, Magic), png.py (its picture, KLayout) |
-| signoff/ | yamaq.limits.toml (the lock's equal copy), yamaq.toml, yamaq_fe.toml (the drawn front end), pending |
-| docs/ | review.md (review findings and what shows them fixed), failures.md (design failures: cause and fix), deadtime_vs_vref.png (`make sim`: dead time against VREF at tt, schematic), yamaq_fe_layout.png (`make layout-png`) |
-| doc/design_review.rst | the second review's cases that held for the plan |
+    make blocks   # the block bench of yamaq_sense (Schmitt DC thresholds) at typical (outside CI)
+    make layout   # the front end's GDS, build/layout/yamaq_fe.gds (Magic, layout/fe.tcl)
+    make layout-png  # docs/yamaq_fe_layout.png from that GDS (KLayout, layout/png.py)
 
 Not simulated and not claimed: afterpulsing, timing jitter, device noise
 (ngspice's devices are silent in transient). Not built yet: the drawn front

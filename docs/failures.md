@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met on the way to the first cut: what failed, its cause, its fix.
-Figures are from block benches (`benches/blocks/`) or channel decks run with
+Figures are from block benches (`benches/blocks/`; those of yamaq_reset and
+yamaq_holdoff were removed after the first cut) or channel decks run with
 ngspice at the corner named, schematic netlists.
 
 | # | block | what failed | cause | fix |
@@ -37,3 +38,5 @@ ngspice at the corner named, schematic netlists.
 | 29 | yamaq_fe layout | m2 spacing errors between via2 pads on neighbouring tracks, m1 spacing between a gate stub from below and one from above in one column | tracks 0.40 um apart under via2 pads 0.28 um tall; facing stubs of two nets need two tracks between their ends | tracks 0.45 um apart, facing stubs of different nets on tracks two apart; the script's wire check names any two nets whose metal is closer than its spacing |
 | 30 | yamaq_quench | NT, the node between MTC and MT, reached 6.0 V at ff_cold and 8.4 V at ff_hot about 4 ns after PD release, across 1.8 V devices, and held it over 0.1 ns (overstress bench) | not established; suspected: ngspice's quasi-static charge partition puts part of the channel charge of the long MT (0.42/16 um) onto a ~1 fF node as VBQ rises, and MTC (gate at VDD, SENSE pinned at VDD) cannot drain it | open: pending (overstress_stack_node and the lv rows) |
 | 31 | yamaq_reset, yamaq_bias | the 5 V level shifters' PMOS saw 6.11 V gate-source at ff_cold and 5.98 V at ff_hot against 5.5 V (overstress bench; 5.95 and 5.86 V held over 0.1 ns) | their cross-coupled nodes undershoot 0.45-0.6 V below VSS on the shifter edges while the PMOS sources sit at VDDH 5.5 V; why they undershoot so far is not established | open: pending (overstress_hv rows) |
+| 32 | benches | a measure that fails in a deck's loop or accumulation could leave a figure standing on another run's value (design review: deadtime reads ton and tre once per VREF point) | ngspice leaves a vector as it was when its `meas` fails, and the decks tested only some of their measures | every measured vector of every deck (deadtime, spread, avalanche, powerdown, power, wakeup) is set to an impossible value (-1 for times and charges, 1e30 for averages and levels) in the run's own plot before its `meas` and tested after; one left there voids the run, which prints why and no figure. A copy of deadtime.sp with the photon of one point removed prints `point 3 has no onset at 240 ns or no re-arm (ton -1, tre -1)` and no min_ns or max_ns |
+| 33 | benches/measure.py, benches/burst.sp | at ss_cold only 146 of the 200 listed photons avalanched, and burst still printed errors = 0 (design review) | the census matched EVT rises against avalanches but never avalanches against the listed photons; and the burst began at 30 ns, while the bias was still settling from the PD release at 5 ns (100-200 ns at ss_cold) | the burst measurement reads tests/cases/burst_photons.txt and counts each listed photon with no latch rise within 0.3 ns as an error (missed_photons); the function bench counts none, as its photons may fall in dead time; the burst starts at 250 ns and the run lasts 1265 ns. At tt and both ff corners: 200 photons, 200 avalanches, errors 0. At ss_cold and ss_hot 150 avalanche (missed_photons 50, errors 50): in the train the dead time at VREF_MAX grows from 4.4 to 5.8 ns, past the 5 ns spacing, and every fourth photon finds the anode still held near 2.9 V; open, in signoff/pending |
