@@ -40,3 +40,7 @@ ngspice at the corner named, schematic netlists.
 | 31 | yamaq_reset, yamaq_bias | the 5 V level shifters' PMOS saw 6.11 V gate-source at ff_cold and 5.98 V at ff_hot against 5.5 V (overstress bench; 5.95 and 5.86 V held over 0.1 ns) | their cross-coupled nodes undershoot 0.45-0.6 V below VSS on the shifter edges while the PMOS sources sit at VDDH 5.5 V; why they undershoot so far is not established | open: pending (overstress_hv rows) |
 | 32 | benches | a measure that fails in a deck's loop or accumulation could leave a figure standing on another run's value (design review: deadtime reads ton and tre once per VREF point) | ngspice leaves a vector as it was when its `meas` fails, and the decks tested only some of their measures | every measured vector of every deck (deadtime, spread, avalanche, powerdown, power, wakeup) is set to an impossible value (-1 for times and charges, 1e30 for averages and levels) in the run's own plot before its `meas` and tested after; one left there voids the run, which prints why and no figure. A copy of deadtime.sp with the photon of one point removed prints `point 3 has no onset at 240 ns or no re-arm (ton -1, tre -1)` and no min_ns or max_ns |
 | 33 | benches/measure.py, benches/burst.sp | at ss_cold only 146 of the 200 listed photons avalanched, and burst still printed errors = 0 (design review) | the census matched EVT rises against avalanches but never avalanches against the listed photons; and the burst began at 30 ns, while the bias was still settling from the PD release at 5 ns (100-200 ns at ss_cold) | the burst measurement reads tests/cases/burst_photons.txt and counts each listed photon with no latch rise within 0.3 ns as an error (missed_photons); the function bench counts none, as its photons may fall in dead time; the burst starts at 250 ns and the run lasts 1265 ns. At tt and both ff corners: 200 photons, 200 avalanches, errors 0. At ss_cold and ss_hot 150 avalanche (missed_photons 50, errors 50): in the train the dead time at VREF_MAX grows from 4.4 to 5.8 ns, past the 5 ns spacing, and every fourth photon finds the anode still held near 2.9 V; open, in signoff/pending |
+| 34 | yamaq_holdoff | dead time at VREF_MAX 4.44 ns at ss_cold against 4.0 (first cut; design review C1) | the unstarved floor and the starved ramp ran in series (1.21 + 1.73 ns at ss_cold), although the floor alone guards the quench | the ramp starts with the floor (GO) and the restore Schmitt's top PMOS is the floor's detector (FDB), so DLY rises when both are over: evt_dly_ns 1.16 ns at tt, 1.78 at ss_cold (breakdown bench, schematic). With the reset below: dead time 2.16 ns at tt, 3.19 at ss_cold |
+| 35 | yamaq_reset | attempt 1 at C2 (MR off within ~0.15 ns of re-arm): a fast 5 V switch MRS in series under the level-shifted MR, opened by a 1.8 V gate on SCH; the anode ended at -0.3 V after each reset and took ~15 ns to come back (breakdown bench, tt) | with MRS open first, MR's own channel charge (~60 fC at a 4.5 V gate) went into the floating anode when MR's gate fell afterwards; the Schmitt's falling edge also took 0.3 ns | dropped: MR itself is now a wide g5v0d10v5 device with a 1.8 V gate swing, driven straight from 1.8 V logic (no level shifter on the reset path), so its turn-off is one 1.8 V edge and its channel charge is small |
+| 36 | yamaq_reset | attempt 2: G = RST and SENSE high; a photon at re-arm gave 1.65 pC, and MR switched on and off twice in one reset (avalanche bench, tt) | the second avalanche lifted SENSE again while RST was still high, so G turned MR back on into it | a latch K, cleared by SENSE low while RST is high, keeps MR off to the end of the reset |
+| 37 | yamaq_reset | attempts 3 to 5 at a faster turn-off: a tapered inverter chain on SENSE, a common-gate NMOS trip, a skewed first stage; the charge got worse at ss (1.5-3.0 pC at ss_cold) | at ss_cold a standard-Vt PMOS with its gate on SENSE has almost no overdrive until SENSE is below ~0.5 V, so every inverting stage on SENSE started late, and three stages cost ~0.25 ns there | kept the two-stage path (GB = NAND3 of RST, K and SENSE, then G) with a wide low-Vt PMOS on SENSE that trips near 1 V: off_ns 0.07-0.15 ns over the five corners; charge with a second photon 0 and 0.05 ns after re-arm 0.98-1.07 pC (breakdown bench and a two-point avalanche deck, schematic) |
