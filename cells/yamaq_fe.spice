@@ -2,7 +2,7 @@
 * reset switch and power-down clamp). A level above the leaves; decks .include it.
 * Ports: ANODE RST PD HOLD VBQ VCAS SCH MRG_LOW VDD VDDH VSS
 .subckt yamaq_fe ANODE RST PD HOLD VBQ VCAS SCH MRG_LOW VDD VDDH VSS
-XQ ANODE SENSE HOLD PD VBQ VCAS VDD VSS yamaq_quench
+XQ ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS yamaq_quench
 XS SENSE SCH VDD VSS yamaq_sense
 XR RST SENSE PD ANODE MRG_LOW VDD VDDH VSS yamaq_reset
 .ends yamaq_fe

@@ -3,11 +3,10 @@
 * swing (0..3 V, VDDH in power-down) down to the 1.8 V sense node SENSE.
 * ML, a small nfet_01v8 sink mirrored from VBQ, holds SENSE and, through MC,
 * ANODE at 0 V while idle; HOLD = 1 opens its series switch so that the anode
-* floats near the excess bias during hold-off; only the ~0.25 uA trickle MT
-* stays on, which holds SENSE below VDD and drains the anode negligibly.
-* In power-down (PD = 1) a pfet_01v8 pins SENSE to VDD.
-* Ports: ANODE SENSE HOLD PD VBQ VCAS VDD VSS
-.subckt yamaq_quench ANODE SENSE HOLD PD VBQ VCAS VDD VSS
+* floats near the excess bias during hold-off. A pfet_01v8 pins SENSE to VDD
+* while the anode is up (SCH high) and not being reset, and in power-down.
+* Ports: ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS
+.subckt yamaq_quench ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS
 * MC: L 0.5 um is the g5v0d10v5 minimum; W 4 um lets SENSE follow the
 * anode's 10 V/ns onset slope into ~15 fF and cross VT+ within ~0.15 ns of
 * onset, for ~8 fF of drain capacitance on ANODE (budget 25 fF)
@@ -20,24 +19,27 @@ XMS SENSE HOLDB NL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * HOLD inverter: minimum size, it drives only MS's gate
 XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* MT: trickle sink on SENSE that stays on through HOLD, ~0.25 uA at tt (W/L
-* 0.42/16 against the 0.42/1 VBQ diode). SENSE then settles where MC carries
-* that current, below VDD, however long the hold-off (R5: the replica alone let
-* SENSE creep to VDD + 0.11 V in an 89 ns hold at tt, and creep grows with
-* the log of the hold time). It drains the floating anode by 0.25 uA x t /
-* 310 fF: 0.8 V per us at tt's current, so over the longest setting at ss_cold
-* (2.1 us) the anode may sag from 2.9 V toward ~1.2 V, still far from the
-* 0.3 V re-arm line; that 2.1 us point of the deadtime bench completes its
-* hold-off and reset, but SENSE's level over it was not measured
-* MTC: minimum cascode (gate on VDD) that keeps MT's ~25 fF of gate
-* capacitance off SENSE: without it VBQ's rise on PD release coupled 0.3 V
-* into SENSE and lifted it to VDD + 0.34 V
-XMTC SENSE VDD NT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT NT VBQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PD inverter: minimum size, it drives only MPD's gate
-XMPN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* MPD: pins SENSE to VDD in power-down; 0.42 um is ample against MC's
-* leakage and keeps the capacitance on SENSE small
-XMPD SENSE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SENSE pin: while the anode is up and not being reset (SCH high, RST low),
+* and in power-down, a PMOS holds SENSE at VDD. Through a long hold-off SENSE
+* then neither creeps above VDD (review R5) nor sags, MC stays off, and the
+* level that SENSE starts from when MR pulls the anode down is VDD at every
+* corner, also while VCAS still settles after a PD release (the reset's
+* SENSE trip in yamaq_reset relies on it). At PD release the pin stays on
+* into the arming hold-off, so SENSE never floats there (review C5). It
+* replaces the first cut's trickle sink MT/MTC, whose 1 fF node between two
+* off devices reached 6-8 V in simulation at PD release (review C6), and the
+* PD-only pin MPD.
+* PINB = not(PD or (SCH and not RST)): AOI21 and an inverter for RST
+XMRN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMAN1 PINB SCH na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAN2 na RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAN3 PINB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAP1 pa PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAP2 PINB SCH pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAP3 PINB RSTB pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPIN: minimum size: it only has to finish SENSE's rise within the floor and
+* hold it against MC's subthreshold current; MC (4 um) overrides it if the
+* two overlap when RST rises
+XMPIN SENSE PINB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends yamaq_quench

@@ -23,27 +23,34 @@
 * as SENSE, which follows the anode down through the cascode MC, falls through
 * ~1 V, so MR lets go about 0.1 ns after the anode crosses 0.3 V (0.07-0.15 ns
 * over the five corners, breakdown bench, schematic).
-* K, a latch, keeps MR off for the rest of the reset once SENSE has been low:
-* K = not(RST and (KB or SL)), SL = SENSE low; without it a photon at re-arm
+* K, a latch, keeps MR off for the rest of the reset once GB has risen:
+* K = not(RSTD and (KB or GB)), RSTD = RST delayed by ~0.15 ns so that GB's
+* own fall at RST's rise does not clear it. Without it a photon at re-arm
 * lifted SENSE again while RST was still high and MR turned back on into the
-* new avalanche (docs/failures.md).
-XMNA gb RST gn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
-XMNK gn1 K gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack; K is high from the idle state
-XMNS gn2 SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak beside XMPS, which sets the trip high; ~3 fF on SENSE
+* new avalanche (docs/failures.md); a K cleared by a detector of its own on
+* SENSE missed the short dip of SENSE at ss_cold.
+* Stack order: the SENSE device on GB, the wide RST and K devices below it,
+* whose channels then stay near VSS while GB rises (with RST and K on top,
+* GB's rise coupled RST to 2.17 V and K to 2.46 V at ff_cold, overstress bench).
+XMNS gb SENSE gn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak beside XMPS, which sets the trip high; ~3 fF on SENSE
+XMNA gn1 RST gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
+XMNK gn2 K VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack; K is high from the idle state
 XMPS gb SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-Vt, wide: strong while SENSE is still near 1 V, even at ss_cold (the turn-off edge); ~30 fF on SENSE
 XMPR gb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GB high while RST is low
 XMPK gb K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GB high once K has fallen
-XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
-XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.58 ps=17.58 $ charges it in ~50 ps (turn-on)
-* SL: SENSE low, skewed (long, weak NMOS) so that it trips at or above GB's trip
-XMSLP SL SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ SL rises as SENSE falls
-XMSLN SL SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: weak, lifts the trip
-* K latch: AOI21 K = not(RST and (KB or SL)) and its inverter KB
-XMKN1 K RST kn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K falls only while RST is high
-XMKN2 kn SL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cleared by SENSE low
+XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.58 ps=17.58 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
+XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ charges it in ~50 ps (turn-on); off in idle and PD: L 0.2 um cuts its ff_hot leakage (0.75 uA at L 0.15)
+* RSTD: RST through a slow inverter (L 0.5 um) and a fast one
+XMD1N rd1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose: RSTD trails RST by ~0.15 ns, GB by ~0.1 ns
+XMD1P rd1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose
+XMD2N RSTD rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
+XMD2P RSTD rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min size
+* K latch: AOI21 K = not(RSTD and (KB or GB)) and its inverter KB
+XMKN1 K RSTD kn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K falls only while RST has been high
+XMKN2 kn gb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cleared by GB's rise (MR turned off)
 XMKN3 kn KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K low
-XMKP1 K RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ RST low sets K
-XMKP2 kp SL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K high while SENSE is high ...
+XMKP1 K RSTD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ RSTD low sets K
+XMKP2 kp gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K high while GB is low ...
 XMKP3 K KB kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ... and K is high
 XMKBN KB K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch inverter
 XMKBP KB K VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch inverter
