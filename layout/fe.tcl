@@ -128,13 +128,19 @@ proc TAP {name net kind x1 x2 y} {
 
 # V1t: a via1 on a trunk, once for each place; two at one height must be
 # 0.32 um apart (cut spacing), 0.5 um if their nets differ (m2 pads); two of
-# one net closer than 0.5 um get their m1 pads joined
+# one net closer than 0.5 um get their m1 pads joined, and one closer than
+# 0.32 um is left out (its stub meets the other's joined pad)
 proc V1t {net x y} {
     set key [format %.3f $y]
     if {[info exists ::VIAS($key)]} {
         foreach v $::VIAS($key) {
             lassign $v vx vn
             if {abs($vx - $x) < 0.001 && $vn eq $net} { return }
+            if {$vn eq $net && abs($vx - $x) < 0.32} {
+                R m1 [expr {min($vx,$x)-0.13}] [expr {$y-0.18}] [expr {max($vx,$x)+0.13}] [expr {$y+0.18}]
+                R m2 [expr {min($vx,$x)-0.18}] [expr {$y-0.13}] [expr {max($vx,$x)+0.18}] [expr {$y+0.13}]
+                return
+            }
             if {abs($vx - $x) < ($vn eq $net ? 0.32 : 0.5)} {
                 ERR "net $net: via1 at $x $y is [expr {abs($vx-$x)}] um from one of $vn"
             } elseif {$vn eq $net && abs($vx - $x) < 0.5} {
@@ -164,23 +170,32 @@ proc RING {name net kind x1 y1 x2 y2 edges} {
 }
 
 # ---- wires ---------------------------------------------------------------------
-# N NET {Y PIN ...} ... ?-x X ...?: one m2 trunk at each Y (a number, or a
-# rail) joining the pins listed with it by m1 stubs and via1, and an m3
-# column at each X (a number, or @PIN+-OFFSET) through all the trunks.
+# N NET {Y PIN ...} ... ?-x X ...? ?-w K?: one m2 trunk at each Y (a number, or
+# a rail) joining the pins listed with it by m1 stubs and via1, and an m3
+# column at each X (a number, or @PIN+-OFFSET) through the trunks; X/I,J joins
+# only the trunks I and J (counted from 0 in the order given), and each trunk
+# runs only as far as its pins and the columns that join it. -w K draws the
+# net's trunks K times as tall (growing up from the track's lower edge) and
+# its columns K times as wide (growing left from the column's right edge).
 proc N {net args} {
     set ::NET $net
     set trunks {}
     set xs {}
     set ys {}
+    set k 1.0
     for {set i 0} {$i < [llength $args]} {incr i} {
         set a [lindex $args $i]
+        if {$a eq "-w"} { set k [lindex $args [incr i]]; continue }
         if {$a ne "-x"} { lappend trunks $a; continue }
         set a [lindex $args [incr i]]
+        set sel {}
+        if {[regexp {^(.*)/([0-9,]+)$} $a - a s]} { set sel [split $s ,] }
         if {[regexp {^@([^+-]+)([+-][0-9.]+)?$} $a - pin off]} {
-            set a [expr {[lindex $::PIN($pin) 1] + ($off eq "" ? 0 : $off)}]
+            set a [expr {[lindex $::PIN($pin) 1 0] + ($off eq "" ? 0 : $off)}]
         }
-        lappend xs $a
+        lappend xs [list $a $sel]
     }
+    set ti 0
     foreach t $trunks {
         set ky [lindex $t 0]
         set rail [info exists ::RAIL($ky)]
@@ -206,18 +221,27 @@ proc N {net args} {
                 }
             }
         }
-        set all [concat $px $xs]
+        set all $px
+        foreach c $xs {
+            lassign $c cx sel
+            if {$sel eq "" || $ti in $sel} { lappend all $cx }
+        }
         if {!$rail && [llength $all] > 1} {
             R m2 [expr {[tcl::mathfunc::min {*}$all]-0.18}] [expr {$y-0.13}] \
-                 [expr {[tcl::mathfunc::max {*}$all]+0.18}] [expr {$y+0.13}]
+                 [expr {[tcl::mathfunc::max {*}$all]+0.18}] [expr {$y-0.13+0.26*$k}]
         }
-        lappend ys [list $y $rail]
+        lappend ys [list $y $rail $ti]
+        incr ti
     }
-    foreach x $xs {
-        set lo [tcl::mathfunc::min {*}[lmap t $ys {lindex $t 0}]]
-        set hi [tcl::mathfunc::max {*}[lmap t $ys {lindex $t 0}]]
-        R m3 [expr {$x-0.165}] [expr {$lo-0.19}] [expr {$x+0.165}] [expr {$hi+0.19}]
-        foreach t $ys {
+    foreach c $xs {
+        lassign $c x sel
+        set cys {}
+        foreach t $ys { if {$sel eq "" || [lindex $t 2] in $sel} { lappend cys $t } }
+        if {[llength $cys] == 0} { ERR "net $net: column at $x joins no trunk"; continue }
+        set lo [tcl::mathfunc::min {*}[lmap t $cys {lindex $t 0}]]
+        set hi [tcl::mathfunc::max {*}[lmap t $cys {lindex $t 0}]]
+        R m3 [expr {$x+0.165-0.33*$k}] [expr {$lo-0.19}] [expr {$x+0.165}] [expr {$hi+0.19}]
+        foreach t $cys {
             lassign $t y rail
             if {$rail} { V1 $x $y }
             V2 $x $y
@@ -262,8 +286,23 @@ proc L {net layer x y} {
 # Floor plan (y up): the 1.8 V stripe below (VBQ devices ML and MT in a row
 # of their own under the VSS tap; NMOS row; gate channel; PMOS row in the VDD
 # n-well), the 5 V stripe above (NMOS in a p+ guard ring, gate channel, PMOS
-# in an n-well guard ring on VDDH). The quench and the Schmitt sit under MC,
-# the reset logic on both sides under its 5 V devices.
+# in an n-well guard ring on VDDH). From left to right in the 1.8 V stripe:
+# the quench's logic, the Schmitt, then MR's gate logic in the order its
+# signal flows (SL, the NAND3 with its low-Vt PMOS XMPS, the driver XMGN/XMGP,
+# the NOR to MRG_LOW, the K latch) and the P5 enable at the right end. In the
+# 5 V stripe MC stands over XMPS, so that SENSE, MC's source, drops straight
+# onto the NAND3's input; MR stands right of MC over its driver, so that G
+# rises straight to MR's gates; LS_PD and the P5 driver at the right end over
+# the P5 enable; P5 left of MC. ANODE is MC's inner contact, MR's inner
+# contacts and P5's right contact, on one short trunk and one column.
+
+# MR: MRNF fingers of MRW um (the schematic's w is MRNF x MRW); ANODE on the
+# odd (inner) contacts, VSS on the even ones, so MRNF must be even
+set MRW 4
+set MRNF 10
+# ANW: the anode route's width, in units of the minimum track (m2 0.26 um,
+# m3 0.33 um)
+set ANW 1
 
 # ym: the 5 V stripe's base, the centre line of its VSS guard-ring edge
 set ym 12.3
@@ -272,24 +311,11 @@ ROW ln 5.00  1 0.28 0 lp
 ROW lp 7.92 -1 0.28 0 ln
 ROW mn [expr {$ym+4.70}]  1 0.31 0 mp
 ROW mp [expr {$ym+7.77}] -1 0.31 0 mn
+set STACK {min_effl 0.25 min_allc 0}
 
 # ---- 1.8 V NMOS (ln) and PMOS (lp), one column per gate net --------------------
-# yamaq_reset: P5 enable, P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB; the NAND's
-# series pair XMG2A (finger 0) and XMG2B (finger 1) in one diffusion, the
-# parallel pair XMG2C, XMG2D on one drain
-M XR.XMG2AB  nfet_01v8 ln +    1    0.15 2 {min_effl 0.25 min_allc 0}
-M XR.XMG2CD  pfet_01v8 lp ^XR.XMG2AB 1 0.2 2 {min_effl 0.25 min_allc 0}
-M XR.XMP5EN  nfet_01v8 ln +    0.42 0.15
-M XR.XMP5EP  pfet_01v8 lp ^XR.XMP5EN 0.84 0.15
-# yamaq_reset: MRG sense cascode and pull-up, two inverters to MRG_LOW
-M XR.XMI2N   nfet_01v8 ln +    1    0.15
-M XR.XMI2P   pfet_01v8 lp ^XR.XMI2N 2 0.15
-M XR.XMI1N   nfet_01v8 ln +    0.42 0.15
-M XR.XMI1P   pfet_01v8 lp ^XR.XMI1N 0.84 0.2
-M XR.XMSC    nfet_01v8 ln +1.4 3    0.15
-M XR.XMSP    pfet_01v8 lp ^XR.XMSC 0.84 0.15
-# yamaq_quench: PD and HOLD inverters, PD pin MPD, series switch MS, MTC
-M XQ.XMPN    nfet_01v8 ln +0.6 0.42 0.15
+# yamaq_quench: PD and HOLD inverters, series switch MS under the PD pin MPD, MTC
+M XQ.XMPN    nfet_01v8 ln +    0.42 0.15
 M XQ.XMPP    pfet_01v8 lp ^XQ.XMPN 0.84 0.15
 M XQ.XMHN    nfet_01v8 ln +    0.42 0.15
 M XQ.XMHP    pfet_01v8 lp ^XQ.XMHN 0.84 0.15
@@ -305,62 +331,75 @@ M XS.XMN3    nfet_01v8     ln +    0.42 1
 M XS.XMP3    pfet_01v8     lp ^XS.XMN3 0.42 1
 M XS.XMBN    nfet_01v8     ln +    0.84 0.15
 M XS.XMBP    pfet_01v8     lp ^XS.XMBN 1.68 0.15
-# yamaq_reset: PDB inverter, ENB = !(RST & PDB), EN = !ENB
-M XR.XMIPN   nfet_01v8 ln +0.2 0.42 0.15
-M XR.XMIPP   pfet_01v8 lp ^XR.XMIPN 0.84 0.2
-# the NAND's series pair XMG1A (finger 0, RST) and XMG1B (finger 1, PDB);
-# XMG1C (4 um) and XMEP (2.5 um) are drawn as two halves in parallel, which
-# keeps the PMOS row 2 um tall
-M XR.XMG1AB  nfet_01v8 ln +    2    0.15 2 {min_effl 0.25 min_allc 0}
-M XR.XMG1C_a pfet_01v8 lp ^XR.XMG1AB.g0 2 0.15
-M XR.XMG1C_b pfet_01v8 lp >    2    0.15
-M XR.XMG1D   pfet_01v8 lp >    1    0.15
-M XR.XMEN    nfet_01v8 ln +    1    0.15
-M XR.XMEP_a  pfet_01v8 lp ^XR.XMEN 1.25 0.2
-M XR.XMEP_b  pfet_01v8 lp >    1.25 0.2
-# yamaq_quench: the VBQ sink ML and the trickle MT (L 16 um) under the VSS tap
-M XQ.XML     nfet_01v8 lb 6.0  0.42 2
+# yamaq_reset: SL = SENSE low, skewed inverter
+M XR.XMSLN   nfet_01v8 ln +0.2 0.42 0.5
+M XR.XMSLP   pfet_01v8 lp ^XR.XMSLN 1 0.15
+# GB's SENSE input: XMNS (2 um) under the low-Vt XMPS (5 fingers of 2 um,
+# gb on contacts 1, 3, 5), right under MC
+M XR.XMPS    pfet_01v8_lvt lp >    2 0.35 5 {min_allc 0}
+M XR.XMNS    nfet_01v8     ln ^XR.XMPS 2 0.15
+# the NAND3's stack XMNA (fingers 0 and 3, RST, gb on the outer contacts)
+# and XMNK (fingers 1 and 2, K) in one diffusion, gn1 on contacts 1 and 3,
+# gn2 in the middle; XMPR (RST) and XMPK (K) over their NMOS gates
+M XR.XMNAK   nfet_01v8 ln +    3 0.15 4 $STACK
+M XR.XMPRK   pfet_01v8 lp ^XR.XMNAK.1 1 0.15 2 $STACK
+# MR's driver: four fingers of 2 um each (G on contacts 1 and 3)
+M XR.XMGN    nfet_01v8 ln +    2 0.15 4 $STACK
+M XR.XMGP    pfet_01v8 lp ^XR.XMGN 2 0.15 4 $STACK
+# MRG_LOW = NOR(G, RST): XMLN1 (finger 0) and XMLN2 (finger 1) on one drain;
+# the series pull-up XMLP2 (finger 0, G) and XMLP1 (finger 1, RST)
+M XR.XMLN12  nfet_01v8 ln +0.2 1 0.15 2 $STACK
+M XR.XMLP12  pfet_01v8 lp ^XR.XMLN12 1 0.15 2 $STACK
+# the K latch: AOI21's series pair XMKN1 (finger 0, RST) and XMKN2 (finger 1,
+# SL), XMKP1 over RST; the pull-up pair XMKP2 (finger 0, SL) and XMKP3
+# (finger 1, KB), XMKN3 under KB; the inverter KB
+M XR.XMKN12  nfet_01v8 ln +    1 0.15 2 $STACK
+M XR.XMKP1   pfet_01v8 lp ^XR.XMKN12.g0 0.84 0.15
+M XR.XMKP23  pfet_01v8 lp >    0.42 0.15 2 $STACK
+M XR.XMKN3   nfet_01v8 ln ^XR.XMKP23.g1 0.42 0.15
+M XR.XMKBN   nfet_01v8 ln +    0.42 0.15
+M XR.XMKBP   pfet_01v8 lp ^XR.XMKBN 0.84 0.15
+# P5 enable, P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB; the NAND's series pair
+# XMG2A (finger 0) and XMG2B (finger 1) in one diffusion, the parallel pair
+# XMG2C, XMG2D on one drain
+M XR.XMG2AB  nfet_01v8 ln +0.2 1    0.15 2 $STACK
+M XR.XMG2CD  pfet_01v8 lp ^XR.XMG2AB 1 0.2 2 $STACK
+M XR.XMP5EN  nfet_01v8 ln +    0.42 0.15
+M XR.XMP5EP  pfet_01v8 lp ^XR.XMP5EN 0.84 0.15
+# yamaq_quench: the VBQ sink ML and the trickle MT (L 16 um) under the VSS tap,
+# ML's drain under MS
+M XQ.XML     nfet_01v8 lb [expr {[lindex $PIN(XQ.XMS.0) 1] - 0.4}] 0.42 2
 M XQ.XMT     nfet_01v8 lb +    0.42 16
 
 # ---- 5 V NMOS (mn) and PMOS (mp) ---------------------------------------------------
-# LS_PD and the P5 gate driver
+# the anode: the cascode MC over XMPS; P5 left of it with ANODE on its right
+# contact, over MC's inner (ANODE) contact; the reset switch MR right of MC
+M XQ.XMC     nfet_g5v0d10v5 mn ^XR.XMPS.3 2 0.5 2
+M XR.XMP5    pfet_g5v0d10v5 mp [expr {[lindex $PIN(XQ.XMC.1) 1] - 0.395}] 0.42 0.5
+M XR.XMR     nfet_g5v0d10v5 mn + $MRW 0.5 $MRNF
+# the P5 gate driver and LS_PD
+M XR.XMFN    nfet_g5v0d10v5 mn +    0.42 0.5
+M XR.XMFP    pfet_g5v0d10v5 mp ^XR.XMFN 1 0.5
 M XR.XMQA    nfet_g5v0d10v5 mn +    2    0.5
 M XR.XMQPA   pfet_g5v0d10v5 mp ^XR.XMQA 0.42 0.5
 M XR.XMQB    nfet_g5v0d10v5 mn +    3    0.5
 M XR.XMQPB   pfet_g5v0d10v5 mp ^XR.XMQB 0.42 0.5
-M XR.XMFN    nfet_g5v0d10v5 mn +    0.42 0.5
-M XR.XMFP    pfet_g5v0d10v5 mp ^XR.XMFN 1 0.5
-# the anode: cascode MC and reset switch MR with ANODE on their inner
-# contacts, power-down clamp P5 over MC
-M XQ.XMC     nfet_g5v0d10v5 mn +    2    0.5 2
-M XR.XMP5    pfet_g5v0d10v5 mp ^XQ.XMC 0.42 0.5
-M XR.XMR     nfet_g5v0d10v5 mn +    2.75 0.5 4
-# MRG sense, the direct pull-down of MR's gate and the driver
-M XR.XMS     nfet_g5v0d10v5 mn +    4    0.5
-M XR.XMPD    nfet_g5v0d10v5 mn +    4    0.5 2
-M XR.XMDN    nfet_g5v0d10v5 mn +    2    0.5
-M XR.XMDP    pfet_g5v0d10v5 mp ^XR.XMDN 2 0.5 2
-# LS_RST: the pairs alike and side by side
-M XR.XMNA    nfet_g5v0d10v5 mn +    4    0.5
-M XR.XMNB    nfet_g5v0d10v5 mn +    4    0.5
-M XR.XMPA    pfet_g5v0d10v5 mp ^XR.XMNA 0.42 0.5
-M XR.XMPB    pfet_g5v0d10v5 mp ^XR.XMNB 0.42 0.5
-# turn-off accelerator
-M XR.XMK1    nfet_g5v0d10v5 mn +    3    0.5 2
-M XR.XMPU    pfet_g5v0d10v5 mp ^XR.XMK1 1.5 0.5 2
-M XR.XMK2    nfet_g5v0d10v5 mn +    4    0.5
-M XR.XMKP    pfet_g5v0d10v5 mp ^XR.XMK2 1    0.5
-M XR.XMLN    nfet_g5v0d10v5 mn +    0.42 0.5
-M XR.XMLP    pfet_g5v0d10v5 mp ^XR.XMLN 0.42 0.5
-M XR.XMKK    pfet_g5v0d10v5 mp +    0.42 2
 
+# MR's contacts: the even ones on VSS, the odd ones on ANODE
+set MRS {}; set MRD {}
+for {set i 0} {$i <= $MRNF} {incr i} { lappend [expr {$i % 2 ? "MRD" : "MRS"}] XR.XMR.$i }
 
 # ---- taps, rings, wells --------------------------------------------------------------
-TAP  vssl VSS ptap -0.6 24.4 1.55
-TAP  vddl VDD ntap -0.3 24.6 10.45
-R nwell -0.7 7.3 25.0 10.85
-RING mvn VSS  mvptap  -0.45 $ym 23.8 [expr {$ym+5.48}] b
-RING mvp VDDH mvnwell -0.45 [expr {$ym+6.95}] 26.75 [expr {$ym+10.4}] t
+# the 1.8 V stripe from x = 0 to the last device; the 5 V rings 0.5 um
+# outside their devices
+set xr [expr {max($ROWX(ln), $ROWX(lp), $ROWX(lb))}]
+set m5l [expr {$DEVX(XR.XMP5) - 0.54 - 0.5}]
+set m5r [expr {max(max($ROWX(mn), $ROWX(mp)) + 0.5, $xr + 0.3)}]
+TAP  vssl VSS ptap -0.6 [expr {$xr + 0.6}] 1.55
+TAP  vddl VDD ntap -0.3 [expr {$xr + 0.6}] 10.45
+R nwell -0.7 7.3 [expr {$xr + 1.0}] 10.85
+RING mvn VSS  mvptap  $m5l $ym $m5r [expr {$ym+5.48}] b
+RING mvp VDDH mvnwell $m5l [expr {$ym+6.95}] $m5r [expr {$ym+10.4}] t
 
 # ---- wires: tracks ---------------------------------------------------------------------
 # 1.8 V: lb row gates and strips, NMOS source/drain tracks, strips of the short
@@ -377,18 +416,15 @@ foreach {v d} {mss 4.5 ms1 4.05 ms2 3.6 ms3 3.15 ms4 2.7 ms5 2.25 ms6 1.8 ms7 1.
 
 # ---- wires: supplies -----------------------------------------------------------------
 # sources run straight to the rails; VSS of the two stripes meets in metal
-N VSS  [list vssl XR.XMG2AB.2 XR.XMP5EN.1 XR.XMI2N.1 XR.XMI1N.1 XQ.XMPN.1 XQ.XMHN.1 \
-            XS.XMN12.0 XS.XMBN.0 XR.XMIPN.1 XR.XMG1AB.2 XR.XMEN.0 XQ.XML.0 XQ.XMT.1] \
-       [list mvn_b XR.XMQA.0 XR.XMQB.0 XR.XMFN.0 XR.XMR.0 XR.XMR.2 XR.XMR.4 XR.XMS.0 \
-            XR.XMPD.0 XR.XMPD.2 XR.XMDN.1 XR.XMNA.1 XR.XMNB.1 XR.XMK1.0 XR.XMK1.2 XR.XMLN.1] -x -0.45
-N VDD  [list vddl XR.XMG2CD.0 XR.XMG2CD.2 XR.XMP5EP.1 XR.XMI2P.1 XR.XMI1P.1 XR.XMSP.0 \
-            XQ.XMPP.1 XQ.XMHP.1 XQ.XMPD.0 XS.XMP12.0 XS.XMBP.0 XR.XMIPP.1 XR.XMG1D.1 \
-            XR.XMG1C_a.0 XR.XMG1C_b.1 XR.XMEP_a.0 XR.XMEP_b.1]
-N VDDH [list mvp_t XR.XMQPA.0 XR.XMQPB.0 XR.XMFP.0 XR.XMP5.0 XR.XMDP.0 XR.XMDP.2 \
-            XR.XMPA.1 XR.XMPB.1 XR.XMPU.0 XR.XMPU.2 XR.XMKP.1 XR.XMLP.1 XR.XMKK.1]
+N VSS  [list vssl XQ.XMPN.1 XQ.XMHN.1 XS.XMN12.0 XS.XMBN.0 XR.XMSLN.0 XR.XMNS.0 \
+            XR.XMGN.0 XR.XMGN.2 XR.XMGN.4 XR.XMLN12.0 XR.XMLN12.2 XR.XMKN12.2 XR.XMKN3.1 \
+            XR.XMKBN.0 XR.XMG2AB.2 XR.XMP5EN.1 XQ.XML.0 XQ.XMT.1] \
+       [list mvn_b {*}$MRS XR.XMFN.0 XR.XMQA.0 XR.XMQB.0] -x [expr {$m5r - 0.2}]
+N VDD  [list vddl XQ.XMPP.1 XQ.XMHP.1 XQ.XMPD.0 XS.XMP12.0 XS.XMBP.0 XR.XMSLP.0 \
+            XR.XMPS.0 XR.XMPS.2 XR.XMPS.4 XR.XMPRK.0 XR.XMPRK.2 XR.XMGP.0 XR.XMGP.2 XR.XMGP.4 \
+            XR.XMLP12.2 XR.XMKP1.1 XR.XMKP23.0 XR.XMKBP.0 XR.XMG2CD.0 XR.XMG2CD.2 XR.XMP5EP.1]
+N VDDH [list mvp_t XR.XMP5.0 XR.XMFP.0 XR.XMQPA.0 XR.XMQPB.0]
 # gates tied to a rail, and the Schmitt's drains on the far rail
-N VDD  [list vddl] [list $g1 XR.XMSC.g] -x 5.0
-N VSS  [list vssl] [list $g3 XR.XMSP.g] -x 2.33
 N VDD  [list vddl] [list $g1 XQ.XMTC.g] -x @XQ.XMTC.0+0.22
 N VDD  [list vddl] [list $nss XS.XMN3.1] -x @XS.XMN3.1
 N VSS  [list vssl] [list $pss XS.XMP3.1] -x @XS.XMP3.1-0.655
@@ -401,56 +437,65 @@ N PDB    [list $nss XQ.XMPN.0] [list $g3 XQ.XMPD.g] [list $pss XQ.XMPP.0] -x @XQ
 N HOLDB  [list $nss XQ.XMHN.0] [list $g1 XQ.XMS.g] [list $pss XQ.XMHP.0] -x @XQ.XMHN.0
 N HOLD   [list $g2 XQ.XMHN.g XQ.XMHP.g]
 N VBQ    [list $lbg XQ.XML.g XQ.XMT.g]
+# SENSE: the quench's drains, every SENSE gate on one channel track, and MC's
+# sources, whose column drops next to XMPS
 N SENSE  [list $nss XQ.XMS.1 XQ.XMTC.0] [list $pss XQ.XMPD.1] \
-         [list $g2 XS.XMN12.g XS.XMP12.g] [list $ms3 XQ.XMC.0 XQ.XMC.2] -x @XQ.XMS.1
+         [list $g2 XS.XMN12.g XS.XMP12.g XR.XMSLN.g XR.XMSLP.g XR.XMNS.g XR.XMPS.g] \
+         [list $mss XQ.XMC.0 XQ.XMC.2] -x @XQ.XMS.1/0,1,2 -x @XQ.XMC.2/2,3
 # yamaq_sense
 N X      [list $ns1 XS.XMN12.1 XS.XMN3.0]
 N Y      [list $pss XS.XMP12.1 XS.XMP3.0]
 N SB     [list $ns3 XS.XMN12.2] [list $g1 XS.XMN3.g XS.XMP3.g XS.XMBN.g XS.XMBP.g] \
          [list $ps1 XS.XMP12.2] -x @XS.XMN12.2
 N SCH    [list $nss XS.XMBN.1] [list $pss XS.XMBP.1] -x @XS.XMBN.1
-# yamaq_reset, 1.8 V side
+# yamaq_reset: MR's gate
+N SL     [list $nss XR.XMSLN.1] [list $pss XR.XMSLP.1] [list $ps3] \
+         [list $g3 XR.XMKN12.g1 XR.XMKP23.g0] -x @XR.XMSLN.1/0,1,2 -x @XR.XMKP23.1/2,3
+N gn2    [list $ns2 XR.XMNS.1 XR.XMNAK.2]
+N gn1    [list $ns1 XR.XMNAK.1 XR.XMNAK.3]
+N gb     [list $nss XR.XMNAK.0 XR.XMNAK.4] [list $pss XR.XMPS.1 XR.XMPS.3 XR.XMPS.5 XR.XMPRK.1] \
+         [list $g2 XR.XMGN.g XR.XMGP.g] -x @XR.XMNAK.4
+N G      [list $nss XR.XMGN.1 XR.XMGN.3] [list $pss XR.XMGP.1 XR.XMGP.3] \
+         [list $g3 XR.XMLN12.g0 XR.XMLP12.g0] [list $mg2 {*}XR.XMR.g] -x @XR.XMGN.3
+N RST    [list $g1 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMLN12.g1 XR.XMLP12.g1 \
+             XR.XMKN12.g0 XR.XMKP1.g]
+N K      [list $nss XR.XMKN12.0] [list $pss XR.XMKP1.0 XR.XMKP23.2] \
+         [list $g4 XR.XMNAK.g1 XR.XMNAK.g2 XR.XMPRK.g1 XR.XMKBN.g XR.XMKBP.g] -x @XR.XMKN12.0
+N kn     [list $ns1 XR.XMKN12.1 XR.XMKN3.0]
+N KB     [list $nss XR.XMKBN.1] [list $pss XR.XMKBP.1] [list $g1 XR.XMKN3.g XR.XMKP23.g1] -x @XR.XMKBN.1
+N MRG_LOW [list $nss XR.XMLN12.1] [list $pss XR.XMLP12.0] [list $g2 XR.XMG2AB.g1 XR.XMG2CD.g1] \
+         -x @XR.XMLN12.1
+# the P5 enable; PD runs from the quench's inverter to the NAND along the
+# bottom track of the NMOS row
+N PD     [list $g4 XQ.XMPN.g XQ.XMPP.g] [list $ns6] [list $g4 XR.XMG2AB.g0 XR.XMG2CD.g0] \
+         -x @XQ.XMPN.0-0.63/0,1 -x @XR.XMG2AB.g1/1,2
 N p5enb  [list $ns1 XR.XMG2AB.0] [list $pss XR.XMG2CD.1] \
          [list $g1 XR.XMP5EN.g XR.XMP5EP.g] [list $mg2 XR.XMQB.g] -x @XR.XMG2AB.0
-N p5en   [list $nss XR.XMP5EN.0] [list $pss XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -x 1.7
-N MRG_LOW [list $nss XR.XMI2N.0] [list $pss XR.XMI2P.0] [list $g2 XR.XMG2AB.g1 XR.XMG2CD.g1] -x @XR.XMI2N.0
-N snb    [list $nss XR.XMI1N.0] [list $pss XR.XMI1P.0] [list $g1 XR.XMI2N.g XR.XMI2P.g] -x @XR.XMI1N.0
-N sn     [list $nss XR.XMSC.1] [list $pss XR.XMSP.1] [list $g2 XR.XMI1N.g XR.XMI1P.g] -x @XR.XMSC.1
-N sx     [list $ns5 XR.XMSC.0] [list $ms7 XR.XMS.1] -x 5.9
-N pdb    [list $nss XR.XMIPN.0] [list $pss XR.XMIPP.0] [list $g1 XR.XMG1AB.g1 XR.XMG1D.g] -x @XR.XMIPN.0
-N enb    [list $ns1 XR.XMG1AB.0] [list $pss XR.XMG1C_a.1 XR.XMG1C_b.0 XR.XMG1D.0] \
-         [list $g3 XR.XMEN.g XR.XMEP_a.g XR.XMEP_b.g] \
-         [list $mg1 XR.XMPD.g XR.XMNB.g XR.XMK1.g] -x @XR.XMG1AB.0
-N en     [list $nss XR.XMEN.1] [list $pss XR.XMEP_a.1 XR.XMEP_b.0] [list $mg2 XR.XMNA.g] -x 21.68
-N PD     [list $g4 XR.XMG2AB.g0 XR.XMG2CD.g0 XQ.XMPN.g XQ.XMPP.g XR.XMIPN.g XR.XMIPP.g]
-N RST    [list $g2 XR.XMG1AB.g0 XR.XMG1C_a.g XR.XMG1C_b.g]
+N p5en   [list $nss XR.XMP5EN.0] [list $pss XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -x @XR.XMP5EN.0
 
 # ---- wires: 5 V ------------------------------------------------------------------------------
-N ANODE  [list $ms1 XQ.XMC.1 XR.XMR.1 XR.XMR.3] [list $mps XR.XMP5.1] [list $mtop] -x @XQ.XMC.1
+# the anode: one trunk along the bottom track under MC and MR, one column at
+# MC's inner contact up to P5's drain and the port
+N ANODE  [list $ms7 XQ.XMC.1 {*}$MRD] [list $mps XR.XMP5.1] [list $mtop] -x @XQ.XMC.1 -w $ANW
 N VCAS   [list $mg1 XQ.XMC.g]
-N pa     [list $ms1 XR.XMQA.1] [list $mg4 XR.XMQPB.g] [list $mps XR.XMQPA.1] -x @XR.XMQA.1
-N pb     [list $ms1 XR.XMQB.1] [list $mg3 XR.XMQPA.g XR.XMFN.g XR.XMFP.g] [list $mps XR.XMQPB.1] -x @XR.XMQB.1
 N p5g    [list $mss XR.XMFN.1] [list $mg4 XR.XMP5.g] [list $mps XR.XMFP.1] -x @XR.XMFN.1
-N mrg    [list $ms2 XR.XMPD.1 XR.XMDN.0] [list $mg2 XR.XMR.g XR.XMS.g] [list $mp1 XR.XMDP.1] -x @XR.XMDN.0
-N la     [list $ms4 XR.XMNA.0] [list $mg3 XR.XMDN.g XR.XMDP.g XR.XMPB.g XR.XMLN.g XR.XMLP.g XR.XMKK.g] \
-         [list $mp2 XR.XMPA.0 XR.XMPU.1] -x @XR.XMNA.0
-N lb     [list $ms4 XR.XMNB.0] [list $mg4 XR.XMPA.g] [list $mps XR.XMPB.0] -x @XR.XMNB.0
-N kx     [list $ms5 XR.XMK1.1 XR.XMK2.1]
-N kb     [list $ms3 XR.XMK2.0] [list $mg4 XR.XMPU.g] [list $mp2 XR.XMKP.0 XR.XMKK.0] -x @XR.XMK2.0
-N lan    [list $mss XR.XMLN.0] [list $mg1 XR.XMK2.g XR.XMKP.g] [list $mps XR.XMLP.0] -x @XR.XMLN.0
+N pa     [list $ms1 XR.XMQA.1] [list $mg4 XR.XMQPB.g] [list $mps XR.XMQPA.1] -x @XR.XMQA.1
+N pb     [list $ms1 XR.XMQB.1] [list $mg3 XR.XMQPA.g XR.XMFN.g XR.XMFP.g] [list $mps XR.XMQPB.1] -x @XR.XMG2AB.0+0.65
 
 # ---- ports ---------------------------------------------------------------------------------
-L VSS   m1 10.0 $RAIL(vssl)
-L VDD   m1 10.0 $RAIL(vddl)
-L VDDH  m1 10.0 $RAIL(mvp_t)
-L VBQ   m2 12.0 $lbg
-L PD    m2 3.0  $g4
+L VSS   m1 [expr {$xr / 2}] $RAIL(vssl)
+L VDD   m1 [expr {$xr / 2}] $RAIL(vddl)
+L VDDH  m1 [expr {($m5l + $m5r) / 2}] $RAIL(mvp_t)
+L VBQ   m2 [lindex $PIN(XQ.XMT.g) 1 0] $lbg
+L PD    m2 [expr {[lindex $PIN(XQ.XMPN.g) 1 0] + 0.1}] $ns6
 L HOLD  m2 [lindex $PIN(XQ.XMHN.g) 1 0] $g2
-L RST   m2 [lindex $PIN(XR.XMG1AB.g0) 1 0] $g2
+L RST   m2 [lindex $PIN(XR.XMNAK.g0) 1 0] $g1
 L SCH   m3 [lindex $PIN(XS.XMBN.1) 1] 6.4
-L MRG_LOW m3 [lindex $PIN(XR.XMI2N.0) 1] 6.6
+L MRG_LOW m3 [lindex $PIN(XR.XMLN12.1) 1] 7.3
 L VCAS  m2 [lindex $PIN(XQ.XMC.g) 1 0] $mg1
 L ANODE m3 [lindex $PIN(XQ.XMC.1) 1] [expr {$mtop - 0.1}]
+
+foreach d [lsort [array names DEVX]] { puts [format "place %-12s %7.3f" $d $DEVX($d)] }
 
 # ---- out -------------------------------------------------------------------------
 CHECK
@@ -461,7 +506,7 @@ drc on
 drc check
 drc catchup
 foreach {rule boxes} [drc listall why] {
-    ERR "magic drc: [llength $boxes] x $rule, first at [lmap v [lindex $boxes 0] {expr {$v*0.005}}] um"
+    ERR "magic drc: [llength $boxes] x $rule, at [lmap b [lrange $boxes 0 5] {lmap v $b {expr {$v*0.005}}}] um"
 }
 # written flat: Magic then makes the thick-oxide marker (HVI) once for the
 # whole block instead of cell by cell (which it reports as parent and child
