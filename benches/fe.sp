@@ -9,7 +9,9 @@ YAMAQ front-end bench: the anode's capacitance from the front end, MR's turn-on
 * A twin SPAD with the same charging step and nothing else on its anode gives
 * the SPAD's own share, so that no SPAD value is written here twice.
 * PD = 0 throughout. HOLD rises at 2 ns (ML off: the anode floats as in a
-* hold-off); from 5 ns a 100 uA step charges both anodes for 8 ns.
+* hold-off); from 5 ns to 18 ns a 100 uA source charges each anode and lets
+* go as it nears 3.3 V (fully on up to 3.0 V), so that both anodes pass 2.8 V
+* whatever the front end adds, and stop short of VDDH.
 * anode_cap_ff: I dt/dV of ANODE between 2.2 and 2.8 V (SENSE has stopped near
 * VDD there, so MC adds only its drain), less the twin's, in fF.
 * mr_on_ns: RST rises at 20 ns; from RST through VDD/2 to ANODE falling
@@ -37,28 +39,45 @@ XRI rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 * the anode: bench SPAD, no photon, and the charging step
 VPH ph 0 0
 XSP anode ph lat qc spad
-IAN 0 anode pwl(0 0 5n 0 5.05n 100u 13n 100u 13.05n 0)
+VWIN win 0 pwl(0 0 5n 0 5.05n 1 18n 1 18.05n 0)
+BAN 0 anode I = 100u * v(win) * sg((3.3 - v(anode)) / 0.02)
 XDUT anode rst pd hold vbq vcas sch mrg_low vdd vddh 0 yamaq_fe
 CSCH sch 0 15f
 CMRG mrg_low 0 10f
 * the twin SPAD alone
 XSP2 anode2 ph lat2 qc2 spad
-IAN2 0 anode2 pwl(0 0 5n 0 5.05n 100u 13n 100u 13.05n 0)
+BAN2 0 anode2 I = 100u * v(win) * sg((3.3 - v(anode2)) / 0.02)
 * nothing else holds its anode at DC: start it at 0 V as the front end does
 .ic v(anode2)=0
 .control
 save v(anode) v(anode2) v(rst)
 tran 5p 30n
+* a failed meas keeps the value its vector had: each starts at an impossible
+* -1 (times here are never negative) and is tested below
+let ta1 = -1
+let ta2 = -1
+let tb1 = -1
+let tb2 = -1
+let trst = -1
+let tan = -1
 meas tran ta1 when v(anode)=2.2 rise=1
 meas tran ta2 when v(anode)=2.8 rise=1
 meas tran tb1 when v(anode2)=2.2 rise=1
 meas tran tb2 when v(anode2)=2.8 rise=1
 meas tran trst when v(rst)=0.9 rise=1
 meas tran tan when v(anode)=0.3 fall=1
-* the step is 100 uA (IAN, IAN2)
-let cfe = 100e-6 * ((ta2 - ta1) - (tb2 - tb1)) / 0.6 * 1e15
-let ton = (tan - trst) * 1e9
-echo "anode_cap_ff = $&cfe"
-echo "mr_on_ns = $&ton"
+* the source is 100 uA between 2.2 and 2.8 V (BAN, BAN2)
+if ta1 > 0 and ta2 > ta1 and tb1 > 0 and tb2 > tb1
+  let cfe = 100e-6 * ((ta2 - ta1) - (tb2 - tb1)) / 0.6 * 1e15
+  echo "anode_cap_ff = $&cfe"
+else
+  echo "fe: an anode did not rise through 2.2 and 2.8 V (ta1 $&ta1, ta2 $&ta2, tb1 $&tb1, tb2 $&tb2); no anode_cap_ff"
+end
+if trst > 0 and tan > trst
+  let ton = (tan - trst) * 1e9
+  echo "mr_on_ns = $&ton"
+else
+  echo "fe: the anode did not fall through 0.3 V after RST rose (trst $&trst, tan $&tan); no mr_on_ns"
+end
 .endc
 .end
