@@ -27,41 +27,41 @@
 * K = not(RST and (KB or SL)), SL = SENSE low; without it a photon at re-arm
 * lifted SENSE again while RST was still high and MR turned back on into the
 * new avalanche (docs/failures.md).
-XMNA gb RST gn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
-XMNK gn1 K gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack; K is high from the idle state
+XMNA gb RST gn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=2.04 as=1.17 pd=13.36 ps=6.78 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
+XMNK gn1 K gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.17 as=1.17 pd=6.78 ps=6.78 $ stack; K is high from the idle state
 XMNS gn2 SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak beside XMPS, which sets the trip high; ~3 fF on SENSE
-XMPS gb SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-Vt, wide: strong while SENSE is still near 1 V, even at ss_cold (the turn-off edge); ~30 fF on SENSE
-XMPR gb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GB high while RST is low
-XMPK gb K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds GB high once K has fallen
-XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
-XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.58 ps=17.58 $ charges it in ~50 ps (turn-on)
+XMPS gb SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ low-Vt, wide: strong while SENSE is still near 1 V, even at ss_cold (the turn-off edge); ~30 fF on SENSE
+XMPR gb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ holds GB high while RST is low
+XMPK gb K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ holds GB high once K has fallen
+XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.56 as=2.14 pd=9.56 ps=14.14 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
+XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.56 as=2.14 pd=9.56 ps=14.14 $ charges it in ~50 ps (turn-on)
 * SL: SENSE low, skewed (long, weak NMOS) so that it trips at or above GB's trip
 XMSLP SL SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ SL rises as SENSE falls
 XMSLN SL SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: weak, lifts the trip
 * K latch: AOI21 K = not(RST and (KB or SL)) and its inverter KB
-XMKN1 K RST kn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K falls only while RST is high
-XMKN2 kn SL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cleared by SENSE low
+XMKN1 K RST kn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39 $ K falls only while RST is high
+XMKN2 kn SL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ cleared by SENSE low
 XMKN3 kn KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K low
 XMKP1 K RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ RST low sets K
-XMKP2 kp SL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K high while SENSE is high ...
-XMKP3 K KB kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ... and K is high
+XMKP2 kp SL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0819 as=0.1428 pd=0.81 ps=1.52 $ holds K high while SENSE is high ...
+XMKP3 K KB kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81 $ ... and K is high
 XMKBN KB K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch inverter
 XMKBP KB K VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch inverter
 
 *** reset switch MR ***
-XMR ANODE G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1.62 V gate: ~170 Ohm at ss_hot (665 Ohm for 10 um); drain ~25 fF on ANODE
+XMR ANODE G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 1.62 V gate: ~170 Ohm at ss_hot (665 Ohm for 10 um); drain ~25 fF on ANODE
 
 *** MRG_LOW = not(RST or G above ~0.5 V) ***
-XMLN1 MRG_LOW G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against the series PMOS: trips with G near 0.5 V
-XMLN2 MRG_LOW RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RST high holds MRG_LOW low (the latch clears first)
-XMLP1 ml1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up
-XMLP2 MRG_LOW G ml1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up; drives ~10 fF of hold-off gates
+XMLN1 MRG_LOW G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ strong against the series PMOS: trips with G near 0.5 V
+XMLN2 MRG_LOW RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ RST high holds MRG_LOW low (the latch clears first)
+XMLP1 ml1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ series pull-up
+XMLP2 MRG_LOW G ml1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39 $ series pull-up; drives ~10 fF of hold-off gates
 
 *** P5 enable: P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB ***
-XMG2A p5enb PD g2m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ P5 turn-on is not timing critical
-XMG2B g2m MRG_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair with XMG2A
-XMG2C p5enb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PD release -> P5ENB up -> P5 off; off in PD, l=0.2 for leakage
-XMG2D p5enb MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MR turning on would also drop P5EN; l=0.2 for leakage
+XMG2A p5enb PD g2m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39 $ P5 turn-on is not timing critical
+XMG2B g2m MRG_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ series pair with XMG2A
+XMG2C p5enb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.17 as=0.315 pd=1.34 ps=2.63 $ PD release -> P5ENB up -> P5 off; off in PD, l=0.2 for leakage
+XMG2D p5enb MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.17 as=0.315 pd=1.34 ps=2.63 $ MR turning on would also drop P5EN; l=0.2 for leakage
 XMP5EN p5en p5enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives XMQA only
 XMP5EP p5en p5enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives XMQA only
 

@@ -11,14 +11,14 @@
 .subckt yamaq_sense SENSE SCH VDD VSS
 * NMOS stack: lvt input pair, W 3 um so that it beats the feedback device
 * MN3 at 0.8-0.9 V of input even at ss_cold
-XMN1 X SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN2 SB SENSE X VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN1 X SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.735 as=1.17 pd=3.49 ps=6.78
+XMN2 SB SENSE X VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.17 as=0.735 pd=6.78 ps=3.49
 * MN3: weak feedback (L 1 um) sets the hysteresis on the rising side
 XMN3 VDD SB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS stack: lvt, narrow and L 0.35 um, weak against the NMOS at 0.8 V, yet
 * on early on the way down (VT- above 0.5 V at ss_cold)
-XMP1 Y SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP2 SB SENSE Y VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP1 Y SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+XMP2 SB SENSE Y VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
 * MP3: weak feedback (L 1 um) sets the hysteresis on the falling side
 XMP3 VSS SB Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * buffer: SB falls on an event, SCH rises; sized for ~15 fF of holdoff input
