@@ -36,6 +36,8 @@ VPD pd 0 0
 VHOLD hold 0 pwl(0 0 2n 0 2.1n {vdd})
 VRSTB rstb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 XRI rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
+* VDD/2, the level at which RST's rise is timed
+EHALF vhalf 0 vdd 0 0.5
 * the anode: bench SPAD, no photon, and the charging step
 VPH ph 0 0
 XSP anode ph lat qc spad
@@ -50,7 +52,7 @@ BAN2 0 anode2 I = 100u * v(win) * sg((3.3 - v(anode2)) / 0.02)
 * nothing else holds its anode at DC: start it at 0 V as the front end does
 .ic v(anode2)=0
 .control
-save v(anode) v(anode2) v(rst)
+save v(anode) v(anode2) v(rst) v(vhalf)
 tran 5p 30n
 * a failed meas keeps the value its vector had: each starts at an impossible
 * -1 (times here are never negative) and is tested below
@@ -64,7 +66,7 @@ meas tran ta1 when v(anode)=2.2 rise=1
 meas tran ta2 when v(anode)=2.8 rise=1
 meas tran tb1 when v(anode2)=2.2 rise=1
 meas tran tb2 when v(anode2)=2.8 rise=1
-meas tran trst when v(rst)=0.9 rise=1
+meas tran trst when v(rst)=v(vhalf) rise=1
 meas tran tan when v(anode)=0.3 fall=1
 * the source is 100 uA between 2.2 and 2.8 V (BAN, BAN2)
 if ta1 > 0 and ta2 > ta1 and tb1 > 0 and tb2 > tb1
