@@ -377,8 +377,9 @@ M XQ.XMT     nfet_01v8 lb +    0.42 16
 M XQ.XMC     nfet_g5v0d10v5 mn ^XR.XMPS.3 2 0.5 2
 M XR.XMP5    pfet_g5v0d10v5 mp [expr {[lindex $PIN(XQ.XMC.1) 1] - 0.395}] 0.42 0.5
 M XR.XMR     nfet_g5v0d10v5 mn + $MRW 0.5 $MRNF
-# the P5 gate driver and LS_PD
-M XR.XMFN    nfet_g5v0d10v5 mn +    0.42 0.5
+# the P5 gate driver and LS_PD over the K latch and the P5 enable, where
+# they stay whatever MR's width
+M XR.XMFN    nfet_g5v0d10v5 mn [expr {max($DEVX(XR.XMKN12) + 0.70, $ROWX(mn) + 0.31 + 0.54)}] 0.42 0.5
 M XR.XMFP    pfet_g5v0d10v5 mp ^XR.XMFN 1 0.5
 M XR.XMQA    nfet_g5v0d10v5 mn +    2    0.5
 M XR.XMQPA   pfet_g5v0d10v5 mp ^XR.XMQA 0.42 0.5
