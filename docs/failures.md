@@ -37,3 +37,8 @@ ngspice at the corner named, schematic netlists.
 | 29 | yamaq_fe layout | m2 spacing errors between via2 pads on neighbouring tracks, m1 spacing between a gate stub from below and one from above in one column | tracks 0.40 um apart under via2 pads 0.28 um tall; facing stubs of two nets need two tracks between their ends | tracks 0.45 um apart, facing stubs of different nets on tracks two apart; the script's wire check names any two nets whose metal is closer than its spacing |
 | 30 | yamaq_quench | NT, the node between MTC and MT, reached 6.0 V at ff_cold and 8.4 V at ff_hot about 4 ns after PD release, across 1.8 V devices, and held it over 0.1 ns (overstress bench) | not established; suspected: ngspice's quasi-static charge partition puts part of the channel charge of the long MT (0.42/16 um) onto a ~1 fF node as VBQ rises, and MTC (gate at VDD, SENSE pinned at VDD) cannot drain it | open: pending (overstress_stack_node and the lv rows) |
 | 31 | yamaq_reset, yamaq_bias | the 5 V level shifters' PMOS saw 6.11 V gate-source at ff_cold and 5.98 V at ff_hot against 5.5 V (overstress bench; 5.95 and 5.86 V held over 0.1 ns) | their cross-coupled nodes undershoot 0.45-0.6 V below VSS on the shifter edges while the PMOS sources sit at VDDH 5.5 V; why they undershoot so far is not established | open: pending (overstress_hv rows) |
+| 38 | yamaq_fe layout | 44 m1 spacing errors (Magic DRC) at the top of the four-finger PMOS driver XMGP of the redesigned reset | at the generator's default finger pitch (0.475 um at L 0.15 um) there is no room for a poly contact on every finger on one side, so it put every other gate contact on the far side, against the VDD strips that run to the rail | every multi-finger 1.8 V device drawn with min_effl 0.25 and min_allc 0 (pitch 0.54 um, every gate contact on the channel side); XMPS (L 0.35 um) with min_allc 0 |
+| 39 | benches/fe.sp | no anode_cap_ff: the anode's 2.8 V crossing was not found (tt, schematic) | the fixed 800 fC step (100 uA for 8 ns) lifted the anode to only about 2.7 V once MR's 40 um drain was on it | the source charges each anode from 5 to 18 ns and lets go as it nears 3.3 V, so the anode passes 2.8 V whatever the front end adds and stays below VDDH |
+| 40 | yamaq_fe layout | the 3.5 um wide XMPS, centred over its 2 um NMOS, reached over the SL inverter's PMOS (via1 0.01 um from one of SL) | a "+" place leaves room for the device placed, not for the wider one set over it | XMPS placed first in its row, XMNS under it |
+| 41 | yamaq_fe layout | m3 columns of different nets 0.2-0.5 um apart: PD beside PDB, p5enb beside pb and PD, the VSS link of the two stripes beside PD (wire check) | columns set on contacts that lie closer than the m3 pitch (0.63 um) | columns moved apart; PD crosses the stripe on the NMOS row's bottom track; the 5 V ring reaches the 1.8 V stripe's right end, where the VSS link stands |
+| 42 | yamaq_fe layout | with MR at 4 um (the planted fault reset_switch_tenth), LS_PD slid left over G's column (m3 spacing) | LS_PD took the next free place after MR | LS_PD and the P5 driver anchored over the K latch |
