@@ -496,6 +496,7 @@ L MRG_LOW m3 [lindex $PIN(XR.XMLN12.1) 1] 7.3
 L VCAS  m2 [lindex $PIN(XQ.XMC.g) 1 0] $mg1
 L ANODE m3 [lindex $PIN(XQ.XMC.1) 1] [expr {$mtop - 0.1}]
 
+# every device's place (its centre, um), for the log
 foreach d [lsort [array names DEVX]] { puts [format "place %-12s %7.3f" $d $DEVX($d)] }
 
 # ---- out -------------------------------------------------------------------------
