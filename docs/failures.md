@@ -44,3 +44,8 @@ ngspice at the corner named, schematic netlists.
 | 35 | yamaq_reset | attempt 1 at C2 (MR off within ~0.15 ns of re-arm): a fast 5 V switch MRS in series under the level-shifted MR, opened by a 1.8 V gate on SCH; the anode ended at -0.3 V after each reset and took ~15 ns to come back (breakdown bench, tt) | with MRS open first, MR's own channel charge (~60 fC at a 4.5 V gate) went into the floating anode when MR's gate fell afterwards; the Schmitt's falling edge also took 0.3 ns | dropped: MR itself is now a wide g5v0d10v5 device with a 1.8 V gate swing, driven straight from 1.8 V logic (no level shifter on the reset path), so its turn-off is one 1.8 V edge and its channel charge is small |
 | 36 | yamaq_reset | attempt 2: G = RST and SENSE high; a photon at re-arm gave 1.65 pC, and MR switched on and off twice in one reset (avalanche bench, tt) | the second avalanche lifted SENSE again while RST was still high, so G turned MR back on into it | a latch K, cleared by SENSE low while RST is high, keeps MR off to the end of the reset |
 | 37 | yamaq_reset | attempts 3 to 5 at a faster turn-off: a tapered inverter chain on SENSE, a common-gate NMOS trip, a skewed first stage; the charge got worse at ss (1.5-3.0 pC at ss_cold) | at ss_cold a standard-Vt PMOS with its gate on SENSE has almost no overdrive until SENSE is below ~0.5 V, so every inverting stage on SENSE started late, and three stages cost ~0.25 ns there | kept the two-stage path (GB = NAND3 of RST, K and SENSE, then G) with a wide low-Vt PMOS on SENSE that trips near 1 V: off_ns 0.07-0.15 ns over the five corners; charge with a second photon 0 and 0.05 ns after re-arm 0.98-1.07 pC (breakdown bench and a two-point avalanche deck, schematic) |
+| 38 | yamaq_fe layout | 44 m1 spacing errors (Magic DRC) at the top of the four-finger PMOS driver XMGP of the redesigned reset | at the generator's default finger pitch (0.475 um at L 0.15 um) there is no room for a poly contact on every finger on one side, so it put every other gate contact on the far side, against the VDD strips that run to the rail | every multi-finger 1.8 V device drawn with min_effl 0.25 and min_allc 0 (pitch 0.54 um, every gate contact on the channel side); XMPS (L 0.35 um) with min_allc 0 |
+| 39 | benches/fe.sp | no anode_cap_ff: the anode's 2.8 V crossing was not found (tt, schematic) | the fixed 800 fC step (100 uA for 8 ns) lifted the anode to only about 2.7 V once MR's 40 um drain was on it | the source charges each anode from 5 to 18 ns and lets go as it nears 3.3 V, so the anode passes 2.8 V whatever the front end adds and stays below VDDH |
+| 40 | yamaq_fe layout | the 3.5 um wide XMPS, centred over its 2 um NMOS, reached over the SL inverter's PMOS (via1 0.01 um from one of SL) | a "+" place leaves room for the device placed, not for the wider one set over it | XMPS placed first in its row, XMNS under it |
+| 41 | yamaq_fe layout | m3 columns of different nets 0.2-0.5 um apart: PD beside PDB, p5enb beside pb and PD, the VSS link of the two stripes beside PD (wire check) | columns set on contacts that lie closer than the m3 pitch (0.63 um) | columns moved apart; PD crosses the stripe on the NMOS row's bottom track; the 5 V ring reaches the 1.8 V stripe's right end, where the VSS link stands |
+| 42 | yamaq_fe layout | with MR at 4 um (the planted fault reset_switch_tenth), LS_PD slid left over G's column (m3 spacing) | LS_PD took the next free place after MR | LS_PD and the P5 driver anchored over the K latch |
