@@ -283,18 +283,20 @@ proc L {net layer x y} {
 }
 
 # ================================================================================
-# Floor plan (y up): the 1.8 V stripe below (VBQ devices ML and MT in a row
-# of their own under the VSS tap; NMOS row; gate channel; PMOS row in the VDD
-# n-well), the 5 V stripe above (NMOS in a p+ guard ring, gate channel, PMOS
-# in an n-well guard ring on VDDH). From left to right in the 1.8 V stripe:
-# the quench's logic, the Schmitt, then MR's gate logic in the order its
-# signal flows (SL, the NAND3 with its low-Vt PMOS XMPS, the driver XMGN/XMGP,
-# the NOR to MRG_LOW, the K latch) and the P5 enable at the right end. In the
-# 5 V stripe MC stands over XMPS, so that SENSE, MC's source, drops straight
-# onto the NAND3's input; MR stands right of MC over its driver, so that G
-# rises straight to MR's gates; LS_PD and the P5 driver at the right end over
-# the P5 enable; P5 left of MC. ANODE is MC's inner contact, MR's inner
-# contacts and P5's right contact, on one short trunk and one column.
+# Floor plan (y up): the 1.8 V stripe below (the VBQ sink ML in a row of its
+# own under the VSS tap; NMOS row; gate channel; PMOS row in the VDD n-well),
+# the 5 V stripe above (NMOS in a p+ guard ring, gate channel, PMOS in an
+# n-well guard ring on VDDH). From left to right in the 1.8 V stripe: the
+# HOLD inverter, the Schmitt, the quench's series switch MS and SENSE pin
+# MPIN with the pin's logic (the AOI21 and the RST inverter), then MR's gate
+# logic in the order its signal flows (the NAND3 with its low-Vt PMOS XMPS,
+# the driver XMGN/XMGP, the NOR to MRG_LOW, the RSTD delay, the K latch) and
+# the P5 enable at the right end. In the 5 V stripe MC stands over XMPS, so
+# that SENSE, MC's source, drops straight onto the NAND3's input; MR stands
+# right of MC over its driver, so that G rises straight to MR's gates; LS_PD
+# and the P5 driver at the right end over the K latch and the P5 enable; P5
+# left of MC. ANODE is MC's inner contact, MR's inner contacts and P5's right
+# contact, on one short trunk and one column.
 
 # MR: MRNF fingers of MRW um (the schematic's w is MRNF x MRW); ANODE on the
 # odd (inner) contacts, VSS on the even ones, so MRNF must be even
@@ -314,14 +316,9 @@ ROW mp [expr {$ym+7.77}] -1 0.31 0 mn
 set STACK {min_effl 0.25 min_allc 0}
 
 # ---- 1.8 V NMOS (ln) and PMOS (lp), one column per gate net --------------------
-# yamaq_quench: PD and HOLD inverters, series switch MS under the PD pin MPD, MTC
-M XQ.XMPN    nfet_01v8 ln +    0.42 0.15
-M XQ.XMPP    pfet_01v8 lp ^XQ.XMPN 0.84 0.15
+# yamaq_quench: the HOLD inverter, at the left end where HOLD enters
 M XQ.XMHN    nfet_01v8 ln +    0.42 0.15
 M XQ.XMHP    pfet_01v8 lp ^XQ.XMHN 0.84 0.15
-M XQ.XMS     nfet_01v8 ln +    0.42 0.15
-M XQ.XMPD    pfet_01v8 lp ^XQ.XMS 0.42 0.15
-M XQ.XMTC    nfet_01v8 ln +    0.42 0.15
 # yamaq_sense: each stack in one diffusion (XMN1 finger 0, XMN2 finger 1;
 # XMP1 finger 0, XMP2 finger 1; the NMOS at the PMOS's finger pitch, 0.64 um),
 # then the feedback pair and the buffer
@@ -331,29 +328,50 @@ M XS.XMN3    nfet_01v8     ln +    0.42 1
 M XS.XMP3    pfet_01v8     lp ^XS.XMN3 0.42 1
 M XS.XMBN    nfet_01v8     ln +    0.84 0.15
 M XS.XMBP    pfet_01v8     lp ^XS.XMBN 1.68 0.15
-# yamaq_reset: SL = SENSE low, skewed inverter
-M XR.XMSLN   nfet_01v8 ln +0.2 0.42 0.5
-M XR.XMSLP   pfet_01v8 lp ^XR.XMSLN 1 0.15
-# GB's SENSE input: XMNS (2 um) under the low-Vt XMPS (5 fingers of 2 um,
-# gb on contacts 1, 3, 5), right under MC
-M XR.XMPS    pfet_01v8_lvt lp >    2 0.35 5 {min_allc 0}
+# yamaq_quench: the series switch MS and, 0.55 um right of it (their gate
+# vias on one track, HOLDB's and PINB's), the SENSE pin MPIN; both drop
+# SENSE on one column. The pin's AOI21 PINB = not(PD or (SCH and RSTB)) in
+# one diffusion each side, gates PD, SCH, RSTB from left to right: the NMOS
+# XMAN3 (finger 0), XMAN1 (finger 1) and XMAN2 (finger 2), PINB on contact 1,
+# na on contact 2, VSS at both ends; the PMOS XMAP1 (finger 0), XMAP2
+# (finger 1) and XMAP3 (finger 2), VDD, pa, PINB, pa on contacts 0 to 3;
+# then the RST inverter whose RSTB feeds finger 2
+M XQ.XMS     nfet_01v8 ln +0.1 0.42 0.15
+M XQ.XMPIN   pfet_01v8 lp [expr {$DEVX(XQ.XMS) + 0.55}] 0.42 0.15
+M XQ.XMAN    nfet_01v8 ln +0.1 0.42 0.15 3 $STACK
+M XQ.XMAP    pfet_01v8 lp ^XQ.XMAN 1 0.15 3 $STACK
+M XQ.XMRN    nfet_01v8 ln +    0.42 0.15
+M XQ.XMRP    pfet_01v8 lp ^XQ.XMRN 0.84 0.15
+# yamaq_reset: GB's SENSE input: the low-Vt XMPS (5 fingers of 2 um, gb on
+# contacts 1, 3, 5), right under MC, and XMNS (2 um, gb on contact 0, gn1 on
+# contact 1) under it
+M XR.XMPS    pfet_01v8_lvt lp +0.2 2 0.35 5 {min_allc 0}
 M XR.XMNS    nfet_01v8     ln ^XR.XMPS 2 0.15
-# the NAND3's stack XMNA (fingers 0 and 3, RST, gb on the outer contacts)
-# and XMNK (fingers 1 and 2, K) in one diffusion, gn1 on contacts 1 and 3,
-# gn2 in the middle; XMPR (RST) and XMPK (K) over their NMOS gates
+# the NAND3's stack below XMNS in one diffusion: XMNK (fingers 0 and 3, K)
+# on VSS at the outer contacts, XMNA (fingers 1 and 2, RST) between gn2 on
+# contacts 1 and 3 and gn1 in the middle; XMPK (finger 0, K) and XMPR
+# (finger 1, RST) over the NMOS gates of their nets
 M XR.XMNAK   nfet_01v8 ln +    3 0.15 4 $STACK
 M XR.XMPRK   pfet_01v8 lp ^XR.XMNAK.1 1 0.15 2 $STACK
-# MR's driver: four fingers of 2 um each (G on contacts 1 and 3)
+# MR's driver: XMGN four fingers of 2 um (G on contacts 1 and 3), XMGP five
+# fingers of 2 um at L 0.2 um (G on contacts 1, 3, 5), its contacts over
+# XMGN's
 M XR.XMGN    nfet_01v8 ln +    2 0.15 4 $STACK
-M XR.XMGP    pfet_01v8 lp ^XR.XMGN 2 0.15 4 $STACK
+M XR.XMGP    pfet_01v8 lp [expr {$DEVX(XR.XMGN) + 0.27}] 2 0.2 5 $STACK
 # MRG_LOW = NOR(G, RST): XMLN1 (finger 0) and XMLN2 (finger 1) on one drain;
 # the series pull-up XMLP2 (finger 0, G) and XMLP1 (finger 1, RST)
 M XR.XMLN12  nfet_01v8 ln +0.2 1 0.15 2 $STACK
 M XR.XMLP12  pfet_01v8 lp ^XR.XMLN12 1 0.15 2 $STACK
-# the K latch: AOI21's series pair XMKN1 (finger 0, RST) and XMKN2 (finger 1,
-# SL), XMKP1 over RST; the pull-up pair XMKP2 (finger 0, SL) and XMKP3
+# RSTD: the slow inverter (L 1 um) and the fast one, between the NOR and the
+# K latch, where RST ends and RSTD starts on one track
+M XR.XMD1N   nfet_01v8 ln +    0.42 1
+M XR.XMD1P   pfet_01v8 lp ^XR.XMD1N 0.42 1
+M XR.XMD2N   nfet_01v8 ln +    0.42 0.15
+M XR.XMD2P   pfet_01v8 lp ^XR.XMD2N 0.84 0.15
+# the K latch: AOI21's series pair XMKN1 (finger 0, RSTD) and XMKN2 (finger 1,
+# gb), XMKP1 over RSTD; the pull-up pair XMKP2 (finger 0, gb) and XMKP3
 # (finger 1, KB), XMKN3 under KB; the inverter KB
-M XR.XMKN12  nfet_01v8 ln +    1 0.15 2 $STACK
+M XR.XMKN12  nfet_01v8 ln +0.1  1 0.15 2 $STACK
 M XR.XMKP1   pfet_01v8 lp ^XR.XMKN12.g0 0.84 0.15
 M XR.XMKP23  pfet_01v8 lp >    0.42 0.15 2 $STACK
 M XR.XMKN3   nfet_01v8 ln ^XR.XMKP23.g1 0.42 0.15
@@ -366,10 +384,8 @@ M XR.XMG2AB  nfet_01v8 ln +0.2 1    0.15 2 $STACK
 M XR.XMG2CD  pfet_01v8 lp ^XR.XMG2AB 1 0.2 2 $STACK
 M XR.XMP5EN  nfet_01v8 ln +    0.42 0.15
 M XR.XMP5EP  pfet_01v8 lp ^XR.XMP5EN 0.84 0.15
-# yamaq_quench: the VBQ sink ML and the trickle MT (L 16 um) under the VSS tap,
-# ML's drain under MS
+# yamaq_quench: the VBQ sink ML under the VSS tap, its drain under MS
 M XQ.XML     nfet_01v8 lb [expr {[lindex $PIN(XQ.XMS.0) 1] - 0.4}] 0.42 2
-M XQ.XMT     nfet_01v8 lb +    0.42 16
 
 # ---- 5 V NMOS (mn) and PMOS (mp) ---------------------------------------------------
 # the anode: the cascode MC over XMPS; P5 left of it with ANODE on its right
@@ -417,59 +433,62 @@ foreach {v d} {mss 4.5 ms1 4.05 ms2 3.6 ms3 3.15 ms4 2.7 ms5 2.25 ms6 1.8 ms7 1.
 
 # ---- wires: supplies -----------------------------------------------------------------
 # sources run straight to the rails; VSS of the two stripes meets in metal
-N VSS  [list vssl XQ.XMPN.1 XQ.XMHN.1 XS.XMN12.0 XS.XMBN.0 XR.XMSLN.0 XR.XMNS.0 \
-            XR.XMGN.0 XR.XMGN.2 XR.XMGN.4 XR.XMLN12.0 XR.XMLN12.2 XR.XMKN12.2 XR.XMKN3.1 \
-            XR.XMKBN.0 XR.XMG2AB.2 XR.XMP5EN.1 XQ.XML.0 XQ.XMT.1] \
+N VSS  [list vssl XQ.XMHN.1 XS.XMN12.0 XS.XMBN.0 XQ.XMAN.0 XQ.XMAN.3 XQ.XMRN.1 \
+            XR.XMNAK.0 XR.XMNAK.4 XR.XMGN.0 XR.XMGN.2 XR.XMGN.4 XR.XMLN12.0 XR.XMLN12.2 \
+            XR.XMD1N.0 XR.XMD2N.0 XR.XMKN12.2 XR.XMKN3.1 XR.XMKBN.0 XR.XMG2AB.2 \
+            XR.XMP5EN.1 XQ.XML.0] \
        [list mvn_b {*}$MRS XR.XMFN.0 XR.XMQA.0 XR.XMQB.0] -x [expr {$m5r - 0.2}]
-N VDD  [list vddl XQ.XMPP.1 XQ.XMHP.1 XQ.XMPD.0 XS.XMP12.0 XS.XMBP.0 XR.XMSLP.0 \
+N VDD  [list vddl XQ.XMHP.1 XS.XMP12.0 XS.XMBP.0 XQ.XMPIN.1 XQ.XMAP.0 XQ.XMRP.1 \
             XR.XMPS.0 XR.XMPS.2 XR.XMPS.4 XR.XMPRK.0 XR.XMPRK.2 XR.XMGP.0 XR.XMGP.2 XR.XMGP.4 \
-            XR.XMLP12.2 XR.XMKP1.1 XR.XMKP23.0 XR.XMKBP.0 XR.XMG2CD.0 XR.XMG2CD.2 XR.XMP5EP.1]
+            XR.XMLP12.2 XR.XMD1P.0 XR.XMD2P.0 XR.XMKP1.1 XR.XMKP23.0 XR.XMKBP.0 \
+            XR.XMG2CD.0 XR.XMG2CD.2 XR.XMP5EP.1]
 N VDDH [list mvp_t XR.XMP5.0 XR.XMFP.0 XR.XMQPA.0 XR.XMQPB.0]
-# gates tied to a rail, and the Schmitt's drains on the far rail
-N VDD  [list vddl] [list $g1 XQ.XMTC.g] -x @XQ.XMTC.0+0.22
+# the Schmitt's feedback drains on the far rail
 N VDD  [list vddl] [list $nss XS.XMN3.1] -x @XS.XMN3.1
 N VSS  [list vssl] [list $pss XS.XMP3.1] -x @XS.XMP3.1-0.655
 
 # ---- wires: 1.8 V ----------------------------------------------------------------------------
-# yamaq_quench
-N NL     [list $lbs XQ.XML.1] [list $ns4 XQ.XMS.0] -x @XQ.XML.1
-N NT     [list $lbs XQ.XMT.0] [list $ns5 XQ.XMTC.1] -x @XQ.XMT.0+0.035
-N PDB    [list $nss XQ.XMPN.0] [list $g3 XQ.XMPD.g] [list $pss XQ.XMPP.0] -x @XQ.XMPN.0
-N HOLDB  [list $nss XQ.XMHN.0] [list $g1 XQ.XMS.g] [list $pss XQ.XMHP.0] -x @XQ.XMHN.0
+# yamaq_quench: HOLDB crosses the Schmitt on the top channel track to MS
 N HOLD   [list $g2 XQ.XMHN.g XQ.XMHP.g]
-N VBQ    [list $lbg XQ.XML.g XQ.XMT.g]
-# SENSE: the quench's drains, every SENSE gate on one channel track, and MC's
-# sources, whose column drops next to XMPS
-N SENSE  [list $nss XQ.XMS.1 XQ.XMTC.0] [list $pss XQ.XMPD.1] \
-         [list $g2 XS.XMN12.g XS.XMP12.g XR.XMSLN.g XR.XMSLP.g XR.XMNS.g XR.XMPS.g] \
+N HOLDB  [list $nss XQ.XMHN.0] [list $pss XQ.XMHP.0] [list $g4 XQ.XMS.g] -x @XQ.XMHN.0
+N NL     [list $lbs XQ.XML.1] [list $ns4 XQ.XMS.0] -x @XQ.XML.1
+N VBQ    [list $lbg XQ.XML.g]
+# SENSE: MS's and MPIN's drains, every SENSE gate on one channel track, and
+# MC's sources, whose column drops next to XMPS
+N SENSE  [list $nss XQ.XMS.1] [list $pss XQ.XMPIN.0] \
+         [list $g2 XS.XMN12.g XS.XMP12.g XR.XMNS.g XR.XMPS.g] \
          [list $mss XQ.XMC.0 XQ.XMC.2] -x @XQ.XMS.1/0,1,2 -x @XQ.XMC.2/2,3
-# yamaq_sense
+N PINB   [list $nss XQ.XMAN.1] [list $pss XQ.XMAP.2] [list $g4 XQ.XMPIN.g] -x @XQ.XMAN.1
+N qpa    [list $ps1 XQ.XMAP.1 XQ.XMAP.3]
+N RSTB   [list $nss XQ.XMRN.0] [list $pss XQ.XMRP.0] [list $g3 XQ.XMAN.g2 XQ.XMAP.g2] -x @XQ.XMRN.0
+# yamaq_sense; SCH also runs on to the AOI's finger 1
 N X      [list $ns1 XS.XMN12.1 XS.XMN3.0]
 N Y      [list $pss XS.XMP12.1 XS.XMP3.0]
 N SB     [list $ns3 XS.XMN12.2] [list $g1 XS.XMN3.g XS.XMP3.g XS.XMBN.g XS.XMBP.g] \
          [list $ps1 XS.XMP12.2] -x @XS.XMN12.2
-N SCH    [list $nss XS.XMBN.1] [list $pss XS.XMBP.1] -x @XS.XMBN.1
-# yamaq_reset: MR's gate
-N SL     [list $nss XR.XMSLN.1] [list $pss XR.XMSLP.1] [list $ps3] \
-         [list $g3 XR.XMKN12.g1 XR.XMKP23.g0] -x @XR.XMSLN.1/0,1,2 -x @XR.XMKP23.1/2,3
-N gn2    [list $ns2 XR.XMNS.1 XR.XMNAK.2]
-N gn1    [list $ns1 XR.XMNAK.1 XR.XMNAK.3]
-N gb     [list $nss XR.XMNAK.0 XR.XMNAK.4] [list $pss XR.XMPS.1 XR.XMPS.3 XR.XMPS.5 XR.XMPRK.1] \
-         [list $g2 XR.XMGN.g XR.XMGP.g] -x @XR.XMNAK.4
-N G      [list $nss XR.XMGN.1 XR.XMGN.3] [list $pss XR.XMGP.1 XR.XMGP.3] \
+N SCH    [list $nss XS.XMBN.1] [list $pss XS.XMBP.1] [list $g3 XQ.XMAN.g1 XQ.XMAP.g1] -x @XS.XMBN.1
+# yamaq_reset: MR's gate; gb reaches the K latch above the PMOS row
+N gn1    [list $ns1 XR.XMNS.1 XR.XMNAK.2]
+N gn2    [list $ns2 XR.XMNAK.1 XR.XMNAK.3]
+N gb     [list $nss XR.XMNS.0] [list $pss XR.XMPS.1 XR.XMPS.3 XR.XMPS.5 XR.XMPRK.1] \
+         [list $g2 XR.XMGN.g XR.XMGP.g] [list $ps3] [list $g3 XR.XMKN12.g1 XR.XMKP23.g0] \
+         -x @XR.XMPRK.1/0,1,2,3 -x @XR.XMKP23.1/3,4
+N G      [list $nss XR.XMGN.1 XR.XMGN.3] [list $pss XR.XMGP.1 XR.XMGP.3 XR.XMGP.5] \
          [list $g3 XR.XMLN12.g0 XR.XMLP12.g0] [list $mg2 {*}XR.XMR.g] -x @XR.XMGN.3
-N RST    [list $g1 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMLN12.g1 XR.XMLP12.g1 \
-             XR.XMKN12.g0 XR.XMKP1.g]
+N RST    [list $g1 XQ.XMRN.g XQ.XMRP.g XR.XMNAK.g1 XR.XMNAK.g2 XR.XMPRK.g1 \
+             XR.XMLN12.g1 XR.XMLP12.g1 XR.XMD1N.g XR.XMD1P.g]
+N rd1    [list $nss XR.XMD1N.1] [list $pss XR.XMD1P.1] [list $g3 XR.XMD2N.g XR.XMD2P.g] -x @XR.XMD1N.1
+N RSTD   [list $nss XR.XMD2N.1] [list $pss XR.XMD2P.1] [list $g1 XR.XMKN12.g0 XR.XMKP1.g] -x @XR.XMD2N.1
 N K      [list $nss XR.XMKN12.0] [list $pss XR.XMKP1.0 XR.XMKP23.2] \
-         [list $g4 XR.XMNAK.g1 XR.XMNAK.g2 XR.XMPRK.g1 XR.XMKBN.g XR.XMKBP.g] -x @XR.XMKN12.0
+         [list $g4 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMKBN.g XR.XMKBP.g] -x @XR.XMKN12.0
 N kn     [list $ns1 XR.XMKN12.1 XR.XMKN3.0]
 N KB     [list $nss XR.XMKBN.1] [list $pss XR.XMKBP.1] [list $g1 XR.XMKN3.g XR.XMKP23.g1] -x @XR.XMKBN.1
 N MRG_LOW [list $nss XR.XMLN12.1] [list $pss XR.XMLP12.0] [list $g2 XR.XMG2AB.g1 XR.XMG2CD.g1] \
          -x @XR.XMLN12.1
-# the P5 enable; PD runs from the quench's inverter to the NAND along the
-# bottom track of the NMOS row
-N PD     [list $g4 XQ.XMPN.g XQ.XMPP.g] [list $ns6] [list $g4 XR.XMG2AB.g0 XR.XMG2CD.g0] \
-         -x @XQ.XMPN.0-0.63/0,1 -x @XR.XMG2AB.g1/1,2
+# PD: from the AOI's finger 0 down to the NMOS row's bottom track and along
+# it to the P5 enable
+N PD     [list $g1 XQ.XMAN.g0 XQ.XMAP.g0] [list $ns6] [list $g4 XR.XMG2AB.g0 XR.XMG2CD.g0] \
+         -x @XQ.XMAN.0-0.1/0,1 -x @XR.XMG2AB.g1/1,2
 N p5enb  [list $ns1 XR.XMG2AB.0] [list $pss XR.XMG2CD.1] \
          [list $g1 XR.XMP5EN.g XR.XMP5EP.g] [list $mg2 XR.XMQB.g] -x @XR.XMG2AB.0
 N p5en   [list $nss XR.XMP5EN.0] [list $pss XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -x @XR.XMP5EN.0
@@ -487,15 +506,14 @@ N pb     [list $ms1 XR.XMQB.1] [list $mg3 XR.XMQPA.g XR.XMFN.g XR.XMFP.g] [list 
 L VSS   m1 [expr {$xr / 2}] $RAIL(vssl)
 L VDD   m1 [expr {$xr / 2}] $RAIL(vddl)
 L VDDH  m1 [expr {($m5l + $m5r) / 2}] $RAIL(mvp_t)
-L VBQ   m2 [lindex $PIN(XQ.XMT.g) 1 0] $lbg
-L PD    m2 [expr {[lindex $PIN(XQ.XMPN.g) 1 0] + 0.1}] $ns6
+L VBQ   m2 [lindex $PIN(XQ.XML.g) 1 0] $lbg
+L PD    m2 [expr {[lindex $PIN(XQ.XMAN.0) 1] + 0.5}] $ns6
 L HOLD  m2 [lindex $PIN(XQ.XMHN.g) 1 0] $g2
-L RST   m2 [lindex $PIN(XR.XMNAK.g0) 1 0] $g1
+L RST   m2 [lindex $PIN(XR.XMNAK.g1) 1 0] $g1
 L SCH   m3 [lindex $PIN(XS.XMBN.1) 1] 6.4
 L MRG_LOW m3 [lindex $PIN(XR.XMLN12.1) 1] 7.3
 L VCAS  m2 [lindex $PIN(XQ.XMC.g) 1 0] $mg1
 L ANODE m3 [lindex $PIN(XQ.XMC.1) 1] [expr {$mtop - 0.1}]
-
 # every device's place (its centre, um), for the log
 foreach d [lsort [array names DEVX]] { puts [format "place %-12s %7.3f" $d $DEVX($d)] }
 
