@@ -32,12 +32,12 @@ XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * PINB = not(PD or (SCH and not RST)): AOI21 and an inverter for RST
 XMRN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMAN1 PINB SCH na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAN2 na RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAN3 PINB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMAP1 pa PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAP2 PINB SCH pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAP3 PINB RSTB pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN1 PINB SCH na VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0819 as=0.0819 pd=0.81 ps=0.81
+XMAN2 na RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0819 as=0.1428 pd=0.81 ps=1.52
+XMAN3 PINB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0819 as=0.1428 pd=0.81 ps=1.52
+XMAP1 pa PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68
+XMAP2 PINB SCH pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.195 pd=1.39 ps=1.39
+XMAP3 PINB RSTB pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68
 * MPIN: minimum size: it only has to finish SENSE's rise within the floor and
 * hold it against MC's subthreshold current; MC (4 um) overrides it if the
 * two overlap when RST rises

@@ -33,24 +33,24 @@
 * whose channels then stay near VSS while GB rises (with RST and K on top,
 * GB's rise coupled RST to 2.17 V and K to 2.46 V at ff_cold, overstress bench).
 XMNS gb SENSE gn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak beside XMPS, which sets the trip high; ~3 fF on SENSE
-XMNA gn1 RST gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
-XMNK gn2 K VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack; K is high from the idle state
+XMNA gn1 RST gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.17 as=1.17 pd=6.78 ps=6.78 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
+XMNK gn2 K VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.17 as=2.04 pd=6.78 ps=13.36 $ stack; K is high from the idle state
 XMPS gb SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ low-Vt, wide: strong while SENSE is still near 1 V, even at ss_cold (the turn-off edge); ~30 fF on SENSE
 XMPR gb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ holds GB high while RST is low
 XMPK gb K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ holds GB high once K has fallen
 XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.56 as=2.14 pd=9.56 ps=14.14 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
-XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ charges it in ~50 ps (turn-on); off in idle and PD: L 0.2 um cuts its ff_hot leakage (0.75 uA at L 0.15)
+XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=1.99 as=1.99 pd=13.99 ps=13.99 $ charges it in ~50 ps (turn-on); off in idle and PD: L 0.2 um cuts its ff_hot leakage (0.75 uA at L 0.15)
 * RSTD: RST through a slow inverter (L 0.5 um) and a fast one
 XMD1N rd1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose: RSTD trails RST by ~0.15 ns, GB by ~0.1 ns
 XMD1P rd1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose
 XMD2N RSTD rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
 XMD2P RSTD rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min size
 * K latch: AOI21 K = not(RSTD and (KB or GB)) and its inverter KB
-XMKN1 K RSTD kn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K falls only while RST has been high
-XMKN2 kn gb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cleared by GB's rise (MR turned off)
+XMKN1 K RSTD kn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39 $ K falls only while RST has been high
+XMKN2 kn gb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ cleared by GB's rise (MR turned off)
 XMKN3 kn KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K low
 XMKP1 K RSTD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ RSTD low sets K
-XMKP2 kp gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds K high while GB is low ...
+XMKP2 kp gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0819 as=0.1428 pd=0.81 ps=1.52 $ holds K high while GB is low ...
 XMKP3 K KB kp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1428 as=0.0819 pd=1.52 ps=0.81 $ ... and K is high
 XMKBN KB K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch inverter
 XMKBP KB K VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch inverter
