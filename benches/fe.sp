@@ -8,10 +8,14 @@ YAMAQ front-end bench: the anode's capacitance from the front end, MR's turn-on
 * 1.9 uA): this bench judges the front end, not the bias cell's spread.
 * A twin SPAD with the same charging step and nothing else on its anode gives
 * the SPAD's own share, so that no SPAD value is written here twice.
-* PD = 0 throughout. HOLD rises at 2 ns (ML off: the anode floats as in a
-* hold-off); from 5 ns to 18 ns a 100 uA source charges each anode and lets
-* go as it nears 3.3 V (fully on up to 3.0 V), so that both anodes pass 2.8 V
-* whatever the front end adds, and stop short of VDDH.
+* PD = 0 throughout. RST is high until 0.5 ns, so that the front end starts
+* from a reset, as in the channel: the SENSE pin holds itself on once SCH is
+* high, and without that reset the DC solution at ff_hot had the pin on (SCH
+* high, PINB low) and the anode at 1.96 V through MC. HOLD rises at 2 ns (ML
+* off: the anode floats as in a hold-off); from 5 ns to 18 ns a 100 uA source
+* charges each anode and lets go as it nears 3.3 V (fully on up to 3.0 V), so
+* that both anodes pass 2.8 V whatever the front end adds, and stop short of
+* VDDH.
 * anode_cap_ff: I dt/dV of ANODE between 2.2 and 2.8 V (SENSE has stopped near
 * VDD there, so MC adds only its drain), less the twin's, in fF.
 * mr_on_ns: RST rises at 20 ns; from RST through VDD/2 to ANODE falling
@@ -31,10 +35,11 @@ XMQD vbq vbq 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 
 ICAS vddh vcas 1.9u
 XMRP vcas vcas vdd 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCVC vcas 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* logic: PD low, HOLD up at 2 ns, RST up at 20 ns through a kit inverter
+* logic: PD low, HOLD up at 2 ns, RST high until 0.5 ns and up again at 20 ns
+* through a kit inverter
 VPD pd 0 0
 VHOLD hold 0 pwl(0 0 2n 0 2.1n {vdd})
-VRSTB rstb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+VRSTB rstb 0 pwl(0 0 0.5n 0 0.6n {vdd} 20n {vdd} 20.1n 0)
 XRI rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 * VDD/2, the level at which RST's rise is timed
 EHALF vhalf 0 vdd 0 0.5
