@@ -113,10 +113,10 @@ and guard rings, one placement line per device, straight wires (m1 stubs, m2
 trunks, m3 columns), one line per net. The GDS goes to
 `build/layout/yamaq_fe.gds` and is never committed. `signoff run
 signoff/yamaq_fe.toml` judges it (SIGNOFF PASS): DRC clean in the kit's
-KLayout deck and in Magic, LVS match (54 devices, 11 ports), C-only
-extraction (116 fF of wiring), and one row on the block alone, the anode
+KLayout deck and in Magic, LVS match (60 devices, 11 ports), C-only
+extraction (121 fF of wiring), and one row on the block alone, the anode
 capacitance that the front end adds (bench `benches/fe.sp`, limit 60 fF).
-Drawn area 692 um2 (30.1 x 22.9 um). The schematic's ad, as, pd and ps of
+Drawn area 793 um2 (34.5 x 22.9 um). The schematic's ad, as, pd and ps of
 every device drawn in a shared diffusion are the drawn ones (summed from the
 extracted fingers). The channel's rows in `signoff/yamaq.toml` still
 simulate the front end's schematic: its layout is not yet listed there.
@@ -128,17 +128,18 @@ VDD/2 to the anode through 0.3 V (mr_on_ns):
 
 | corner | anode_cap_ff extracted | schematic | mr_on_ns extracted | schematic |
 |---|---|---|---|---|
-| tt | 28.96 | 20.07 | 0.484 | 0.419 |
-| ss_cold | 28.09 | 19.46 | 0.709 | 0.601 |
-| ff_hot | 31.39 | 21.72 | 0.396 | 0.351 |
+| tt | 27.06 | 18.41 | 0.530 | 0.453 |
+| ss_cold | 26.86 | 18.36 | 0.785 | 0.659 |
+| ff_hot | 27.24 | 18.45 | 0.423 | 0.373 |
 
-The 1.8 V stripe is at the bottom (the VBQ devices ML and MT under the VSS
-tap, the NMOS row, the gate channel, the PMOS row in the VDD n-well), the 5 V
-stripe at the top right (the NMOS in a p+ guard ring, the gate channel, the
-PMOS in an n-well guard ring on VDDH). Along the 1.8 V stripe: the quench's
-logic, the Schmitt, then MR's gate logic in signal order (SL, the NAND3 with
-the low-Vt XMPS, the driver, the NOR to MRG_LOW, the K latch) and the P5
-enable. MC stands over XMPS, so SENSE drops from MC's sources onto the
+The 1.8 V stripe is at the bottom (the VBQ sink ML under the VSS tap, the
+NMOS row, the gate channel, the PMOS row in the VDD n-well), the 5 V stripe
+at the top right (the NMOS in a p+ guard ring, the gate channel, the PMOS in
+an n-well guard ring on VDDH). Along the 1.8 V stripe: the HOLD inverter, the
+Schmitt, the quench's series switch MS beside the SENSE pin MPIN with the
+pin's AOI21 and RST inverter, then MR's gate logic in signal order (the NAND3
+with the low-Vt XMPS, the driver, the NOR to MRG_LOW, the RSTD delay, the K
+latch) and the P5 enable. MC stands over XMPS, so SENSE drops from MC's sources onto the
 NAND3's input; MR, ten fingers of 4 um, stands right of MC over its driver,
 so G rises in one column to MR's gates; P5 is left of MC. ANODE is on MC's
 and MR's inner contacts and P5's right contact: one m2 trunk under MC and MR
@@ -150,9 +151,9 @@ wiring. Picture from `make layout-png`:
 Planted faults (`tests/faults/`, each a patch for `patch -p1` that says it is
 a deliberate test bug): `reset_switch_tenth.patch` makes MR a tenth of its
 width in the schematic and the layout alike; on a patched copy `signoff run
-signoff/yamaq_fe.toml` ends SIGNOFF FAIL, as the anode stops at 0.55-0.79 V
+signoff/yamaq_fe.toml` ends SIGNOFF FAIL, as the anode stops at 0.58-0.83 V
 (no mr_on_ns). `anode_route_wide.patch` draws the anode route ten times
-wider; the run ends SIGNOFF PASS with anode_cap_ff 32.7, 31.8 and 35.1 fF
+wider; the run ends SIGNOFF PASS with anode_cap_ff 31.1, 30.9 and 31.3 fF
 (tt, ss_cold, ff_hot), so the 60 fF row does not catch it.
 
 ## Commands

@@ -49,3 +49,5 @@ ngspice at the corner named, schematic netlists.
 | 40 | yamaq_fe layout | the 3.5 um wide XMPS, centred over its 2 um NMOS, reached over the SL inverter's PMOS (via1 0.01 um from one of SL) | a "+" place leaves room for the device placed, not for the wider one set over it | XMPS placed first in its row, XMNS under it |
 | 41 | yamaq_fe layout | m3 columns of different nets 0.2-0.5 um apart: PD beside PDB, p5enb beside pb and PD, the VSS link of the two stripes beside PD (wire check) | columns set on contacts that lie closer than the m3 pitch (0.63 um) | columns moved apart; PD crosses the stripe on the NMOS row's bottom track; the 5 V ring reaches the 1.8 V stripe's right end, where the VSS link stands |
 | 42 | yamaq_fe layout | with MR at 4 um (the planted fault reset_switch_tenth), LS_PD slid left over G's column (m3 spacing) | LS_PD took the next free place after MR | LS_PD and the P5 driver anchored over the K latch |
+| 43 | yamaq_fe layout | m3 columns of RSTD and K 0.62 um apart (wire check; Magic DRC met3.2, 18 boxes), after the RSTD delay was put before the K latch | the K latch took the next free place after XMD2, whose drain column (RSTD) then stood 0.01 um short of the m3 pitch from K's column on the latch's left contact | the K latch placed 0.1 um further right |
+| 44 | benches/fe.sp | at ff_hot the anode stood at 1.96 V from t = 0 (extracted and schematic), so the charging step began there and not at 0 V; tt and ss_cold started at 0 V | the SENSE pin holds itself on once SCH is high (PINB = not(PD or (SCH and RSTB))); with no reset before HOLD rose, the DC solution at ff_hot was the state with the pin on, SENSE at VDD and the anode pulled up through MC | RST high for the first 0.5 ns, so that every corner starts from a reset as in the channel: the anode starts at 0 V at ff_hot (anode_cap_ff 18.45 fF on the schematic against 18.08, mr_on_ns 0.373 against 0.374) |
