@@ -41,8 +41,9 @@ XMPK gb K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps
 XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.56 as=2.14 pd=9.56 ps=14.14 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
 XMGP G gb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ charges it in ~50 ps (turn-on); off in idle and PD: L 0.2 um cuts its ff_hot leakage (0.75 uA at L 0.15)
 * RSTD: RST through a slow inverter (L 0.5 um) and a fast one
-XMD1N rd1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose: RSTD trails RST by ~0.15 ns, GB by ~0.1 ns
-XMD1P rd1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose
+XMD1N rd1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose, with XMDC: RSTD trails RST by ~0.15 ns, GB by ~0.1 ns
+XMD1P rd1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow on purpose
+XMDC VSS rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitance (~8 fF) on rd1: the delay, without the L 1 um inverter whose own gate-drain capacitance kicked rd1 0.5 V past the rails (overstress bench)
 XMD2N RSTD rd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size
 XMD2P RSTD rd1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min size
 * K latch: AOI21 K = not(RSTD and (KB or GB)) and its inverter KB
