@@ -283,8 +283,8 @@ proc L {net layer x y} {
 }
 
 # ================================================================================
-# Floor plan (y up): the 1.8 V stripe below (the VBQ sink ML in a row of its
-# own under the VSS tap; NMOS row; gate channel; PMOS row in the VDD n-well),
+# Floor plan (y up): the 1.8 V stripe below (the VBQ sink ML and the RSTD
+# delay's load XMDC in a row of their own under the VSS tap; NMOS row; gate channel; PMOS row in the VDD n-well),
 # the 5 V stripe above (NMOS in a p+ guard ring, gate channel, PMOS in an
 # n-well guard ring on VDDH). From left to right in the 1.8 V stripe: the
 # HOLD inverter, the Schmitt, the quench's series switch MS and SENSE pin
@@ -308,7 +308,7 @@ set ANW 1
 
 # ym: the 5 V stripe's base, the centre line of its VSS guard-ring edge
 set ym 12.3
-ROW lb 0.70 -1
+ROW lb 0.69 -1
 ROW ln 5.00  1 0.28 0 lp
 ROW lp 7.92 -1 0.28 0 ln
 ROW mn [expr {$ym+4.70}]  1 0.31 0 mp
@@ -362,10 +362,11 @@ M XR.XMGP    pfet_01v8 lp [expr {$DEVX(XR.XMGN) + 0.27}] 2 0.2 5 $STACK
 # the series pull-up XMLP2 (finger 0, G) and XMLP1 (finger 1, RST)
 M XR.XMLN12  nfet_01v8 ln +0.2 1 0.15 2 $STACK
 M XR.XMLP12  pfet_01v8 lp ^XR.XMLN12 1 0.15 2 $STACK
-# RSTD: the slow inverter (L 1 um) and the fast one, between the NOR and the
-# K latch, where RST ends and RSTD starts on one track
-M XR.XMD1N   nfet_01v8 ln +    0.42 1
-M XR.XMD1P   pfet_01v8 lp ^XR.XMD1N 0.42 1
+# RSTD: the slow inverter (L 0.5 um) and the fast one, between the NOR and
+# the K latch, where RST ends and RSTD starts on one track (the slow one's
+# load XMDC is in the row under the VSS tap)
+M XR.XMD1N   nfet_01v8 ln +    0.42 0.5
+M XR.XMD1P   pfet_01v8 lp ^XR.XMD1N 0.42 0.5
 M XR.XMD2N   nfet_01v8 ln +    0.42 0.15
 M XR.XMD2P   pfet_01v8 lp ^XR.XMD2N 0.84 0.15
 # the K latch: AOI21's series pair XMKN1 (finger 0, RSTD) and XMKN2 (finger 1,
@@ -384,8 +385,12 @@ M XR.XMG2AB  nfet_01v8 ln +0.2 1    0.15 2 $STACK
 M XR.XMG2CD  pfet_01v8 lp ^XR.XMG2AB 1 0.2 2 $STACK
 M XR.XMP5EN  nfet_01v8 ln +    0.42 0.15
 M XR.XMP5EP  pfet_01v8 lp ^XR.XMP5EN 0.84 0.15
-# yamaq_quench: the VBQ sink ML under the VSS tap, its drain under MS
+# under the VSS tap: yamaq_quench's VBQ sink ML, its drain under MS, and
+# yamaq_reset's XMDC, a gate on rd1 whose source and drain are on VSS (the
+# slow inverter's load), drawn as two fingers of 0.5 um (the schematic's
+# w=1) right under rd1's column
 M XQ.XML     nfet_01v8 lb [expr {[lindex $PIN(XQ.XMS.0) 1] - 0.4}] 0.42 2
+M XR.XMDC    nfet_01v8 lb ^XR.XMD1N.1 0.5 1 2
 
 # ---- 5 V NMOS (mn) and PMOS (mp) ---------------------------------------------------
 # the anode: the cascode MC over XMPS; P5 left of it with ANODE on its right
@@ -435,7 +440,7 @@ foreach {v d} {mss 4.5 ms1 4.05 ms2 3.6 ms3 3.15 ms4 2.7 ms5 2.25 ms6 1.8 ms7 1.
 # sources run straight to the rails; VSS of the two stripes meets in metal
 N VSS  [list vssl XQ.XMHN.1 XS.XMN12.0 XS.XMBN.0 XQ.XMAN.0 XQ.XMAN.3 XQ.XMRN.1 \
             XR.XMNAK.0 XR.XMNAK.4 XR.XMGN.0 XR.XMGN.2 XR.XMGN.4 XR.XMLN12.0 XR.XMLN12.2 \
-            XR.XMD1N.0 XR.XMD2N.0 XR.XMKN12.2 XR.XMKN3.1 XR.XMKBN.0 XR.XMG2AB.2 \
+            XR.XMD1N.0 XR.XMDC.0 XR.XMDC.1 XR.XMDC.2 XR.XMD2N.0 XR.XMKN12.2 XR.XMKN3.1 XR.XMKBN.0 XR.XMG2AB.2 \
             XR.XMP5EN.1 XQ.XML.0] \
        [list mvn_b {*}$MRS XR.XMFN.0 XR.XMQA.0 XR.XMQB.0] -x [expr {$m5r - 0.2}]
 N VDD  [list vddl XQ.XMHP.1 XS.XMP12.0 XS.XMBP.0 XQ.XMPIN.1 XQ.XMAP.0 XQ.XMRP.1 \
@@ -477,7 +482,8 @@ N G      [list $nss XR.XMGN.1 XR.XMGN.3] [list $pss XR.XMGP.1 XR.XMGP.3 XR.XMGP.
          [list $g3 XR.XMLN12.g0 XR.XMLP12.g0] [list $mg2 {*}XR.XMR.g] -x @XR.XMGN.3
 N RST    [list $g1 XQ.XMRN.g XQ.XMRP.g XR.XMNAK.g1 XR.XMNAK.g2 XR.XMPRK.g1 \
              XR.XMLN12.g1 XR.XMLP12.g1 XR.XMD1N.g XR.XMD1P.g]
-N rd1    [list $nss XR.XMD1N.1] [list $pss XR.XMD1P.1] [list $g3 XR.XMD2N.g XR.XMD2P.g] -x @XR.XMD1N.1
+N rd1    [list $nss XR.XMD1N.1] [list $pss XR.XMD1P.1] [list $g3 XR.XMD2N.g XR.XMD2P.g] \
+         [list $lbg XR.XMDC.g] -x @XR.XMD1N.1
 N RSTD   [list $nss XR.XMD2N.1] [list $pss XR.XMD2P.1] [list $g1 XR.XMKN12.g0 XR.XMKP1.g] -x @XR.XMD2N.1
 N K      [list $nss XR.XMKN12.0] [list $pss XR.XMKP1.0 XR.XMKP23.2] \
          [list $g4 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMKBN.g XR.XMKBP.g] -x @XR.XMKN12.0
