@@ -113,10 +113,10 @@ and guard rings, one placement line per device, straight wires (m1 stubs, m2
 trunks, m3 columns), one line per net. The GDS goes to
 `build/layout/yamaq_fe.gds` and is never committed. `signoff run
 signoff/yamaq_fe.toml` judges it (SIGNOFF PASS): DRC clean in the kit's
-KLayout deck and in Magic, LVS match (60 devices, 11 ports), C-only
+KLayout deck and in Magic, LVS match (61 devices, 11 ports), C-only
 extraction (121 fF of wiring), and one row on the block alone, the anode
 capacitance that the front end adds (bench `benches/fe.sp`, limit 60 fF).
-Drawn area 793 um2 (34.5 x 22.9 um). The schematic's ad, as, pd and ps of
+Drawn area 782 um2 (34.0 x 22.9 um). The schematic's ad, as, pd and ps of
 every device drawn in a shared diffusion are the drawn ones (summed from the
 extracted fingers). The channel's rows in `signoff/yamaq.toml` still
 simulate the front end's schematic: its layout is not yet listed there.
@@ -128,12 +128,12 @@ VDD/2 to the anode through 0.3 V (mr_on_ns):
 
 | corner | anode_cap_ff extracted | schematic | mr_on_ns extracted | schematic |
 |---|---|---|---|---|
-| tt | 27.06 | 18.41 | 0.530 | 0.453 |
-| ss_cold | 26.86 | 18.36 | 0.785 | 0.659 |
-| ff_hot | 27.24 | 18.45 | 0.423 | 0.373 |
+| tt | 27.06 | 18.41 | 0.528 | 0.452 |
+| ss_cold | 26.86 | 18.36 | 0.778 | 0.654 |
+| ff_hot | 27.24 | 18.45 | 0.422 | 0.373 |
 
-The 1.8 V stripe is at the bottom (the VBQ sink ML under the VSS tap, the
-NMOS row, the gate channel, the PMOS row in the VDD n-well), the 5 V stripe
+The 1.8 V stripe is at the bottom (the VBQ sink ML and the RSTD delay's load
+XMDC under the VSS tap, the NMOS row, the gate channel, the PMOS row in the VDD n-well), the 5 V stripe
 at the top right (the NMOS in a p+ guard ring, the gate channel, the PMOS in
 an n-well guard ring on VDDH). Along the 1.8 V stripe: the HOLD inverter, the
 Schmitt, the quench's series switch MS beside the SENSE pin MPIN with the
