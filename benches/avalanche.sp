@@ -6,7 +6,6 @@ YAMAQ avalanche bench: charge per avalanche at VREF_MAX
 * switch may still be on (second review, case 5), from the re-arm-relative
 * source of benches/rearm.inc, and take the charge of that second avalanche.
 * charge_pc is the largest of all; charge_isolated_pc the isolated one.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

@@ -8,7 +8,6 @@ YAMAQ burst bench: 200 photons 5 ns apart at VREF_MAX
 * avalanches, and rebuilds the count from OUT and RES (N = 3 E + r); errors
 * is the missed photons, missed plus extra EVT rises and divider edges, a
 * wrong rebuilt count, lock-ups, SENSE overstress and short EVT pulses.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

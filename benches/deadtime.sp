@@ -8,7 +8,6 @@ YAMAQ deadtime bench: one isolated photon at each of 8 VREF points
 * Figures: min_ns (at VREF_MAX), max_ns (at VREF_MIN), nonmonotonic (steps of
 * rising VREF at which the dead time fails to fall), quench_margin_ns (at
 * VREF_MAX: MR on, i.e. MRG_LOW falling, minus the avalanche latch's clear).
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

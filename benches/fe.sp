@@ -20,7 +20,6 @@ YAMAQ front-end bench: the anode's capacitance from the front end, MR's turn-on
 * VDD there, so MC adds only its drain), less the twin's, in fF.
 * mr_on_ns: RST rises at 20 ns; from RST through VDD/2 to ANODE falling
 * through 0.3 V, in ns.
-.include cells/yamaq_fe.spice
 .include cells/yamaq_quench.spice
 .include cells/yamaq_sense.spice
 .include cells/yamaq_reset.spice

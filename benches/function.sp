@@ -16,7 +16,6 @@ YAMAQ function bench: the whole channel doing its job
 * avalanches, missed, extra or double divider edges, a wrong rebuilt count per
 * window between PD release and PD rise (read before PD rises), a lock-up,
 * SENSE above VDD + 0.1 V (R5) and EVT low under 0.6 ns or high under 0.4 ns.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

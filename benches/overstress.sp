@@ -23,7 +23,6 @@ YAMAQ overstress bench: terminal-pair voltages of every device over a busy run
 * not resampled away, as it would be in a table at a fixed step.
 * The post script also checks that the run was busy: PD released, entered and
 * released again, with avalanches (LAT) before and after the power-down.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

@@ -3,7 +3,6 @@ YAMAQ power bench: supply power at 100 Mcps
 * (tests/cases/power_photons.inc). p_mw is the power from VDD and VDDH
 * averaged over 20 periods (100 to 300 ns), the SPAD's own current excluded
 * (its cathode source is apart), the PD buffer on its own bench supply.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

@@ -5,7 +5,6 @@ YAMAQ powerdown bench: supply current in power-down
 * hold-off ramp node set by .ic to 0, 0.9 and 1.8 V. i_ua is the largest, over
 * the four runs, of the current from VDD and VDDH together averaged over the
 * last 100 ns. The PD buffer has its own bench supply and is not counted.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

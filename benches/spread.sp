@@ -3,7 +3,6 @@ YAMAQ spread bench: one photon at VREF10
 * VREF steps to VREF10 (benches/vref.inc: 10 ns at tt) at 15 ns, one photon at
 * 240 ns. Run for each mismatch sample; dt_ns is the dead time, onset to the
 * anode back below 0.3 V.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

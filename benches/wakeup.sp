@@ -7,7 +7,6 @@ YAMAQ wakeup bench: PD release to a settled dead time at the 20 ns setting
 * benches/measure.py takes each event's dead time and prints t_ns, the time
 * from PD release to the onset of the first event from which every dead time
 * is within 10 % of the settled value.
-.include cells/yamaq_fe.spice
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc

@@ -4,5 +4,5 @@
 .subckt yamaq_fe ANODE RST PD HOLD VBQ VCAS SCH MRG_LOW VDD VDDH VSS
 XQ ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS yamaq_quench
 XS SENSE SCH VDD VSS yamaq_sense
-XR RST SENSE PD ANODE MRG_LOW VDD VDDH VSS yamaq_reset
+XR RST SENSE PD ANODE MRG_LOW MRG VDD VDDH VSS yamaq_reset
 .ends yamaq_fe

@@ -15,8 +15,8 @@
 * Static current is leakage only: every ratioed node is driven differentially
 * or sits at a rail when idle.
 *
-* Ports: RST SENSE PD ANODE MRG_LOW VDD VDDH VSS
-.subckt yamaq_reset RST SENSE PD ANODE MRG_LOW VDD VDDH VSS
+* Ports: RST SENSE PD ANODE MRG_LOW G VDD VDDH VSS   (G, MR's gate, for the benches' probes)
+.subckt yamaq_reset RST SENSE PD ANODE MRG_LOW G VDD VDDH VSS
 
 *** MR's gate: G = RST and SENSE high and K (1.8 V) ***
 * GB's SENSE input (a wide low-Vt PMOS against a three-high NMOS stack) trips
