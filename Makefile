@@ -5,6 +5,10 @@
 # make layout-png  docs/yamaq_fe_layout.png from that GDS (layout/png.py, KLayout)
 # make test   builds what is built, runs pytest and signoff on every
 #             configuration in signoff/, then prints signoff/pending
+# make crossings  once, outside CI: function, deadtime and avalanche at the five
+#             crossings of benches/crossings.toml, table in docs/crossings.md
+# make mismatch   once, outside CI: 30 mismatch samples of the breakdown bench
+#             at ss_cold and of the Schmitt's thresholds, table in docs/mismatch.md
 # The Python packages live in build/venv, made once by the first target that
 # needs them (python3 -m venv, then pip); its bin comes first on PATH for every
 # recipe, so signoff's post scripts ("python3 benches/...") run from it too.
@@ -27,7 +31,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 
-.PHONY: all venv build sim blocks layout layout-png test pytest signoff pending clean
+.PHONY: all venv build sim blocks layout layout-png test pytest signoff pending crossings mismatch tables-test clean
 
 all: test
 
@@ -68,6 +72,47 @@ sim: build
 # Schmitt's DC thresholds, which no channel bench reads directly
 blocks:
 	bash benches/blocks/run.sh yamaq_sense
+
+# ---- run once, outside CI (never part of make test) --------------------------
+# Each sim has its own --out folder, so no run empties another's; one ngspice
+# at a time (-j 1). A sim that fails is recorded (its exit status in a .rc
+# file) and the loop goes on; the table script then marks its figures missing,
+# writes the page all the same and exits non-zero.
+CROSS_CONFIG := benches/crossings.toml
+CROSS_CORNERS := x_ss_cold_rlow x_ff_hot_lowv x_tt_rhigh x_tt_rlow x_ss_cold_hivdd
+CROSS_BENCHES := function deadtime avalanche
+MM_SAMPLES := 30
+# the Schmitt's thresholds are cheap (a second a run): sampled at every locked corner
+MM_SENSE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+# the tables' own tests (kept out of tests/, so out of make test)
+tables-test: $(VENV_STAMP)
+	$(PYTHON) -m pytest -q -p no:cacheprovider benches/test_once_tables.py
+
+crossings: tables-test
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/started
+	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  echo "== signoff sim $(CROSS_CONFIG) $$b --corner $$c"; \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c -j 1 --out build/crossings/$$c.$$b \
+	    > build/crossings/$$c.$$b.log 2>&1; echo $$? > build/crossings/$$c.$$b.rc; \
+	  tail -n 3 build/crossings/$$c.$$b.log; done; done
+	$(PYTHON) benches/crossings_table.py build/crossings docs/crossings.md \
+	  --corners $(CROSS_CORNERS)
+
+mismatch: tables-test
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	date -u '+%Y-%m-%d %H:%M UTC' > build/mismatch/started
+	$(SIGNOFF) sim signoff/yamaq.toml breakdown --corner ss_cold --samples $(MM_SAMPLES) -j 1 \
+	  --out build/mismatch/breakdown > build/mismatch/breakdown.log 2>&1; \
+	  echo $$? > build/mismatch/breakdown.rc; tail -n 3 build/mismatch/breakdown.log
+	$(SIGNOFF) sim $(CROSS_CONFIG) sense --corner $(MM_SENSE_CORNERS) --samples $(MM_SAMPLES) -j 1 \
+	  --out build/mismatch/sense > build/mismatch/sense.log 2>&1; \
+	  echo $$? > build/mismatch/sense.rc; tail -n 3 build/mismatch/sense.log
+	$(PYTHON) benches/mismatch_table.py build/mismatch docs/mismatch.md \
+	  --samples $(MM_SAMPLES) --sense-corners $(MM_SENSE_CORNERS)
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

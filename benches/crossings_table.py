@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""The crossings table (make crossings): the figures of the function, deadtime
+and avalanche benches at each crossing corner, each against its row of the
+specification.
+
+    python3 benches/crossings_table.py RUNDIR DOC --corners C1 C2 ...
+
+RUNDIR is what `make crossings` leaves: `started` (the run's date), and for
+each corner C and bench B the sim's folder C.B (`signoff sim
+benches/crossings.toml B --corner C --out RUNDIR/C.B`), its output C.B.log
+and its exit status C.B.rc. Each figure is read from the bench's own log,
+C.B/spec/B/C/run.log, printed there as `name = number`.
+
+The page DOC is always written. A figure that is missing (no folder, no log,
+not printed, printed twice with different values, or a sim that exited
+non-zero without it) is marked so in its cell, and the script then exits 1;
+a figure that misses its limit is a result, marked MISSED, and exits 0.
+Nothing but the standard library is used.
+"""
+import argparse
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "benches/crossings.toml"
+BENCHES = ("function", "deadtime", "avalanche")
+
+# (column, bench, figure, min, max, the specification's row)
+COLUMNS = [
+    ("function errors", "function", "errors", 0, 0, "function: 0"),
+    ("dead time min_ns", "deadtime", "min_ns", None, 4.0, "dead_time_min: <= 4.0 ns"),
+    ("longest max_ns", "deadtime", "max_ns", 20.0, None, "longest_setting: >= 20 ns"),
+    ("nonmonotonic", "deadtime", "nonmonotonic", 0, 0, "monotonic: 0"),
+    ("quench_margin_ns", "deadtime", "quench_margin_ns", 0.2, None, "quench_margin: >= 0.2 ns"),
+    ("charge_pc", "avalanche", "charge_pc", None, 1.125, "charge: <= 1.125 pC"),
+    ("charge_isolated_pc", "avalanche", "charge_isolated_pc", None, 1.125,
+     "charge: <= 1.125 pC (the isolated avalanche alone)"),
+]
+
+FIGURE_LINE = re.compile(
+    r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# ngspice's meas prints 7 digits and the decks' echo 6: one figure printed
+# by both must agree to this relative difference
+AGREE = 1e-5
+
+
+class TableError(Exception):
+    pass
+
+
+def read_figures(log):
+    """Every `name = number` line of a log: {name: [values in order]}."""
+    path = pathlib.Path(log)
+    if not path.is_file():
+        raise TableError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        m = FIGURE_LINE.match(line)
+        if m:
+            found.setdefault(m.group(1), []).append(float(m.group(2)))
+    return found
+
+
+def figure(found, name, where=""):
+    """The one value of a figure. Missing, not finite, or printed twice with
+    different values (beyond meas against echo rounding): TableError."""
+    values = found.get(name)
+    if not values:
+        raise TableError(f"{where}{name} not printed")
+    first = values[0]
+    for v in values:
+        if not math.isfinite(v):
+            raise TableError(f"{where}{name} = {v} is not a number")
+        if not math.isclose(first, v, rel_tol=AGREE, abs_tol=1e-12):
+            raise TableError(f"{where}{name} printed as {first} and as {v}")
+    return values[-1]
+
+
+def verdict(value, lo, hi):
+    """'met' or 'MISSED' against an inclusive [lo, hi] (None: no bound)."""
+    if lo is not None and value < lo:
+        return "MISSED"
+    if hi is not None and value > hi:
+        return "MISSED"
+    return "met"
+
+
+def fmt(value):
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.4g}"
+
+
+def run_status(rundir, corner, bench):
+    """(exit status or None, figures or None, why missing)."""
+    rc_file = rundir / f"{corner}.{bench}.rc"
+    rc = None
+    if rc_file.is_file():
+        text = rc_file.read_text().strip()
+        rc = int(text) if re.fullmatch(r"-?\d+", text) else None
+    log = rundir / f"{corner}.{bench}" / "spec" / bench / corner / "run.log"
+    try:
+        figures = read_figures(log)
+    except TableError as e:
+        return rc, None, str(e)
+    return rc, figures, ""
+
+
+def corner_words(corners):
+    """One line per corner from the configuration: process, supplies,
+    temperature, res and cap."""
+    conf = tomllib.loads((ROOT / CONFIG).read_text())
+    known = {c["name"]: c for c in conf.get("corner", [])}
+    words = {}
+    for name in corners:
+        c = known.get(name)
+        if c is None:
+            raise TableError(f"{CONFIG} has no corner {name}")
+        vddh = c.get("params", {}).get("vddh")
+        words[name] = (f"{c['process']}, VDD {c['vdd']} V, VDDH {vddh} V, "
+                       f"{c['temp']} C, res {c.get('res', '-')}, cap {c.get('cap', '-')}")
+    return words
+
+
+def build(rundir, corners):
+    """The page's text and the lists of missing and missed cells."""
+    rundir = pathlib.Path(rundir)
+    started = rundir / "started"
+    date = started.read_text().strip() if started.is_file() else "unknown (no started file)"
+    words = corner_words(corners)
+    runs = {(c, b): run_status(rundir, c, b) for c in corners for b in BENCHES}
+    missing, missed = [], []
+
+    lines = [
+        "# Crossings, run once (schematic)",
+        "",
+        f"Run `make crossings` of {date}: `signoff sim {CONFIG} BENCH --corner NAME -j 1`",
+        "for the benches function, deadtime and avalanche at each crossing corner, one sim",
+        "at a time, outside CI; this page was written by `benches/crossings_table.py` from",
+        "the benches' own logs. Every figure is from **schematic** netlists (no layout in",
+        "the channel's configuration). Each cell is the figure and its verdict against the",
+        "specification's row named in its column; MISSED is a crossing that fails its row,",
+        "and a missing figure is a run that failed.",
+        "",
+        "| corner | " + " | ".join(col[0] for col in COLUMNS) + " |",
+        "|---|" + "---|" * len(COLUMNS),
+        "| limit | " + " | ".join(col[5] for col in COLUMNS) + " |",
+    ]
+    for c in corners:
+        cells = []
+        for col, bench, fig, lo, hi, _ in COLUMNS:
+            rc, figures, why = runs[(c, bench)]
+            try:
+                if figures is None:
+                    raise TableError(why)
+                value = figure(figures, fig)
+            except TableError as e:
+                missing.append(f"{c} {bench}.{fig}: {e} (exit status {rc})")
+                cells.append("**missing**")
+                continue
+            if verdict(value, lo, hi) == "MISSED":
+                missed.append(f"{c} {bench}.{fig} = {fmt(value)}")
+                cells.append(f"**{fmt(value)} MISSED**")
+            else:
+                cells.append(f"{fmt(value)} met")
+        lines.append(f"| {c} | " + " | ".join(cells) + " |")
+
+    lines += ["", "## Corners", "", "| corner | process, supplies, temperature, res and cap |",
+              "|---|---|"]
+    lines += [f"| {c} | {words[c]} |" for c in corners]
+    lines += ["", "## Runs", "",
+              "Each sim's exit status, as `make crossings` recorded it.", "",
+              "| corner | bench | exit status |", "|---|---|---|"]
+    for c in corners:
+        for b in BENCHES:
+            rc = runs[(c, b)][0]
+            lines.append(f"| {c} | {b} | {'not recorded' if rc is None else rc} |")
+    lines += ["", "## Verdict", ""]
+    if missing:
+        lines.append("Missing figures (runs that failed):")
+        lines += [f"- {m}" for m in missing]
+        lines.append("")
+    if missed:
+        lines.append("Crossings that miss their row:")
+        lines += [f"- {m}" for m in missed]
+    elif not missing:
+        lines.append("Every figure meets its row at every crossing.")
+    else:
+        lines.append("No figure that was measured misses its row.")
+    return "\n".join(lines) + "\n", missing, missed
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rundir")
+    ap.add_argument("doc")
+    ap.add_argument("--corners", nargs="+", required=True)
+    a = ap.parse_args(argv)
+    try:
+        text, missing, missed = build(a.rundir, a.corners)
+    except TableError as e:
+        print(f"crossings_table: {e}", file=sys.stderr)
+        return 1
+    pathlib.Path(a.doc).write_text(text)
+    print(f"crossings_table: wrote {a.doc}: {len(missed)} missed, {len(missing)} missing")
+    for m in missing:
+        print(f"missing: {m}")
+    for m in missed:
+        print(f"missed: {m}")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""The mismatch table (make mismatch): the breakdown bench's steps and the
+Schmitt's DC thresholds over fixed-seed mismatch samples, each figure's worst
+sample, mean and sigma against its limit or budget.
+
+    python3 benches/mismatch_table.py RUNDIR DOC --samples N --sense-corners C1,C2,...
+
+RUNDIR is what `make mismatch` leaves: `started` (the run's date);
+breakdown/ from `signoff sim signoff/yamaq.toml breakdown --corner ss_cold
+--samples N --out RUNDIR/breakdown`, and sense/ from `signoff sim
+benches/crossings.toml sense --corner C1,C2,... --samples N --out
+RUNDIR/sense`, with their outputs (.log) and exit statuses (.rc). Sample k
+of bench B at corner C is read from B/spec/B/C_sample_k/run.log.
+
+The page DOC is always written. A sample whose figure is missing (no log,
+not printed, printed twice with different values) fails the script (exit 1)
+and is named on the page; a sample past its limit is a result, named as
+such, and exits 0. Sigma is the samples' standard deviation (n - 1).
+"""
+import argparse
+import pathlib
+import statistics
+import sys
+
+from crossings_table import TableError, figure, fmt, read_figures, verdict
+
+# (bench, figure, min, max, what the bound is)
+FIGURES = [
+    ("breakdown", "dead_ns", None, 4.0, "limit: dead time <= 4.0 ns (row dead_time_min)"),
+    ("breakdown", "off_ns", None, 0.15,
+     "budget: about 0.15 ns (anode back at 0.3 V to the reset path open)"),
+    ("breakdown", "rst_mr_ns", None, 0.8,
+     "budget: RST to MR on 0.8 ns (docs/review.md, second review, case 1)"),
+    ("breakdown", "margin_ns", 0.2, None, "limit: >= 0.2 ns (row quench_margin, review R1)"),
+    ("sense", "vtp", 0.7, 0.9, "target: VT+ 0.7-0.9 V at every corner (review R8)"),
+    ("sense", "vtm", 0.35, None, "target: VT- >= 0.35 V at every corner (review R8)"),
+]
+BREAKDOWN_CORNER = "ss_cold"
+
+
+def worst(values, lo, hi):
+    """Index of the value with least room to its bound (or past it)."""
+    def room(v):
+        r = []
+        if lo is not None:
+            r.append(v - lo)
+        if hi is not None:
+            r.append(hi - v)
+        return min(r)
+    return min(range(len(values)), key=lambda i: room(values[i]))
+
+
+def samples_of(rundir, bench, corner, n):
+    """[(k, figures or None, why)] for samples 1..n."""
+    out = []
+    for k in range(1, n + 1):
+        log = rundir / bench / "spec" / bench / f"{corner}_sample_{k}" / "run.log"
+        try:
+            out.append((k, read_figures(log), ""))
+        except TableError as e:
+            out.append((k, None, str(e)))
+    return out
+
+
+def exit_status(rundir, bench):
+    f = rundir / f"{bench}.rc"
+    return f.read_text().strip() if f.is_file() else "not recorded"
+
+
+def build(rundir, n, sense_corners):
+    rundir = pathlib.Path(rundir)
+    started = rundir / "started"
+    date = started.read_text().strip() if started.is_file() else "unknown (no started file)"
+    corners = {"breakdown": [BREAKDOWN_CORNER], "sense": list(sense_corners)}
+    runs = {(b, c): samples_of(rundir, b, c, n) for b in corners for c in corners[b]}
+    missing, missed = [], []
+    rows = []
+    for bench, fig, lo, hi, bound in FIGURES:
+        for c in corners[bench]:
+            values, ks = [], []
+            for k, found, why in runs[(bench, c)]:
+                try:
+                    if found is None:
+                        raise TableError(why)
+                    values.append(figure(found, fig))
+                    ks.append(k)
+                except TableError as e:
+                    missing.append(f"{bench}.{fig} at {c} sample {k}: {e}")
+            if len(values) < n:
+                rows.append(f"| {bench}.{fig} | {c} | {bound} | **{n - len(values)} of {n} "
+                            f"samples missing** | | | |")
+                continue
+            i = worst(values, lo, hi)
+            past = [ks[j] for j, v in enumerate(values) if verdict(v, lo, hi) == "MISSED"]
+            if past:
+                missed.append(f"{bench}.{fig} at {c}: samples {', '.join(map(str, past))} "
+                              f"(worst {fmt(values[i])}, sample {ks[i]})")
+                status = f"**{len(past)} of {n} past it**"
+            else:
+                status = f"all {n} within"
+            mean = statistics.fmean(values)
+            sigma = statistics.stdev(values)
+            rows.append(f"| {bench}.{fig} | {c} | {bound} | {fmt(values[i])} (sample {ks[i]}) | "
+                        f"{mean:.4g} | {sigma:.3g} | {status} |")
+
+    lines = [
+        "# Mismatch, run once (schematic)",
+        "",
+        f"Run `make mismatch` of {date}, outside CI, one ngspice at a time:",
+        "",
+        f"- `signoff sim signoff/yamaq.toml breakdown --corner {BREAKDOWN_CORNER} "
+        f"--samples {n} -j 1`: the breakdown bench (one avalanche at VREF_MAX, the",
+        "  dead time's steps) with the kit's mismatch models and fixed seeds (sample k,",
+        "  seed k), at ss_cold (ss, VDD 1.62 V, VDDH 4.5 V, -40 C, res and cap high);",
+        "  signoff takes samples at a non-typical corner when `--corner` names it;",
+        f"- `signoff sim benches/crossings.toml sense --corner {','.join(sense_corners)} "
+        f"--samples {n} -j 1`:",
+        "  the Schmitt's DC thresholds (benches/blocks/yamaq_sense_tb.sp, a bench entry",
+        "  of benches/crossings.toml so that signoff supplies the models, the corner and",
+        "  the mismatch), at each locked corner.",
+        "",
+        "This page was written by `benches/mismatch_table.py` from each sample's own log.",
+        "Every figure is from **schematic** netlists. Worst is the sample with the least",
+        "room to its bound; sigma is the samples' standard deviation (n - 1).",
+        "",
+        "| figure | corner | limit or budget | worst (sample) | mean | sigma | samples |",
+        "|---|---|---|---|---|---|---|",
+    ] + rows
+    lines += ["", "## Runs", "", "| sim | exit status |", "|---|---|"]
+    lines += [f"| {b} | {exit_status(rundir, b)} |" for b in corners]
+    lines += ["", "## Verdict", ""]
+    if missing:
+        lines.append("Missing figures (samples that failed):")
+        lines += [f"- {m}" for m in missing]
+        lines.append("")
+    if missed:
+        lines.append("Samples past their limit or budget:")
+        lines += [f"- {m}" for m in missed]
+    elif not missing:
+        lines.append("Every sample of every figure is within its limit or budget.")
+    else:
+        lines.append("No sample that was measured is past its limit or budget.")
+    return "\n".join(lines) + "\n", missing, missed
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rundir")
+    ap.add_argument("doc")
+    ap.add_argument("--samples", type=int, required=True)
+    ap.add_argument("--sense-corners", required=True)
+    a = ap.parse_args(argv)
+    if a.samples < 2:
+        print("mismatch_table: at least 2 samples are needed for a sigma", file=sys.stderr)
+        return 1
+    text, missing, missed = build(a.rundir, a.samples, a.sense_corners.split(","))
+    pathlib.Path(a.doc).write_text(text)
+    print(f"mismatch_table: wrote {a.doc}: {len(missed)} figures with samples past their bound, "
+          f"{len(missing)} missing")
+    for m in missing:
+        print(f"missing: {m}")
+    for m in missed:
+        print(f"past: {m}")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
