@@ -9,7 +9,11 @@ RUNDIR is what `make crossings` leaves: `started` (the run's date), and for
 each corner C and bench B the sim's folder C.B (`signoff sim
 benches/crossings.toml B --corner C --out RUNDIR/C.B`), its output C.B.log
 and its exit status C.B.rc. Each figure is read from the bench's own log,
-C.B/spec/B/C/run.log, printed there as `name = number`.
+C.B/spec/B/C/run.log (and post.log beside it, from a bench's post script),
+printed there as `name = number`. signoff also runs, at each corner, the
+project's rows that raise VDDH to 5.5 V (function_cross_ls,
+dead_time_cross_ls); where their folders C_vddh_5.5 are there, the page
+shows those figures too.
 
 The page DOC is always written. A figure that is missing (no folder, no log,
 not printed, printed twice with different values, or a sim that exited
@@ -52,15 +56,19 @@ class TableError(Exception):
 
 
 def read_figures(log):
-    """Every `name = number` line of a log: {name: [values in order]}."""
+    """Every `name = number` line of a log: {name: [values in order]}. A
+    bench with a post script prints its figures in post.log beside run.log,
+    which is read too when it is there."""
     path = pathlib.Path(log)
     if not path.is_file():
         raise TableError(f"{path}: no such log")
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        m = FIGURE_LINE.match(line)
-        if m:
-            found.setdefault(m.group(1), []).append(float(m.group(2)))
+    logs = [path] + ([path.parent / "post.log"] if (path.parent / "post.log").is_file() else [])
+    for one in logs:
+        for line in one.read_text(errors="replace").splitlines():
+            m = FIGURE_LINE.match(line)
+            if m:
+                found.setdefault(m.group(1), []).append(float(m.group(2)))
     return found
 
 
@@ -94,14 +102,15 @@ def fmt(value):
     return f"{value:.4g}"
 
 
-def run_status(rundir, corner, bench):
-    """(exit status or None, figures or None, why missing)."""
+def run_status(rundir, corner, bench, sub=None):
+    """(exit status or None, figures or None, why missing); sub names a
+    sub-run folder other than the corner's own."""
     rc_file = rundir / f"{corner}.{bench}.rc"
     rc = None
     if rc_file.is_file():
         text = rc_file.read_text().strip()
         rc = int(text) if re.fullmatch(r"-?\d+", text) else None
-    log = rundir / f"{corner}.{bench}" / "spec" / bench / corner / "run.log"
+    log = rundir / f"{corner}.{bench}" / "spec" / bench / (sub or corner) / "run.log"
     try:
         figures = read_figures(log)
     except TableError as e:
@@ -168,11 +177,42 @@ def build(rundir, corners):
                 cells.append(f"{fmt(value)} met")
         lines.append(f"| {c} | " + " | ".join(cells) + " |")
 
+    extra = []
+    for c in corners:
+        cells = []
+        for bench, fig, hi in (("function", "errors", 0), ("deadtime", "min_ns", 4.0)):
+            sub = f"{c}_vddh_5.5"
+            if not (rundir / f"{c}.{bench}" / "spec" / bench / sub).is_dir():
+                cells.append("not run")
+                continue
+            rc, figures, why = run_status(rundir, c, bench, sub)
+            try:
+                if figures is None:
+                    raise TableError(why)
+                value = figure(figures, fig)
+            except TableError as e:
+                missing.append(f"{c} VDDH 5.5 V {bench}.{fig}: {e} (exit status {rc})")
+                cells.append("**missing**")
+                continue
+            if verdict(value, 0 if fig == "errors" else None, hi) == "MISSED":
+                missed.append(f"{c} VDDH 5.5 V {bench}.{fig} = {fmt(value)}")
+                cells.append(f"**{fmt(value)} MISSED**")
+            else:
+                cells.append(f"{fmt(value)} met")
+        extra.append(f"| {c} | " + " | ".join(cells) + " |")
+    lines += ["", "## The same corners with VDDH 5.5 V", "",
+              "signoff runs the project's rows function_cross_ls and dead_time_cross_ls",
+              "(VDDH raised to 5.5 V) at whatever corner `--corner` names, so the same sims",
+              "also give these figures.", "",
+              "| corner | function errors | dead time min_ns |", "|---|---|---|",
+              "| limit | function: 0 | dead_time_min: <= 4.0 ns |"] + extra
     lines += ["", "## Corners", "", "| corner | process, supplies, temperature, res and cap |",
               "|---|---|"]
     lines += [f"| {c} | {words[c]} |" for c in corners]
     lines += ["", "## Runs", "",
-              "Each sim's exit status, as `make crossings` recorded it.", "",
+              "Each sim's exit status, as `make crossings` recorded it: signoff sim exits",
+              "1 when a row that it judges at that corner is missed (the stretch row",
+              "excepted) or a run fails.", "",
               "| corner | bench | exit status |", "|---|---|---|"]
     for c in corners:
         for b in BENCHES:

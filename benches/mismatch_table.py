@@ -28,18 +28,25 @@ from crossings_table import TableError, figure, fmt, read_figures, verdict
 FIGURES = [
     ("breakdown", "dead_ns", None, 4.0, "limit: dead time <= 4.0 ns (row dead_time_min)"),
     ("breakdown", "off_ns", None, 0.15,
-     "budget: about 0.15 ns (anode back at 0.3 V to the reset path open)"),
-    ("breakdown", "rst_mr_ns", None, 0.8,
-     "budget: RST to MR on 0.8 ns (docs/review.md, second review, case 1)"),
+     "budget: about 0.15 ns, anode back at 0.3 V to the reset path open "
+     "(cells/yamaq_reset.spice; docs/failures.md 17)"),
+    # no budget is written for this step alone (the 0.8 ns of docs/review.md,
+    # second review case 1, is RST to MR on as the first cut's block bench took it)
+    ("breakdown", "rst_mr_ns", None, None,
+     "none: RST to MR's gate past threshold has no budget of its own; reported"),
     ("breakdown", "margin_ns", 0.2, None, "limit: >= 0.2 ns (row quench_margin, review R1)"),
-    ("sense", "vtp", 0.7, 0.9, "target: VT+ 0.7-0.9 V at every corner (review R8)"),
-    ("sense", "vtm", 0.35, None, "target: VT- >= 0.35 V at every corner (review R8)"),
+    ("sense", "vtp", 0.7, 0.9, "target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice)"),
+    ("sense", "vtm", 0.35, None, "target: VT- >= 0.35 V at every corner (cells/yamaq_sense.spice)"),
 ]
 BREAKDOWN_CORNER = "ss_cold"
 
 
 def worst(values, lo, hi):
-    """Index of the value with least room to its bound (or past it)."""
+    """Index of the value with least room to its bound (or past it); with
+    no bound, the largest."""
+    if lo is None and hi is None:
+        return max(range(len(values)), key=lambda i: values[i])
+
     def room(v):
         r = []
         if lo is not None:
@@ -48,6 +55,16 @@ def worst(values, lo, hi):
             r.append(hi - v)
         return min(r)
     return min(range(len(values)), key=lambda i: room(values[i]))
+
+
+def edge3(mean, sigma, lo, hi):
+    """mean -/+ 3 sigma on the side of the nearer bound (the upper one with
+    no bound)."""
+    if hi is None and lo is not None:
+        return mean - 3 * sigma
+    if lo is None or hi - mean <= mean - lo:
+        return mean + 3 * sigma
+    return mean - 3 * sigma
 
 
 def samples_of(rundir, bench, corner, n):
@@ -88,11 +105,13 @@ def build(rundir, n, sense_corners):
                     missing.append(f"{bench}.{fig} at {c} sample {k}: {e}")
             if len(values) < n:
                 rows.append(f"| {bench}.{fig} | {c} | {bound} | **{n - len(values)} of {n} "
-                            f"samples missing** | | | |")
+                            f"samples missing** | | | | |")
                 continue
             i = worst(values, lo, hi)
             past = [ks[j] for j, v in enumerate(values) if verdict(v, lo, hi) == "MISSED"]
-            if past:
+            if lo is None and hi is None:
+                status = "no bound"
+            elif past:
                 missed.append(f"{bench}.{fig} at {c}: samples {', '.join(map(str, past))} "
                               f"(worst {fmt(values[i])}, sample {ks[i]})")
                 status = f"**{len(past)} of {n} past it**"
@@ -101,7 +120,7 @@ def build(rundir, n, sense_corners):
             mean = statistics.fmean(values)
             sigma = statistics.stdev(values)
             rows.append(f"| {bench}.{fig} | {c} | {bound} | {fmt(values[i])} (sample {ks[i]}) | "
-                        f"{mean:.4g} | {sigma:.3g} | {status} |")
+                        f"{mean:.4g} | {sigma:.3g} | {edge3(mean, sigma, lo, hi):.4g} | {status} |")
 
     lines = [
         "# Mismatch, run once (schematic)",
@@ -109,22 +128,24 @@ def build(rundir, n, sense_corners):
         f"Run `make mismatch` of {date}, outside CI, one ngspice at a time:",
         "",
         f"- `signoff sim signoff/yamaq.toml breakdown --corner {BREAKDOWN_CORNER} "
-        f"--samples {n} -j 1`: the breakdown bench (one avalanche at VREF_MAX, the",
-        "  dead time's steps) with the kit's mismatch models and fixed seeds (sample k,",
-        "  seed k), at ss_cold (ss, VDD 1.62 V, VDDH 4.5 V, -40 C, res and cap high);",
-        "  signoff takes samples at a non-typical corner when `--corner` names it;",
+        f"--samples {n} -j 1`:",
+        "  the breakdown bench (one avalanche at VREF_MAX, the dead time's steps) with",
+        "  the kit's mismatch models and fixed seeds (sample k, seed k), at ss_cold (ss,",
+        "  VDD 1.62 V, VDDH 4.5 V, -40 C, res and cap high); signoff takes samples at a",
+        "  non-typical corner when `--corner` names it;",
         f"- `signoff sim benches/crossings.toml sense --corner {','.join(sense_corners)} "
         f"--samples {n} -j 1`:",
         "  the Schmitt's DC thresholds (benches/blocks/yamaq_sense_tb.sp, a bench entry",
         "  of benches/crossings.toml so that signoff supplies the models, the corner and",
-        "  the mismatch), at each locked corner.",
+        "  the mismatch), at each of these corners.",
         "",
         "This page was written by `benches/mismatch_table.py` from each sample's own log.",
         "Every figure is from **schematic** netlists. Worst is the sample with the least",
-        "room to its bound; sigma is the samples' standard deviation (n - 1).",
+        "room to its bound; sigma is the samples' standard deviation (n - 1); the",
+        "3-sigma edge is the mean plus or minus three sigma toward the nearer bound.",
         "",
-        "| figure | corner | limit or budget | worst (sample) | mean | sigma | samples |",
-        "|---|---|---|---|---|---|---|",
+        "| figure | corner | limit or budget | worst (sample) | mean | sigma | 3-sigma edge | samples |",
+        "|---|---|---|---|---|---|---|---|",
     ] + rows
     lines += ["", "## Runs", "", "| sim | exit status |", "|---|---|"]
     lines += [f"| {b} | {exit_status(rundir, b)} |" for b in corners]

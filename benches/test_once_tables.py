@@ -15,7 +15,7 @@ CORNERS = ["x_ss_cold_rlow", "x_tt_rlow"]
 # the decks' own formats: meas lines (7 digits), echo lines (6 digits), and
 # per-point lines that are no figure
 LOGS = {
-    "function": "Circuit: YAMAQ function bench\nerrors = 0\n",
+    "function": "Circuit: YAMAQ function bench\nNo. of Data Rows : 22351\n",
     "deadtime": (
         "ton                 =  2.400100e-07\n"
         "point 1 vref 0.5 dt_ns 221.3\n"
@@ -26,6 +26,8 @@ LOGS = {
         "qa                  =  9.199800e-13\n"
         "charge_isolated_pc = 0.91009\ncharge_pc = 2.0043\n"),
 }
+
+POST = "function: avalanches 78, missed 0, extra 0, errors 0\nerrors = 0\n"
 
 
 def make_run(root, logs=LOGS, corners=CORNERS, rc=0):
@@ -39,6 +41,8 @@ def make_run(root, logs=LOGS, corners=CORNERS, rc=0):
             d = root / f"{c}.{b}" / "spec" / b / c
             d.mkdir(parents=True)
             (d / "run.log").write_text(logs[b])
+            if b == "function":       # its post script prints the figure
+                (d / "post.log").write_text(POST)
     return root
 
 
@@ -55,6 +59,20 @@ def test_known_logs_give_known_table(tmp_path):
     assert "| x_tt_rlow | tt, VDD 1.8 V, VDDH 5.0 V, 27 C, res low, cap low |" in text
 
 
+def test_vddh_runs_are_shown(tmp_path):
+    run = make_run(tmp_path / "run")
+    for b, log in (("function", "extra 2\nerrors = 3\n"), ("deadtime", "min_ns = 2.81\n")):
+        d = run / f"x_tt_rlow.{b}" / "spec" / b / "x_tt_rlow_vddh_5.5"
+        d.mkdir(parents=True)
+        (d / ("post.log" if b == "function" else "run.log")).write_text(log)
+        (d / "run.log").touch()
+    text, missing, missed = ct.build(run, CORNERS)
+    assert missing == []
+    assert "| x_tt_rlow | **3 MISSED** | 2.81 met |" in text.splitlines()
+    assert "| x_ss_cold_rlow | not run | not run |" in text.splitlines()
+    assert "x_tt_rlow VDDH 5.5 V function.errors = 3" in missed
+
+
 def test_missing_figure_fails(tmp_path):
     logs = dict(LOGS)
     del logs["avalanche"]
@@ -68,10 +86,10 @@ def test_missing_figure_fails(tmp_path):
 
 def test_figure_printed_twice_differently_fails(tmp_path):
     logs = dict(LOGS)
-    logs["function"] = "errors = 0\nerrors = 2\n"
+    logs["function"] = "errors = 2\n"      # run.log and post.log disagree
     run = make_run(tmp_path / "run", logs=logs)
     text, missing, _ = ct.build(run, CORNERS)
-    assert len(missing) == 2 and "printed as 0.0 and as 2.0" in missing[0]
+    assert len(missing) == 2 and "printed as 2.0 and as 0.0" in missing[0]
 
 
 def test_met_run_exits_zero_and_misses_are_listed(tmp_path):
@@ -113,9 +131,10 @@ def test_mismatch_known_samples(tmp_path):
     text, missing, missed = mt.build(run, 3, ["tt"])
     assert missing == [] and missed == []
     assert "| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row dead_time_min) | " \
-           "3.3 (sample 3) | 3.2 | 0.1 | all 3 within |" in text
+           "3.3 (sample 3) | 3.2 | 0.1 | 3.5 | all 3 within |" in text
     assert "| breakdown.margin_ns | ss_cold |" in text and "1.6 (sample 3)" in text
     assert "0.883 (sample 3)" in text            # vtp: least room to 0.9
+    assert "| breakdown.rst_mr_ns | ss_cold |" in text and "| no bound |" in text
     assert "--samples 3 -j 1" in text
 
 
