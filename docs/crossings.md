@@ -1,0 +1,73 @@
+# Crossings, run once (schematic)
+
+Run `make crossings` of 2026-12-24 00:49 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
+for the benches function, deadtime and avalanche at each crossing corner, one sim
+at a time, outside CI; this page was written by `benches/crossings_table.py` from
+the benches' own logs. Every figure is from **schematic** netlists (no layout in
+the channel's configuration). Each cell is the figure and its verdict against the
+specification's row named in its column; MISSED is a crossing that fails its row,
+and a missing figure is a run that failed.
+
+| corner | function errors | dead time min_ns | longest max_ns | nonmonotonic | quench_margin_ns | charge_pc | charge_isolated_pc |
+|---|---|---|---|---|---|---|---|
+| limit | function: 0 | dead_time_min: <= 4.0 ns | longest_setting: >= 20 ns | monotonic: 0 | quench_margin: >= 0.2 ns | charge: <= 1.125 pC | charge: <= 1.125 pC (the isolated avalanche alone) |
+| x_ss_cold_rlow | **3 MISSED** | 2.815 met | 1856 met | 0 met | 1.358 met | 1.051 met | 0.8953 met |
+| x_ff_hot_lowv | 0 met | 2.149 met | 44.95 met | 0 met | 0.7721 met | 1.007 met | 0.8997 met |
+| x_tt_rhigh | 0 met | 2.362 met | 236.4 met | 0 met | 1.123 met | 0.9956 met | 0.9093 met |
+| x_tt_rlow | 0 met | 2.057 met | 204.6 met | 0 met | 0.7115 met | 1.004 met | 0.9101 met |
+| x_ss_cold_hivdd | 0 met | 2.327 met | 1975 met | 0 met | 1.062 met | 1.021 met | 0.9165 met |
+
+## The same corners with VDDH 5.5 V
+
+signoff runs the project's rows function_cross_ls and dead_time_cross_ls
+(VDDH raised to 5.5 V) at whatever corner `--corner` names, so the same sims
+also give these figures.
+
+| corner | function errors | dead time min_ns |
+|---|---|---|
+| limit | function: 0 | dead_time_min: <= 4.0 ns |
+| x_ss_cold_rlow | **3 MISSED** | 2.815 met |
+| x_ff_hot_lowv | 0 met | 2.148 met |
+| x_tt_rhigh | 0 met | 2.362 met |
+| x_tt_rlow | 0 met | 2.056 met |
+| x_ss_cold_hivdd | 0 met | 2.326 met |
+
+## Corners
+
+| corner | process, supplies, temperature, res and cap |
+|---|---|
+| x_ss_cold_rlow | ss, VDD 1.62 V, VDDH 4.5 V, -40 C, res low, cap low |
+| x_ff_hot_lowv | ff, VDD 1.62 V, VDDH 4.5 V, 105 C, res low, cap low |
+| x_tt_rhigh | tt, VDD 1.8 V, VDDH 5.0 V, 27 C, res high, cap high |
+| x_tt_rlow | tt, VDD 1.8 V, VDDH 5.0 V, 27 C, res low, cap low |
+| x_ss_cold_hivdd | ss, VDD 1.98 V, VDDH 4.5 V, -40 C, res high, cap high |
+
+## Runs
+
+Each sim's exit status, as `make crossings` recorded it: signoff sim exits
+1 when a row that it judges at that corner is missed (the stretch row
+excepted) or a run fails.
+
+| corner | bench | exit status |
+|---|---|---|
+| x_ss_cold_rlow | function | 1 |
+| x_ss_cold_rlow | deadtime | 0 |
+| x_ss_cold_rlow | avalanche | 0 |
+| x_ff_hot_lowv | function | 0 |
+| x_ff_hot_lowv | deadtime | 0 |
+| x_ff_hot_lowv | avalanche | 0 |
+| x_tt_rhigh | function | 0 |
+| x_tt_rhigh | deadtime | 0 |
+| x_tt_rhigh | avalanche | 0 |
+| x_tt_rlow | function | 0 |
+| x_tt_rlow | deadtime | 0 |
+| x_tt_rlow | avalanche | 0 |
+| x_ss_cold_hivdd | function | 0 |
+| x_ss_cold_hivdd | deadtime | 0 |
+| x_ss_cold_hivdd | avalanche | 0 |
+
+## Verdict
+
+Crossings that miss their row:
+- x_ss_cold_rlow function.errors = 3
+- x_ss_cold_rlow VDDH 5.5 V function.errors = 3
