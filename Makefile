@@ -9,6 +9,7 @@
 #             crossings of benches/crossings.toml, table in docs/crossings.md
 # make mismatch   once, outside CI: 30 mismatch samples of the breakdown bench
 #             at ss_cold and of the Schmitt's thresholds, table in docs/mismatch.md
+# make tables-test  the tests of those two tables' scripts (not in make test)
 # The Python packages live in build/venv, made once by the first target that
 # needs them (python3 -m venv, then pip); its bin comes first on PATH for every
 # recipe, so signoff's post scripts ("python3 benches/...") run from it too.

@@ -129,6 +129,25 @@ with P5 over MC; the anode route is 0.26 to 0.33 um wide and about 10 um long
 
 ![yamaq_fe layout](docs/yamaq_fe_layout.png)
 
+## Crossings and mismatch (run once, outside CI)
+
+`make crossings` runs the benches function, deadtime and avalanche, one sim at
+a time, at the five crossings that the specification's ranges allow and the
+locked corners do not reach (`benches/crossings.toml`, which includes
+`signoff/yamaq.toml` and adds the corners), and `benches/crossings_table.py`
+writes [docs/crossings.md](docs/crossings.md). The run of 2026-12-24
+(schematic): every figure meets its row at four crossings; at ss, -40 C with
+res and cap low the function run has 3 errors, three EVT rises for the first
+photon 35 ns after a PD release while VCAS is still settling
+(docs/failures.md 34). `make mismatch` takes 30 fixed-seed mismatch samples of
+the breakdown bench at ss_cold and of the Schmitt's DC thresholds at the five
+corners, and `benches/mismatch_table.py` writes
+[docs/mismatch.md](docs/mismatch.md): at ss_cold the dead time at VREF_MAX is
+at most 3.32 ns and the quench margin at least 1.73 ns; VT+ exceeds its
+0.9 V top in 2 of 30 samples at ss_cold (0.910 V, docs/failures.md 35).
+Neither target is part of `make test` or CI; `make tables-test` runs the
+table scripts' own tests (`benches/test_once_tables.py`), first of both.
+
 ## Commands
 
     make sim      # the whole channel at typical: dead time against VREF, docs/deadtime_vs_vref.png
@@ -136,6 +155,8 @@ with P5 over MC; the anode route is 0.26 to 0.33 um wide and about 10 um long
     make layout   # the front end's GDS, build/layout/yamaq_fe.gds (Magic, layout/fe.tcl)
     make layout-png  # docs/yamaq_fe_layout.png from that GDS (KLayout, layout/png.py)
     make test     # photon lists checked, pytest, signoff run on every configuration, signoff/pending
+    make crossings  # once, outside CI: function, deadtime, avalanche at the five crossings, docs/crossings.md
+    make mismatch   # once, outside CI: 30 mismatch samples (breakdown at ss_cold, Schmitt thresholds), docs/mismatch.md
     bash .ci/run  # what CI runs: checks the tools, then make test
 
 The first of `make sim` and `make test` makes `build/venv` (python3 -m venv;
@@ -160,9 +181,12 @@ klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
 | path | what |
 |---|---|
 | cells/ | the leaves yamaq_quench, yamaq_sense, yamaq_holdoff, yamaq_reset, yamaq_bias, yamaq_div3; the levels yamaq_fe, yamaq |
-    make blocks   # the block bench of yamaq_sense (Schmitt DC thresholds) at typical (outside CI)
-    make layout   # the front end's GDS, build/layout/yamaq_fe.gds (Magic, layout/fe.tcl)
-    make layout-png  # docs/yamaq_fe_layout.png from that GDS (KLayout, layout/png.py)
+| benches/ | the channel benches (plain ngspice decks), their measurement scripts, the once-run configuration crossings.toml and its table scripts |
+| benches/blocks/ | the block bench of yamaq_sense and its runner run.sh |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| docs/ | failures, review record, crossings and mismatch tables, plots |
+| layout/ | the front end's Magic script and its picture script |
+| tests/ | pytest of the measurement, photon and overstress scripts, and the photon lists |
 
 Not simulated and not claimed: afterpulsing, timing jitter, device noise
 (ngspice's devices are silent in transient). Not built yet: the drawn front

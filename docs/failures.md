@@ -40,3 +40,5 @@ ngspice at the corner named, schematic netlists.
 | 31 | yamaq_reset, yamaq_bias | the 5 V level shifters' PMOS saw 6.11 V gate-source at ff_cold and 5.98 V at ff_hot against 5.5 V (overstress bench; 5.95 and 5.86 V held over 0.1 ns) | their cross-coupled nodes undershoot 0.45-0.6 V below VSS on the shifter edges while the PMOS sources sit at VDDH 5.5 V; why they undershoot so far is not established | open: pending (overstress_hv rows) |
 | 32 | benches | a measure that fails in a deck's loop or accumulation could leave a figure standing on another run's value (design review: deadtime reads ton and tre once per VREF point) | ngspice leaves a vector as it was when its `meas` fails, and the decks tested only some of their measures | every measured vector of every deck (deadtime, spread, avalanche, powerdown, power, wakeup) is set to an impossible value (-1 for times and charges, 1e30 for averages and levels) in the run's own plot before its `meas` and tested after; one left there voids the run, which prints why and no figure. A copy of deadtime.sp with the photon of one point removed prints `point 3 has no onset at 240 ns or no re-arm (ton -1, tre -1)` and no min_ns or max_ns |
 | 33 | benches/measure.py, benches/burst.sp | at ss_cold only 146 of the 200 listed photons avalanched, and burst still printed errors = 0 (design review) | the census matched EVT rises against avalanches but never avalanches against the listed photons; and the burst began at 30 ns, while the bias was still settling from the PD release at 5 ns (100-200 ns at ss_cold) | the burst measurement reads tests/cases/burst_photons.txt and counts each listed photon with no latch rise within 0.3 ns as an error (missed_photons); the function bench counts none, as its photons may fall in dead time; the burst starts at 250 ns and the run lasts 1265 ns. At tt and both ff corners: 200 photons, 200 avalanches, errors 0. At ss_cold and ss_hot 150 avalanche (missed_photons 50, errors 50): in the train the dead time at VREF_MAX grows from 4.4 to 5.8 ns, past the 5 ns spacing, and every fourth photon finds the anode still held near 2.9 V; open, in signoff/pending |
+| 34 | channel | the function run at ss, -40 C, VDD 1.62 V, VDDH 4.5 V with res and cap low (crossing x_ss_cold_rlow, `make crossings`, docs/crossings.md) gave errors 3 (extra 2, count 1), and the same with VDDH 5.5 V; the locked corners and the four other crossings give 0 | after the 1 us power-down, the photon at 2380 ns comes 35 ns after the release while VCAS is still low (1.49 V from 2350 to 2370 ns, 1.6 V at 2380, 2.0 V at 2400, 2.55 V at 2449 ns; about 2.7 V settled): SENSE climbs only to 0.80-0.93 V over 20 ns, past VT+ (SCH up at 2392 ns), and EVT rises three times (2392.3, 2395.8, 2399.3 ns) for that one avalanche before MR resets the anode at 2402 ns. Seen in the same deck rerun with VCAS, SCH and RST saved; suspected: MR's gate waits for SENSE high (its input trips near 1 V), so each fixed-width RST ends with the anode still up and the channel fires again. Why only res and cap low show it was not established | open: not fixed (signoff/pending crossings_once) |
+| 35 | yamaq_sense | VT+ 0.910 V (sample 15) and 0.903 V (sample 24) of 30 mismatch samples at ss_cold against the 0.7-0.9 V target (`make mismatch`, docs/mismatch.md); the other corners and VT- hold in every sample | VT+ at ss_cold is 0.889 V without mismatch, 11 mV under the target's top, and its mismatch sigma is 7.1 mV | open: not fixed (signoff/pending mismatch_once); SENSE stops near 1.1 V at ss_cold, so about 0.19 V remains above the worst sample |
