@@ -51,3 +51,5 @@ ngspice at the corner named, schematic netlists.
 | 42 | yamaq_fe layout | with MR at 4 um (the planted fault reset_switch_tenth), LS_PD slid left over G's column (m3 spacing) | LS_PD took the next free place after MR | LS_PD and the P5 driver anchored over the K latch |
 | 43 | yamaq_fe layout | m3 columns of RSTD and K 0.62 um apart (wire check; Magic DRC met3.2, 18 boxes), after the RSTD delay was put before the K latch | the K latch took the next free place after XMD2, whose drain column (RSTD) then stood 0.01 um short of the m3 pitch from K's column on the latch's left contact | the K latch placed 0.1 um further right |
 | 44 | benches/fe.sp | at ff_hot the anode stood at 1.96 V from t = 0 (extracted and schematic), so the charging step began there and not at 0 V; tt and ss_cold started at 0 V | the SENSE pin holds itself on once SCH is high (PINB = not(PD or (SCH and RSTB))); with no reset before HOLD rose, the DC solution at ff_hot was the state with the pin on, SENSE at VDD and the anode pulled up through MC | RST high for the first 0.5 ns, so that every corner starts from a reset as in the channel: the anode starts at 0 V at ff_hot (anode_cap_ff 18.45 fF on the schematic against 18.08, mr_on_ns 0.373 against 0.374) |
+| 45 | channel | the function run at ss, -40 C, VDD 1.62 V, VDDH 4.5 V with res and cap low (crossing x_ss_cold_rlow, `make crossings`, docs/crossings.md) gave errors 3 (extra 2, count 1), and the same with VDDH 5.5 V; the locked corners and the four other crossings give 0 | after the 1 us power-down, the photon at 2380 ns comes 35 ns after the release while VCAS is still low (1.49 V from 2350 to 2370 ns, 1.6 V at 2380, 2.0 V at 2400, 2.55 V at 2449 ns; about 2.7 V settled): SENSE climbs only to 0.80-0.93 V over 20 ns, past VT+ (SCH up at 2392 ns), and EVT rises three times (2392.3, 2395.8, 2399.3 ns) for that one avalanche before MR resets the anode at 2402 ns. Seen in the same deck rerun with VCAS, SCH and RST saved; suspected: MR's gate waits for SENSE high (its input trips near 1 V), so each fixed-width RST ends with the anode still up and the channel fires again. Why only res and cap low show it was not established | open: not fixed (signoff/pending crossings_once) |
+| 46 | yamaq_sense | VT+ 0.910 V (sample 15) and 0.903 V (sample 24) of 30 mismatch samples at ss_cold against the 0.7-0.9 V target (`make mismatch`, docs/mismatch.md); the other corners and VT- hold in every sample | VT+ at ss_cold is 0.889 V without mismatch, 11 mV under the target's top, and its mismatch sigma is 7.1 mV | open: not fixed (signoff/pending mismatch_once); SENSE stops near 1.1 V at ss_cold, so about 0.19 V remains above the worst sample |
