@@ -7,10 +7,12 @@
 * while the anode is up (SCH high) and not being reset, and in power-down.
 * Ports: ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS
 .subckt yamaq_quench ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS
-* MC: L 0.5 um is the g5v0d10v5 minimum; W 4 um lets SENSE follow the
-* anode's 10 V/ns onset slope into ~15 fF and cross VT+ within ~0.15 ns of
-* onset, for ~8 fF of drain capacitance on ANODE (budget 25 fF)
-XMC ANODE VCAS SENSE VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* MC: L 0.5 um is the g5v0d10v5 minimum; W 8 um lets SENSE (~50 fF with the
+* reset's trip PMOS) follow the anode both ways within ~30 ps: up at onset
+* (VT+), and down at the end of the reset, where MR's turn-off waits on SENSE
+* (with 4 um the drawn front end's turn-off came 0.17 ns after re-arm at
+* ss_hot, and a photon there cost 1.25 pC); ~10 fF of drain on ANODE
+XMC ANODE VCAS SENSE VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * ML: W/L 0.42/2 against the 0.42/1 VBQ diode in yamaq_bias mirrors half
 * that leg's ~3.5 uA, ~1.9 uA at tt (budget 5 uA); L 2 um for output resistance
 XML NL VBQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
