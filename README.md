@@ -8,15 +8,20 @@ dead time, and reports the count on a single pad.
 
 **How.** Mixed passive-active quenching: at ignition a high-impedance load
 (a 5 V cascode onto a 1.8 V sense node) quenches the diode passively; a
-Schmitt trigger senses the event; a monostable holds off for a fixed unstarved
-floor plus a ramp starved by a current that the analog pin VREF sets directly;
-then a strong 5 V switch MR resets the anode. An arming interlock lets the
-next event in only after MR's gate is back below threshold. A twisted-ring
-divide-by-three in kit standard cells drives the pad. PD = 1 holds the anode
-at VDDH (the diode below breakdown), pins the sense node and opens the bias.
+Schmitt trigger senses the event; a monostable holds off for the longer of a
+fixed unstarved floor and a ramp starved by a current that the analog pin
+VREF sets directly, the two running side by side; then a wide 5 V switch MR,
+its gate driven straight from 1.8 V logic, resets the anode and lets go as
+soon as the sense node, which follows the anode down, says the anode is back,
+so that a photon at re-arm does not avalanche through it. While the anode is
+up and not being reset, the sense node is pinned to VDD. An arming interlock
+lets the next event in only after MR's gate is back below threshold. A
+twisted-ring divide-by-three in kit standard cells drives the pad. PD = 1
+holds the anode at VDDH (the diode below breakdown) through a level-shifted
+5 V clamp P5, pins the sense node and opens the bias.
 
 **What.** Six leaf blocks in hand-written SPICE on SKY130 kit devices
-(`cells/`), the levels `yamaq_fe` (the front end to be drawn) and `yamaq`
+(`cells/`), the levels `yamaq_fe` (the front end, drawn by `layout/fe.tcl`) and `yamaq`
 (the macro), plain ngspice benches (`benches/`), and the sign-off
 configuration (`signoff/`).
 
@@ -25,18 +30,20 @@ configuration (`signoff/`).
 ```
  SPAD cathode = VBD + 3 V                   VDDH 4.5-5.5 V             VDD 1.62-1.98 V
       |                                          |                          |
-    SPAD      +-------------- yamaq_fe ----------+--------------------------+--+
-      |       | yamaq_reset:  PD  -> LS_PD -> P5 (VDDH -> ANODE in PD)          |
-ANODE +-------+               RST -> LS_RST -> 5 V driver -> MR (ANODE -> VSS)  |
-              |               MRG_LOW (MR's gate below threshold) ----------+   |
+    SPAD      +-------------- yamaq_fe (drawn) --+--------------------------+--+
+      |       | yamaq_reset:  PD & MRG_LOW -> LS_PD -> P5 (VDDH -> ANODE in PD) |
+ANODE +-------+               RST & SENSE high & K -> G (1.8 V) -> MR           |
+              |               (ANODE -> VSS); K latch keeps MR off once it let  |
+              |               go; MRG_LOW = not(RST or G) ------------------+   |
               | yamaq_quench: MC cascode ANODE -> SENSE (gate VCAS),        |   |
-              |               ML sink (off while HOLD), MT trickle, PD pin  |   |
+              |               ML sink (off while HOLD), SENSE pin to VDD    |   |
+              |               while SCH and not RST, or PD                  |   |
               | yamaq_sense:  Schmitt SENSE -> SCH                          |   |
               +-------|-----------------------^-----------------------------|---+
                      SCH                   RST, HOLD                     MRG_LOW
-              yamaq_holdoff: EVT = SCH & ARMED; floor + VREF-starved ramp -> DLY;
-                             RST latch (held until MR is on, cleared by SCH low
-                             or a fixed width); HOLD
+              yamaq_holdoff: EVT = SCH & ARMED; floor and VREF-starved ramp side
+                             by side -> DLY; RST latch (held until MR is on,
+                             cleared by SCH low or a fixed width); HOLD
               yamaq_bias:    VREF -> degenerated starving NMOS (ISTV), VCAS replica,
                              VBQ; PD opens every leg and parks VCAS at VDD
               yamaq_div3:    3 x dfrtp twisted ring, clock EVT, reset by PD until
