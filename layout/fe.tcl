@@ -343,10 +343,10 @@ M XQ.XMAP    pfet_01v8 lp ^XQ.XMAN 1 0.15 3 $STACK
 M XQ.XMRN    nfet_01v8 ln +    0.42 0.15
 M XQ.XMRP    pfet_01v8 lp ^XQ.XMRN 0.84 0.15
 # yamaq_reset: GB's SENSE input: the low-Vt XMPS (5 fingers of 2 um, gb on
-# contacts 1, 3, 5), right under MC, and XMNS (2 um, gb on contact 0, gn1 on
+# contacts 1, 3, 5), right under MC, and XMNS (1 um, gb on contact 0, gn1 on
 # contact 1) under it
 M XR.XMPS    pfet_01v8_lvt lp +0.2 2 0.35 5 {min_allc 0}
-M XR.XMNS    nfet_01v8     ln ^XR.XMPS 2 0.15
+M XR.XMNS    nfet_01v8     ln ^XR.XMPS 1 0.15
 # the NAND3's stack below XMNS in one diffusion: XMNK (fingers 0 and 3, K)
 # on VSS at the outer contacts, XMNA (fingers 1 and 2, RST) between gn2 on
 # contacts 1 and 3 and gn1 in the middle; XMPK (finger 0, K) and XMPR
@@ -393,9 +393,11 @@ M XQ.XML     nfet_01v8 lb [expr {[lindex $PIN(XQ.XMS.0) 1] - 0.4}] 0.42 2
 M XR.XMDC    nfet_01v8 lb ^XR.XMD1N.1 0.5 1 2
 
 # ---- 5 V NMOS (mn) and PMOS (mp) ---------------------------------------------------
-# the anode: the cascode MC over XMPS; P5 left of it with ANODE on its right
-# contact, over MC's inner (ANODE) contact; the reset switch MR right of MC
-M XQ.XMC     nfet_g5v0d10v5 mn ^XR.XMPS.3 2 0.5 2
+# the anode: the cascode MC over XMPS, two fingers of 4 um (the schematic's
+# w=8) as tall as MR's, ANODE on the one inner contact and SENSE on the two
+# outer ones; P5 left of it with ANODE on its right contact, over MC's inner
+# (ANODE) contact; the reset switch MR right of MC
+M XQ.XMC     nfet_g5v0d10v5 mn ^XR.XMPS.3 4 0.5 2
 M XR.XMP5    pfet_g5v0d10v5 mp [expr {[lindex $PIN(XQ.XMC.1) 1] - 0.395}] 0.42 0.5
 M XR.XMR     nfet_g5v0d10v5 mn + $MRW 0.5 $MRNF
 # the P5 gate driver and LS_PD over the K latch and the P5 enable, where
