@@ -41,7 +41,7 @@ XMAP1 pa PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 
 XMAP2 PINB SCH pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.195 pd=1.39 ps=1.39
 XMAP3 PINB RSTB pa VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68
 * MPIN: minimum size: it only has to finish SENSE's rise within the floor and
-* hold it against MC's subthreshold current; MC (4 um) overrides it if the
+* hold it against MC's subthreshold current; MC (8 um) overrides it if the
 * two overlap when RST rises
 XMPIN SENSE PINB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends yamaq_quench
