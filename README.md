@@ -114,7 +114,7 @@ trunks, m3 columns), one line per net. The GDS goes to
 `build/layout/yamaq_fe.gds` and is never committed. `signoff run
 signoff/yamaq_fe.toml` judges it (SIGNOFF PASS): DRC clean in the kit's
 KLayout deck and in Magic, LVS match (61 devices, 11 ports), C-only
-extraction (121 fF of wiring), and one row on the block alone, the anode
+extraction (122 fF of wiring), and one row on the block alone, the anode
 capacitance that the front end adds (bench `benches/fe.sp`, limit 60 fF).
 Drawn area 782 um2 (34.0 x 22.9 um). The schematic's ad, as, pd and ps of
 every device drawn in a shared diffusion are the drawn ones (summed from the
@@ -128,9 +128,9 @@ VDD/2 to the anode through 0.3 V (mr_on_ns):
 
 | corner | anode_cap_ff extracted | schematic | mr_on_ns extracted | schematic |
 |---|---|---|---|---|
-| tt | 27.06 | 18.41 | 0.528 | 0.452 |
-| ss_cold | 26.86 | 18.36 | 0.778 | 0.654 |
-| ff_hot | 27.24 | 18.45 | 0.422 | 0.373 |
+| tt | 30.55 | 21.69 | 0.596 | 0.500 |
+| ss_cold | 30.15 | 21.33 | 0.863 | 0.714 |
+| ff_hot | 31.06 | 22.12 | 0.478 | 0.412 |
 
 The 1.8 V stripe is at the bottom (the VBQ sink ML and the RSTD delay's load
 XMDC under the VSS tap, the NMOS row, the gate channel, the PMOS row in the VDD n-well), the 5 V stripe
@@ -139,11 +139,11 @@ an n-well guard ring on VDDH). Along the 1.8 V stripe: the HOLD inverter, the
 Schmitt, the quench's series switch MS beside the SENSE pin MPIN with the
 pin's AOI21 and RST inverter, then MR's gate logic in signal order (the NAND3
 with the low-Vt XMPS, the driver, the NOR to MRG_LOW, the RSTD delay, the K
-latch) and the P5 enable. MC stands over XMPS, so SENSE drops from MC's sources onto the
+latch) and the P5 enable. MC, two fingers of 4 um, stands over XMPS, so SENSE drops from MC's sources onto the
 NAND3's input; MR, ten fingers of 4 um, stands right of MC over its driver,
 so G rises in one column to MR's gates; P5 is left of MC. ANODE is on MC's
 and MR's inner contacts and P5's right contact: one m2 trunk under MC and MR
-(about 9 um) and one m3 column up to P5 and the port (about 9 um), 8.7 fF of
+(about 9 um) and one m3 column up to P5 and the port (about 9 um), 9.1 fF of
 wiring. Picture from `make layout-png`:
 
 ![yamaq_fe layout](docs/yamaq_fe_layout.png)
