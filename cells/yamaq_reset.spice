@@ -32,7 +32,7 @@
 * Stack order: the SENSE device on GB, the wide RST and K devices below it,
 * whose channels then stay near VSS while GB rises (with RST and K on top,
 * GB's rise coupled RST to 2.17 V and K to 2.46 V at ff_cold, overstress bench).
-XMNS gb SENSE gn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak beside XMPS, which sets the trip high; ~3 fF on SENSE
+XMNS gb SENSE gn1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak beside XMPS, which sets the trip high; ~3 fF on SENSE
 XMNA gn1 RST gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.17 as=1.17 pd=6.78 ps=6.78 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
 XMNK gn2 K VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.17 as=2.04 pd=6.78 ps=13.36 $ stack; K is high from the idle state
 XMPS gb SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ low-Vt, wide: strong while SENSE is still near 1 V, even at ss_cold (the turn-off edge); ~30 fF on SENSE

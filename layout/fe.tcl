@@ -346,7 +346,7 @@ M XQ.XMRP    pfet_01v8 lp ^XQ.XMRN 0.84 0.15
 # contacts 1, 3, 5), right under MC, and XMNS (1 um, gb on contact 0, gn1 on
 # contact 1) under it
 M XR.XMPS    pfet_01v8_lvt lp +0.2 2 0.35 5 {min_allc 0}
-M XR.XMNS    nfet_01v8     ln ^XR.XMPS 1 0.15
+M XR.XMNS    nfet_01v8     ln ^XR.XMPS 0.6 0.15
 # the NAND3's stack below XMNS in one diffusion: XMNK (fingers 0 and 3, K)
 # on VSS at the outer contacts, XMNA (fingers 1 and 2, RST) between gn2 on
 # contacts 1 and 3 and gn1 in the middle; XMPK (finger 0, K) and XMPR
