@@ -164,6 +164,10 @@ XMDS ISTV GO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 *** gated by GOB so DLY clears one stage after GOB rises (whatever RMP does)
 * gate: DLY can rise only once the floor is over (FDB low, only while the hold-off runs)
 XMS0P sp0 FDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* keeper: ties sp0 to VDD while GO is low (idle, PD), where XMS0P (FDB high)
+* and XMS1P (RMP high) are both off: the node floated and their turn-off
+* edges left it at 2.2-2.3 V at ff (overstress bench)
+XMS0K sp0 GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS stack, with the NMOS stack sets V_L near 0.48 VDD
 XMS1P sp RMP sp0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * PMOS stack, 3 in series: wide for a prompt DLY rise
