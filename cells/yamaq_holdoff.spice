@@ -105,7 +105,14 @@ XMEVP EVT EVTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 * EVT driver NMOS
 XMEVN EVT EVTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
-*** GOB = not(SCH and N and MRG_LOW and PDB): low while the hold-off runs
+*** GOB = not(SCH and N and MRG_LOW and PDBD): low while the hold-off runs
+* PDBD: PDB through RPD (~60 kOhm, 60 um of 0.35 um high-po) into CPD (~40 fF
+* MIM), ~2.5 ns: on PD release the ramp of the release event starts only once
+* the starving device's source has settled, while XMDS still holds ISTV at
+* VDD. Started at once, ISTV was cut off from VDD while MST's channel filled
+* and took its drain's share from it: VDD + 0.7-0.8 V at ff (overstress bench)
+XRPD PDB PDBD VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XCPD PDBD VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * NAND4 pull-up, parallel: fast clear of floor and ramp
 XMGP1 GOB SCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND4 pull-up, clear starts with RST rising
@@ -113,7 +120,7 @@ XMGP2 GOB N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * NAND4 pull-up
 XMGP3 GOB MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND4 pull-up, held high in power-down
-XMGP4 GOB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGP4 GOB PDBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND4 stack of 4 (start edge, part of the floor)
 XMGN1 GOB SCH gn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * NAND4 stack
@@ -121,7 +128,7 @@ XMGN2 gn1 N gn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * NAND4 stack
 XMGN3 gn2 MRG_LOW gn3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * NAND4 stack
-XMGN4 gn3 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGN4 gn3 PDBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 *** Floor: F held low, rises through RF into CF while GOB is low
 * charge switch, about 5 kOhm on, small beside RF
