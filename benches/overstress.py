@@ -22,6 +22,7 @@ with RUNDIR defaulting to $SIGNOFF_DIR. It prints, in volts, as
                                  device on it
     stack_node_hv_v              the same for stack nodes between two 5 V
                                  devices (only if the netlist has one)
+    stack_nodes_hv               how many such nodes the netlist has (always)
 
 and for each of them NAME_sustained_v, the highest level that the same
 quantity holds for at least 0.1 ns without a break, so that a sub-0.1 ns edge
@@ -708,6 +709,7 @@ def run(rundir, pdk_root=None):
             kind = "window from" if fig.endswith("_sustained_v") else "at"
             lines.append(f"overstress: {fig} worst: {what}, {kind} {when*1e9:.3f} ns, {val:.4f} V")
             figs.append(f"{fig} = {val:.4f}")
+    figs.append(f"stack_nodes_hv = {n_shv}")
     return lines + figs
 
 

@@ -292,7 +292,7 @@ def test_run_prints_figures(tmp_path, capsys):
     figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert set(figs) >= {"hv_vgs_v", "hv_vgd_v", "hv_vds_v", "lv_vgs_v", "lv_vgd_v",
                          "lv_vds_v", "stack_node_v", "stack_node_hv_v",
-                         "lv_vds_sustained_v", "stack_node_sustained_v"}
+                         "lv_vds_sustained_v", "stack_node_sustained_v", "stack_nodes_hv"}
     assert "left out of the figures" in out
     assert "1 avalanches before the power-down, 1 after it" in out
     assert "lv_vds_v worst: x1.xm.xa.xm" in out
