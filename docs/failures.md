@@ -36,8 +36,8 @@ ngspice at the corner named, schematic netlists.
 | 27 | yamaq_fe layout | diffusion (0.195 um) and m1 (0.08 um) spacing errors between the VDD tap and the 4 um PMOS XMG1C, which also made the 1.8 V stripe 2 um taller | one tall device set the PMOS row's height | XMG1C and XMEP drawn as two halves in parallel (LVS merges them), the row 2 um tall, the tap 0.45 um above it |
 | 28 | yamaq_fe layout | LVS: en, enb and p5en unmatched after the halves were added | the VDD rail ended short of the last PMOS half, whose source floated, so the two halves were not in parallel and every net through them differed | the rails run past the last device |
 | 29 | yamaq_fe layout | m2 spacing errors between via2 pads on neighbouring tracks, m1 spacing between a gate stub from below and one from above in one column | tracks 0.40 um apart under via2 pads 0.28 um tall; facing stubs of two nets need two tracks between their ends | tracks 0.45 um apart, facing stubs of different nets on tracks two apart; the script's wire check names any two nets whose metal is closer than its spacing |
-| 30 | yamaq_quench | NT, the node between MTC and MT, reached 6.0 V at ff_cold and 8.4 V at ff_hot about 4 ns after PD release, across 1.8 V devices, and held it over 0.1 ns (overstress bench) | not established; suspected: ngspice's quasi-static charge partition puts part of the channel charge of the long MT (0.42/16 um) onto a ~1 fF node as VBQ rises, and MTC (gate at VDD, SENSE pinned at VDD) cannot drain it | open: pending (overstress_stack_node and the lv rows) |
-| 31 | yamaq_reset, yamaq_bias | the 5 V level shifters' PMOS saw 6.11 V gate-source at ff_cold and 5.98 V at ff_hot against 5.5 V (overstress bench; 5.95 and 5.86 V held over 0.1 ns) | their cross-coupled nodes undershoot 0.45-0.6 V below VSS on the shifter edges while the PMOS sources sit at VDDH 5.5 V; why they undershoot so far is not established | open: pending (overstress_hv rows) |
+| 30 | yamaq_quench | (first cut) NT, the node between MTC and MT, reached 6.0 V at ff_cold and 8.4 V at ff_hot about 4 ns after PD release, across 1.8 V devices, and held it over 0.1 ns (overstress bench) | not established; suspected: ngspice's quasi-static charge partition puts part of the channel charge of the long MT (0.42/16 um) onto a ~1 fF node as VBQ rises, and MTC (gate at VDD, SENSE pinned at VDD) cannot drain it | open: pending (overstress_stack_node and the lv rows); since closed by row 49: the cause was confirmed (MT as six 2 um segments brought NT down to 1.9 V in the overstress bench; the kit models with trnqsmod=1 still gave 7.3 V), and MT is gone |
+| 31 | yamaq_reset, yamaq_bias | the 5 V level shifters' PMOS saw 6.11 V gate-source at ff_cold and 5.98 V at ff_hot against 5.5 V (overstress bench; 5.95 and 5.86 V held over 0.1 ns) | their cross-coupled nodes undershoot 0.45-0.6 V below VSS on the shifter edges while the PMOS sources sit at VDDH 5.5 V; why they undershoot so far is not established | open: pending (overstress_hv rows); yamaq_bias mended by row 53 (yamaq_reset no longer has LS_RST; its LS_PD is left as it was drawn) |
 | 32 | benches | a measure that fails in a deck's loop or accumulation could leave a figure standing on another run's value (design review: deadtime reads ton and tre once per VREF point) | ngspice leaves a vector as it was when its `meas` fails, and the decks tested only some of their measures | every measured vector of every deck (deadtime, spread, avalanche, powerdown, power, wakeup) is set to an impossible value (-1 for times and charges, 1e30 for averages and levels) in the run's own plot before its `meas` and tested after; one left there voids the run, which prints why and no figure. A copy of deadtime.sp with the photon of one point removed prints `point 3 has no onset at 240 ns or no re-arm (ton -1, tre -1)` and no min_ns or max_ns |
 | 33 | benches/measure.py, benches/burst.sp | at ss_cold only 146 of the 200 listed photons avalanched, and burst still printed errors = 0 (design review) | the census matched EVT rises against avalanches but never avalanches against the listed photons; and the burst began at 30 ns, while the bias was still settling from the PD release at 5 ns (100-200 ns at ss_cold) | the burst measurement reads tests/cases/burst_photons.txt and counts each listed photon with no latch rise within 0.3 ns as an error (missed_photons); the function bench counts none, as its photons may fall in dead time; the burst starts at 250 ns and the run lasts 1265 ns. At tt and both ff corners: 200 photons, 200 avalanches, errors 0. At ss_cold and ss_hot 150 avalanche (missed_photons 50, errors 50): in the train the dead time at VREF_MAX grows from 4.4 to 5.8 ns, past the 5 ns spacing, and every fourth photon finds the anode still held near 2.9 V; open, in signoff/pending |
 | 34 | yamaq_holdoff | dead time at VREF_MAX 4.44 ns at ss_cold against 4.0 (first cut; design review C1) | the unstarved floor and the starved ramp ran in series (1.21 + 1.73 ns at ss_cold), although the floor alone guards the quench | the ramp starts with the floor (GO) and the restore Schmitt's top PMOS is the floor's detector (FDB), so DLY rises when both are over: evt_dly_ns 1.16 ns at tt, 1.78 at ss_cold (breakdown bench, schematic). With the reset below: dead time 2.16 ns at tt, 3.19 at ss_cold |
@@ -53,3 +53,11 @@ ngspice at the corner named, schematic netlists.
 | 44 | benches/fe.sp | at ff_hot the anode stood at 1.96 V from t = 0 (extracted and schematic), so the charging step began there and not at 0 V; tt and ss_cold started at 0 V | the SENSE pin holds itself on once SCH is high (PINB = not(PD or (SCH and RSTB))); with no reset before HOLD rose, the DC solution at ff_hot was the state with the pin on, SENSE at VDD and the anode pulled up through MC | RST high for the first 0.5 ns, so that every corner starts from a reset as in the channel: the anode starts at 0 V at ff_hot (anode_cap_ff 18.45 fF on the schematic against 18.08, mr_on_ns 0.373 against 0.374) |
 | 45 | channel | the function run at ss, -40 C, VDD 1.62 V, VDDH 4.5 V with res and cap low (crossing x_ss_cold_rlow, `make crossings`, docs/crossings.md) gave errors 3 (extra 2, count 1), and the same with VDDH 5.5 V; the locked corners and the four other crossings give 0 | after the 1 us power-down, the photon at 2380 ns comes 35 ns after the release while VCAS is still low (1.49 V from 2350 to 2370 ns, 1.6 V at 2380, 2.0 V at 2400, 2.55 V at 2449 ns; about 2.7 V settled): SENSE climbs only to 0.80-0.93 V over 20 ns, past VT+ (SCH up at 2392 ns), and EVT rises three times (2392.3, 2395.8, 2399.3 ns) for that one avalanche before MR resets the anode at 2402 ns. Seen in the same deck rerun with VCAS, SCH and RST saved; suspected: MR's gate waits for SENSE high (its input trips near 1 V), so each fixed-width RST ends with the anode still up and the channel fires again. Why only res and cap low show it was not established | open: not fixed (signoff/pending crossings_once) |
 | 46 | yamaq_sense | VT+ 0.910 V (sample 15) and 0.903 V (sample 24) of 30 mismatch samples at ss_cold against the 0.7-0.9 V target (`make mismatch`, docs/mismatch.md); the other corners and VT- hold in every sample | VT+ at ss_cold is 0.889 V without mismatch, 11 mV under the target's top, and its mismatch sigma is 7.1 mV | open: not fixed (signoff/pending mismatch_once); SENSE stops near 1.1 V at ss_cold, so about 0.19 V remains above the worst sample |
+| 47 | yamaq_reset | with a photon at re-arm the avalanche bench gave 2.47 pC at ss_cold, but 1.01 pC with a 0.02 ns largest step (schematic) | the latch K was cleared by a detector of its own on SENSE (SL, a skewed inverter) whose trip at ss_cold lay below the short dip of SENSE before the new avalanche lifted it again; whether the dip crossed it depended on the time step, and MR came back on | K is cleared by GB's own rise, once RSTD (RST delayed ~0.15 ns, after GB's fall) is high: the same trip that turns MR off latches it off; 0.90-0.95 pC over the five corners at d = 0 to 0.1 ns (schematic) |
+| 48 | channel | function errors 3 and 4 at ss_cold and ss_hot (schematic), three to four EVT rises for the photon 35 ns after a PD release; the same as row 45 at a crossing | after a release VCAS settles for ~100 ns at ss; SENSE's high level, VCAS less one threshold, was then ~0.8-0.9 V, at the reset's SENSE trip, so MR let go at once and the hold-off fired again until the anode was down | the SENSE pin (yamaq_quench): a PMOS holds SENSE at VDD while SCH is high and RST low, and in power-down, so every reset starts with SENSE at VDD; errors 0 at the five corners and at ss_cold with VDDH 5.5 V (schematic) |
+| 49 | yamaq_quench | (fix of rows 30 and 48) | | the pin also keeps SENSE from creeping above VDD through a long hold-off (R5) and from floating at a PD release (C5), so the trickle sink MT/MTC and the PD-only pin MPD were removed; the 1 fF node NT with them |
+| 50 | yamaq_reset | power-down current 2.36 uA at ff_hot, 105 C (limit 2) after the reset's redesign | MR's gate pull-up XMGP, 8 um at L 0.15 um, off in power-down with 1.98 V across it, leaked 0.75 uA | XMGP 10 um at L 0.2 um: 1.61 uA (schematic) |
+| 51 | yamaq_reset | the RSTD delay's first node rd1 went 0.5 V past both rails (overstress bench, ff_hot) | an L 1 um inverter, whose own gate-drain capacitance coupled RST's edges onto its weakly driven output | an L 0.5 um inverter loaded by a gate capacitance (XMDC): rd1 within -0.19 and 2.05 V |
+| 52 | yamaq_fe | with the front end drawn and extracted, a photon at re-arm gave 1.25 pC at ss_hot and 1.16 pC at ss_cold (0.99 pC at tt) | SENSE followed the anode down ~30 ps later than on the schematic (MC 4 um into ~50 fF of SENSE) and the SENSE trip came lower, so MR let go later | MC 8 um and the trip's NMOS XMNS 0.6 um (a higher trip): extracted 0.96-0.98 pC over the five corners; dead time 1.84-3.66 ns extracted |
+| 53 | yamaq_bias | the PD shifter's cross-coupled nodes undershot 0.4-0.55 V below VSS at ff, 6.0 V on its PMOS; NC between MCM and MCC reached 2.45-2.6 V (overstress bench) | the released low node floated while the other swung 5.5 V; NC floated in power-down | cross-coupled 5 V keepers and MIM on the shifter's input edges (undershoot -0.02 V, its devices 5.53-5.54 V); MCC's gate on PDB and XMNCZ holding NC at VSS in power-down (NC 1.5-1.7 V) |
+| 54 | yamaq_holdoff | the restore Schmitt's stack node sp0 floated to 2.2-2.3 V at ff while GO was low; ISTV rose 0.7-0.8 V over VDD at a PD release (overstress bench) | sp0 sat between two off PMOS; at release the ramp started while the starving device's channel was still filling and cut ISTV off from VDD | a keeper XMS0K holds sp0 at VDD while GO is low; GOB's PD input delayed ~2.5 ns (RPD, CPD) so that the steering PMOS holds ISTV until the starving device has settled |
