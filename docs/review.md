@@ -32,3 +32,23 @@ it.
 | 3 | hold-off ramp node floats in power-down: with RST forced low and the starving leg open, nothing set the ramp capacitor | fixed | floor and ramp held cleared while PD = 1 (yamaq_holdoff); powerdown bench runs PD with the ramp node started at 0, 0.9 and 1.8 V and takes the largest current |
 | 4 | entering PD adds an OUT edge that the host counts: PD resets the divider, which can move OUT, and counting every OUT transition "since release" counts that edge | fixed in the definition | E counts OUT transitions from PD release until PD next rises, and the host reads OUT and RES before raising PD; benches/measure.py reads the count just before PD rises; tests/test_measure.py test_count_is_read_before_pd_rises |
 | 5 | an avalanche during reset exceeds the charge limit: a photon just after the anode crosses 0.3 V, while MR is still on, lets the SPAD conduct into MR | still open, listed | the avalanche bench sweeps a second photon 0 to 0.5 ns after re-arm and reports the largest charge: 2.67 pC at tt, 4.08 pC at ss_hot against 1.125 pC (row charge pending) |
+
+## Review of the first cut
+
+One reader of the landed channel and a timing breakdown of one avalanche
+found ten faults (C1 to C10). Figures below are from `signoff run
+signoff/yamaq.toml` of the CI run named in README's results (the front end
+extracted, C only; the other blocks schematic) unless another run is named.
+
+| id | fault | fix | shown by |
+|---|---|---|---|
+| C1 | dead time at VREF_MAX 4.44 ns at ss_cold: floor and starved ramp in series, 3.3 ns of idle hold-off; quench margin 1.30 ns where 0.2 is asked | the ramp runs beside the floor (DLY when both are over, yamaq_holdoff); MR's gate is driven straight from 1.8 V, so RST to MR on is two 1.8 V gates (yamaq_reset); docs/failures.md 34 | rows dead_time_min and quench_margin at every corner; the breakdown bench prints each step (onset_sch_ns ... off_ns) at every corner |
+| C2 | charge 2.07-4.08 pC: MR on 0.72-0.99 ns after re-arm, so a photon there avalanches through MR | MR (g5v0d10v5, 40 um, 1.8 V gate) lets go two 1.8 V gates after SENSE, which follows the anode down, trips near 1 V; a latch K keeps it off for the rest of the reset; MC 8 um so that SENSE follows fast (docs/failures.md 35-37, 47, 52) | row charge at every corner, the avalanche bench's second photon 0 to 0.5 ns after re-arm in 0.05 ns steps; project row reset_off (MR's gate below 0.5 V at most 0.15 ns after re-arm, breakdown bench) |
+| C3 | burst printed errors = 0 with 54 of 200 photons lost at ss | the burst census counts every listed photon that starts no avalanche; the burst starts at 250 ns, after wake-up (docs/failures.md 33) | row burst at every corner; tests/test_measure.py (one photon with no onset gives exactly 1) |
+| C4 | MR's and P5's gates past 5.5 V at the 5.5 V corners | MR's gate now swings 0..VDD; the bias cell's PD shifter got cross-coupled keepers and slowed input edges (docs/failures.md 53); the reset's LS_PD is unchanged | overstress bench, project rows overstress_hv_* at ff_hot and ff_cold; what is left stands in signoff/pending |
+| C5 | SENSE over 1.98 V for ~20 ns after a PD release | SENSE pinned to VDD by a PMOS in power-down and, without a break, through the arming hold-off (yamaq_quench, docs/failures.md 48-49) | overstress bench, rows overstress_lv_* at ff_hot and ff_cold |
+| C6 | a node at 11 V in simulation between MTC and MT | found: ngspice's quasi-static charge partition of the 16 um MT onto a 1 fF node (six 2 um segments brought it to 1.9 V; the models' trnqsmod=1 did not); MT and MTC are gone with the SENSE pin; NC in yamaq_bias held in power-down (docs/failures.md 30, 49, 53) | overstress bench, row overstress_stack_node (the highest node between stacked devices, saved by name) |
+| C7 | block benches missed their own windows | the reset and hold-off block benches are deleted; one whole-channel breakdown bench prints each step at every corner; only the Schmitt's DC bench stays (benches/blocks/) | breakdown bench in CI; row reset_off the only project row on a step |
+| C8 | a failed meas kept its old value | every measured vector of every deck is set to an impossible value before its meas and tested after (docs/failures.md 32) | a copy of deadtime.sp with one point's photon removed printed no min_ns or max_ns (the run of docs/failures.md 32) |
+| C9 | doc/ and docs/ held the same record | doc/design_review.rst merged into this file and deleted | the tree |
+| C10 | make sim and make test needed CI's venv | the Makefile makes and uses build/venv itself; .ci/run calls make test | `make sim` on a clean clone with an empty HOME (README, Commands); `.ci/run` on a clean clone |
