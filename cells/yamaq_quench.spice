@@ -16,8 +16,14 @@ XMC ANODE VCAS SENSE VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=1.16 as=2.32 
 * ML: W/L 0.42/2 against the 0.42/1 VBQ diode in yamaq_bias mirrors half
 * that leg's ~3.5 uA, ~1.9 uA at tt (budget 5 uA); L 2 um for output resistance
 XML NL VBQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MS: series switch, off while HOLD; minimum size, it carries only ML's current
-XMS SENSE HOLDB NL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MS: series switch, off while HOLD; minimum size, it carries only ML's
+* current. A g5v0d10v5 device: NL, between MS and ML, is isolated while HOLD,
+* and when VBQ fell on a PD entry inside a hold-off ML's channel charge took
+* NL to -0.37 V and held it there while SENSE was pinned at VDD: 2.35 V
+* across a 1.8 V MS at ff_cold (overstress bench; a slower VBQ fall did not
+* help). Its 1.62 V gate at ss_cold still passes ML's ~2 uA with ~0.8 V of
+* overdrive
+XMS SENSE HOLDB NL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * HOLD inverter: minimum size, it drives only MS's gate
 XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
