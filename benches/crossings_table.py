@@ -134,6 +134,40 @@ def corner_words(corners):
     return words
 
 
+def judge(runs_entry, fig, lo, hi, label, missing, missed):
+    """The table cell of one figure: its value and verdict, or **missing**;
+    appends to missing or missed what the verdict section lists."""
+    rc, figures, why = runs_entry
+    try:
+        if figures is None:
+            raise TableError(why)
+        value = figure(figures, fig)
+    except TableError as e:
+        missing.append(f"{label}: {e} (exit status {rc})")
+        return "**missing**"
+    if verdict(value, lo, hi) == "MISSED":
+        missed.append(f"{label} = {fmt(value)}")
+        return f"**{fmt(value)} MISSED**"
+    return f"{fmt(value)} met"
+
+
+def verdict_lines(missing, missed, what, past, all_met, none_past):
+    """The closing 'Verdict' section shared by the once-run tables."""
+    lines = ["", "## Verdict", ""]
+    if missing:
+        lines.append(f"Missing figures ({what} that failed):")
+        lines += [f"- {m}" for m in missing]
+        lines.append("")
+    if missed:
+        lines.append(past)
+        lines += [f"- {m}" for m in missed]
+    elif not missing:
+        lines.append(all_met)
+    else:
+        lines.append(none_past)
+    return lines
+
+
 def build(rundir, corners):
     """The page's text and the lists of missing and missed cells."""
     rundir = pathlib.Path(rundir)
@@ -161,20 +195,7 @@ def build(rundir, corners):
     for c in corners:
         cells = []
         for col, bench, fig, lo, hi, _ in COLUMNS:
-            rc, figures, why = runs[(c, bench)]
-            try:
-                if figures is None:
-                    raise TableError(why)
-                value = figure(figures, fig)
-            except TableError as e:
-                missing.append(f"{c} {bench}.{fig}: {e} (exit status {rc})")
-                cells.append("**missing**")
-                continue
-            if verdict(value, lo, hi) == "MISSED":
-                missed.append(f"{c} {bench}.{fig} = {fmt(value)}")
-                cells.append(f"**{fmt(value)} MISSED**")
-            else:
-                cells.append(f"{fmt(value)} met")
+            cells.append(judge(runs[(c, bench)], fig, lo, hi, f"{c} {bench}.{fig}", missing, missed))
         lines.append(f"| {c} | " + " | ".join(cells) + " |")
 
     extra = []
@@ -185,20 +206,8 @@ def build(rundir, corners):
             if not (rundir / f"{c}.{bench}" / "spec" / bench / sub).is_dir():
                 cells.append("not run")
                 continue
-            rc, figures, why = run_status(rundir, c, bench, sub)
-            try:
-                if figures is None:
-                    raise TableError(why)
-                value = figure(figures, fig)
-            except TableError as e:
-                missing.append(f"{c} VDDH 5.5 V {bench}.{fig}: {e} (exit status {rc})")
-                cells.append("**missing**")
-                continue
-            if verdict(value, 0 if fig == "errors" else None, hi) == "MISSED":
-                missed.append(f"{c} VDDH 5.5 V {bench}.{fig} = {fmt(value)}")
-                cells.append(f"**{fmt(value)} MISSED**")
-            else:
-                cells.append(f"{fmt(value)} met")
+            cells.append(judge(run_status(rundir, c, bench, sub), fig, 0 if fig == "errors" else None, hi,
+                               f"{c} VDDH 5.5 V {bench}.{fig}", missing, missed))
         extra.append(f"| {c} | " + " | ".join(cells) + " |")
     lines += ["", "## The same corners with VDDH 5.5 V", "",
               "signoff runs the project's rows function_cross_ls and dead_time_cross_ls",
@@ -218,18 +227,9 @@ def build(rundir, corners):
         for b in BENCHES:
             rc = runs[(c, b)][0]
             lines.append(f"| {c} | {b} | {'not recorded' if rc is None else rc} |")
-    lines += ["", "## Verdict", ""]
-    if missing:
-        lines.append("Missing figures (runs that failed):")
-        lines += [f"- {m}" for m in missing]
-        lines.append("")
-    if missed:
-        lines.append("Crossings that miss their row:")
-        lines += [f"- {m}" for m in missed]
-    elif not missing:
-        lines.append("Every figure meets its row at every crossing.")
-    else:
-        lines.append("No figure that was measured misses its row.")
+    lines += verdict_lines(missing, missed, "runs", "Crossings that miss their row:",
+                           "Every figure meets its row at every crossing.",
+                           "No figure that was measured misses its row.")
     return "\n".join(lines) + "\n", missing, missed
 
 

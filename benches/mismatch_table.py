@@ -22,7 +22,7 @@ import pathlib
 import statistics
 import sys
 
-from crossings_table import TableError, figure, fmt, read_figures, verdict
+from crossings_table import TableError, figure, fmt, read_figures, verdict, verdict_lines
 
 # (bench, figure, min, max, what the bound is)
 FIGURES = [
@@ -149,18 +149,9 @@ def build(rundir, n, sense_corners):
     ] + rows
     lines += ["", "## Runs", "", "| sim | exit status |", "|---|---|"]
     lines += [f"| {b} | {exit_status(rundir, b)} |" for b in corners]
-    lines += ["", "## Verdict", ""]
-    if missing:
-        lines.append("Missing figures (samples that failed):")
-        lines += [f"- {m}" for m in missing]
-        lines.append("")
-    if missed:
-        lines.append("Samples past their limit or budget:")
-        lines += [f"- {m}" for m in missed]
-    elif not missing:
-        lines.append("Every sample of every figure is within its limit or budget.")
-    else:
-        lines.append("No sample that was measured is past its limit or budget.")
+    lines += verdict_lines(missing, missed, "samples", "Samples past their limit or budget:",
+                           "Every sample of every figure is within its limit or budget.",
+                           "No sample that was measured is past its limit or budget.")
     return "\n".join(lines) + "\n", missing, missed
 
 
