@@ -36,8 +36,8 @@ XMNS gb SENSE gn1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=
 XMNA gn1 RST gn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.17 as=1.17 pd=6.78 ps=6.78 $ three-high stack, wide: GB falls ~40 ps after RST (turn-on edge)
 XMNK gn2 K VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.17 as=2.04 pd=6.78 ps=13.36 $ stack; K is high from the idle state
 XMPS gb SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ low-Vt, wide: strong while SENSE is still near 1 V, even at ss_cold (the turn-off edge); ~30 fF on SENSE
-XMPG gn1 K VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lifts GN1 (and GN2 through XMNA) to VDD once K has fallen and holds it there until RST is low and K high again: K's and RST's turn-off took the nodes under the off XMNS to -0.5 V (2.5 V across it)
-XMPH gn1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XMPG: holds GN1 at VDD while RST is low, also after a reset that ends with K still high (RST's turn-off left GN1 at -0.24 V, ff_hot)
+XMPG gn1 K VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0819 as=0.1428 pd=0.81 ps=1.52 $ lifts GN1 (and GN2 through XMNA) to VDD once K has fallen and holds it there until RST is low and K high again: K's and RST's turn-off took the nodes under the off XMNS to -0.5 V (2.5 V across it)
+XMPH gn1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0819 as=0.1428 pd=0.81 ps=1.52 $ with XMPG: holds GN1 at VDD while RST is low, also after a reset that ends with K still high (RST's turn-off left GN1 at -0.24 V, ff_hot)
 XMPR gb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ holds GB high while RST is low
 XMPK gb K VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ holds GB high once K has fallen
 XMGN G gb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.56 as=2.14 pd=9.56 ps=14.14 $ discharges MR's ~75 fF gate in ~30 ps (turn-off)
@@ -68,8 +68,8 @@ XMLP1 ml1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.3
 XMLP2 MRG_LOW G ml1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39 $ series pull-up; drives ~10 fF of hold-off gates
 
 *** P5 enable: P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB ***
-XMG2A g2m PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ P5 turn-on is not timing critical; at the bottom: off while running, it leaves g2m under XMG2B near VDD (on top it left g2m between two off devices, where MRG_LOW's falls took it to -0.2 V and held it: 2.17 V across XMG2A at ff)
-XMG2B p5enb MRG_LOW g2m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair with XMG2A
+XMG2A g2m PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ P5 turn-on is not timing critical; at the bottom: off while running, it leaves g2m under XMG2B near VDD (on top it left g2m between two off devices, where MRG_LOW's falls took it to -0.2 V and held it: 2.17 V across XMG2A at ff)
+XMG2B p5enb MRG_LOW g2m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39 $ series pair with XMG2A
 XMG2C p5enb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.17 as=0.315 pd=1.34 ps=2.63 $ PD release -> P5ENB up -> P5 off; off in PD, l=0.2 for leakage
 XMG2D p5enb MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.17 as=0.315 pd=1.34 ps=2.63 $ MR turning on would also drop P5EN; l=0.2 for leakage
 XMP5EN p5en p5enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives XMQA only

@@ -328,16 +328,14 @@ M XS.XMN3    nfet_01v8     ln +    0.42 1
 M XS.XMP3    pfet_01v8     lp ^XS.XMN3 0.42 1
 M XS.XMBN    nfet_01v8     ln +    0.84 0.15
 M XS.XMBP    pfet_01v8     lp ^XS.XMBN 1.68 0.15
-# yamaq_quench: the series switch MS and, 0.55 um right of it (their gate
-# vias on one track, HOLDB's and PINB's), the SENSE pin MPIN; both drop
-# SENSE on one column. The pin's AOI21 PINB = not(PD or (SCH and RSTB)) in
+# yamaq_quench: the SENSE pin MPIN (the series switch MS, a 5 V device, is
+# in the 5 V stripe left of MC). The pin's AOI21 PINB = not(PD or (SCH and RSTB)) in
 # one diffusion each side, gates PD, SCH, RSTB from left to right: the NMOS
 # XMAN3 (finger 0), XMAN1 (finger 1) and XMAN2 (finger 2), PINB on contact 1,
 # na on contact 2, VSS at both ends; the PMOS XMAP1 (finger 0), XMAP2
 # (finger 1) and XMAP3 (finger 2), VDD, pa, PINB, pa on contacts 0 to 3;
 # then the RST inverter whose RSTB feeds finger 2
-M XQ.XMS     nfet_01v8 ln +0.1 0.42 0.15
-M XQ.XMPIN   pfet_01v8 lp [expr {$DEVX(XQ.XMS) + 0.55}] 0.42 0.15
+M XQ.XMPIN   pfet_01v8 lp +0.1 0.42 0.15
 M XQ.XMAN    nfet_01v8 ln +0.1 0.42 0.15 3 $STACK
 M XQ.XMAP    pfet_01v8 lp ^XQ.XMAN 1 0.15 3 $STACK
 M XQ.XMRN    nfet_01v8 ln +    0.42 0.15
@@ -353,6 +351,9 @@ M XR.XMNS    nfet_01v8     ln ^XR.XMPS 0.6 0.15
 # (finger 1, RST) over the NMOS gates of their nets
 M XR.XMNAK   nfet_01v8 ln +    3 0.15 4 $STACK
 M XR.XMPRK   pfet_01v8 lp ^XR.XMNAK.1 1 0.15 2 $STACK
+# XMPG (finger 0, K) and XMPH (finger 1, RST) pull gn1 to VDD: gn1 on the
+# middle contact, VDD at both ends, right of XMPRK
+M XR.XMPGH   pfet_01v8 lp >    0.42 0.15 2 $STACK
 # MR's driver: XMGN four fingers of 2 um (G on contacts 1 and 3), XMGP five
 # fingers of 2 um at L 0.2 um (G on contacts 1, 3, 5), its contacts over
 # XMGN's
@@ -379,24 +380,22 @@ M XR.XMKN3   nfet_01v8 ln ^XR.XMKP23.g1 0.42 0.15
 M XR.XMKBN   nfet_01v8 ln +    0.42 0.15
 M XR.XMKBP   pfet_01v8 lp ^XR.XMKBN 0.84 0.15
 # P5 enable, P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB; the NAND's series pair
-# XMG2A (finger 0) and XMG2B (finger 1) in one diffusion, the parallel pair
+# XMG2A (finger 0, VSS on contact 0) and XMG2B (finger 1, p5enb on contact 2)
+# in one diffusion, the parallel pair
 # XMG2C, XMG2D on one drain
 M XR.XMG2AB  nfet_01v8 ln +0.2 1    0.15 2 $STACK
 M XR.XMG2CD  pfet_01v8 lp ^XR.XMG2AB 1 0.2 2 $STACK
 M XR.XMP5EN  nfet_01v8 ln +    0.42 0.15
 M XR.XMP5EP  pfet_01v8 lp ^XR.XMP5EN 0.84 0.15
-# under the VSS tap: yamaq_quench's VBQ sink ML, its drain under MS, and
-# yamaq_reset's XMDC, a gate on rd1 whose source and drain are on VSS (the
-# slow inverter's load), drawn as two fingers of 0.5 um (the schematic's
-# w=1) right under rd1's column
-M XQ.XML     nfet_01v8 lb [expr {[lindex $PIN(XQ.XMS.0) 1] - 0.4}] 0.42 2
-M XR.XMDC    nfet_01v8 lb ^XR.XMD1N.1 0.5 1 2
 
 # ---- 5 V NMOS (mn) and PMOS (mp) ---------------------------------------------------
 # the anode: the cascode MC over XMPS, two fingers of 4 um (the schematic's
 # w=8) as tall as MR's, ANODE on the one inner contact and SENSE on the two
 # outer ones; P5 left of it with ANODE on its right contact, over MC's inner
 # (ANODE) contact; the reset switch MR right of MC
+# the quench's series switch MS (g5v0d10v5: NL, between it and ML, floats
+# while HOLD), left of MC, its drain on MC's SENSE track
+M XQ.XMS     nfet_g5v0d10v5 mn [expr {[lindex $PIN(XR.XMPS.3) 1] - 1.80}] 0.42 0.5
 M XQ.XMC     nfet_g5v0d10v5 mn ^XR.XMPS.3 4 0.5 2
 M XR.XMP5    pfet_g5v0d10v5 mp [expr {[lindex $PIN(XQ.XMC.1) 1] - 0.395}] 0.42 0.5
 M XR.XMR     nfet_g5v0d10v5 mn + $MRW 0.5 $MRNF
@@ -408,6 +407,15 @@ M XR.XMQA    nfet_g5v0d10v5 mn +    2    0.5
 M XR.XMQPA   pfet_g5v0d10v5 mp ^XR.XMQA 0.42 0.5
 M XR.XMQB    nfet_g5v0d10v5 mn +    3    0.5
 M XR.XMQPB   pfet_g5v0d10v5 mp ^XR.XMQB 0.42 0.5
+# LS_PD's cross-coupled keepers, pa's then pb's, at the right end
+M XR.XMQKA   nfet_g5v0d10v5 mn +    1    0.5
+M XR.XMQKB   nfet_g5v0d10v5 mn +    1    0.5
+# under the VSS tap: yamaq_quench's VBQ sink ML, its drain right under MS's
+# source (NL one column), and yamaq_reset's XMDC, a gate on rd1 whose source
+# and drain are on VSS (the slow inverter's load), drawn as two fingers of
+# 0.5 um (the schematic's w=1) right under rd1's column
+M XQ.XML     nfet_01v8 lb [expr {[lindex $PIN(XQ.XMS.0) 1] - 1.145}] 0.42 2
+M XR.XMDC    nfet_01v8 lb ^XR.XMD1N.1 0.5 1 2
 
 # MR's contacts: the even ones on VSS, the odd ones on ANODE
 set MRS {}; set MRD {}
@@ -417,9 +425,9 @@ for {set i 0} {$i <= $MRNF} {incr i} { lappend [expr {$i % 2 ? "MRD" : "MRS"}] X
 # the 1.8 V stripe from x = 0 to the last device; the 5 V rings 0.5 um
 # outside their devices
 set xr [expr {max($ROWX(ln), $ROWX(lp), $ROWX(lb))}]
-set m5l [expr {$DEVX(XR.XMP5) - 0.54 - 0.5}]
+set m5l [expr {min($DEVX(XR.XMP5), $DEVX(XQ.XMS)) - 0.54 - 0.5}]
 set m5r [expr {max(max($ROWX(mn), $ROWX(mp)) + 0.5, $xr + 0.3)}]
-TAP  vssl VSS ptap -0.6 [expr {$xr + 0.6}] 1.55
+TAP  vssl VSS ptap -0.6 [expr {max($xr + 0.6, $m5r)}] 1.55
 TAP  vddl VDD ntap -0.3 [expr {$xr + 0.6}] 10.45
 R nwell -0.7 7.3 [expr {$xr + 1.0}] 10.85
 RING mvn VSS  mvptap  $m5l $ym $m5r [expr {$ym+5.48}] b
@@ -442,11 +450,11 @@ foreach {v d} {mss 4.5 ms1 4.05 ms2 3.6 ms3 3.15 ms4 2.7 ms5 2.25 ms6 1.8 ms7 1.
 # sources run straight to the rails; VSS of the two stripes meets in metal
 N VSS  [list vssl XQ.XMHN.1 XS.XMN12.0 XS.XMBN.0 XQ.XMAN.0 XQ.XMAN.3 XQ.XMRN.1 \
             XR.XMNAK.0 XR.XMNAK.4 XR.XMGN.0 XR.XMGN.2 XR.XMGN.4 XR.XMLN12.0 XR.XMLN12.2 \
-            XR.XMD1N.0 XR.XMDC.0 XR.XMDC.1 XR.XMDC.2 XR.XMD2N.0 XR.XMKN12.2 XR.XMKN3.1 XR.XMKBN.0 XR.XMG2AB.2 \
+            XR.XMD1N.0 XR.XMDC.0 XR.XMDC.1 XR.XMDC.2 XR.XMD2N.0 XR.XMKN12.2 XR.XMKN3.1 XR.XMKBN.0 XR.XMG2AB.0 \
             XR.XMP5EN.1 XQ.XML.0] \
-       [list mvn_b {*}$MRS XR.XMFN.0 XR.XMQA.0 XR.XMQB.0] -x [expr {$m5r - 0.2}]
+       [list mvn_b {*}$MRS XR.XMFN.0 XR.XMQA.0 XR.XMQB.0 XR.XMQKA.0 XR.XMQKB.0] -x [expr {$m5r - 0.2}]
 N VDD  [list vddl XQ.XMHP.1 XS.XMP12.0 XS.XMBP.0 XQ.XMPIN.1 XQ.XMAP.0 XQ.XMRP.1 \
-            XR.XMPS.0 XR.XMPS.2 XR.XMPS.4 XR.XMPRK.0 XR.XMPRK.2 XR.XMGP.0 XR.XMGP.2 XR.XMGP.4 \
+            XR.XMPS.0 XR.XMPS.2 XR.XMPS.4 XR.XMPRK.0 XR.XMPRK.2 XR.XMPGH.0 XR.XMPGH.2 XR.XMGP.0 XR.XMGP.2 XR.XMGP.4 \
             XR.XMLP12.2 XR.XMD1P.0 XR.XMD2P.0 XR.XMKP1.1 XR.XMKP23.0 XR.XMKBP.0 \
             XR.XMG2CD.0 XR.XMG2CD.2 XR.XMP5EP.1]
 N VDDH [list mvp_t XR.XMP5.0 XR.XMFP.0 XR.XMQPA.0 XR.XMQPB.0]
@@ -455,16 +463,17 @@ N VDD  [list vddl] [list $nss XS.XMN3.1] -x @XS.XMN3.1
 N VSS  [list vssl] [list $pss XS.XMP3.1] -x @XS.XMP3.1-0.655
 
 # ---- wires: 1.8 V ----------------------------------------------------------------------------
-# yamaq_quench: HOLDB crosses the Schmitt on the top channel track to MS
+# yamaq_quench: HOLDB rises at the left end and crosses above the 1.8 V
+# stripe to MS's gate; NL rises from ML's drain to MS's source
 N HOLD   [list $g2 XQ.XMHN.g XQ.XMHP.g]
-N HOLDB  [list $nss XQ.XMHN.0] [list $pss XQ.XMHP.0] [list $g4 XQ.XMS.g] -x @XQ.XMHN.0
-N NL     [list $lbs XQ.XML.1] [list $ns4 XQ.XMS.0] -x @XQ.XML.1
+N HOLDB  [list $nss XQ.XMHN.0] [list $pss XQ.XMHP.0] [list $mg1 XQ.XMS.g] -x @XQ.XMHN.0
+N NL     [list $lbs XQ.XML.1] [list $ms1 XQ.XMS.0] -x @XQ.XML.1
 N VBQ    [list $lbg XQ.XML.g]
-# SENSE: MS's and MPIN's drains, every SENSE gate on one channel track, and
-# MC's sources, whose column drops next to XMPS
-N SENSE  [list $nss XQ.XMS.1] [list $pss XQ.XMPIN.0] \
+# SENSE: MPIN's drain, every SENSE gate on one channel track, and MS's
+# drain and MC's sources on one track, whose column drops next to XMPS
+N SENSE  [list $pss XQ.XMPIN.0] \
          [list $g2 XS.XMN12.g XS.XMP12.g XR.XMNS.g XR.XMPS.g] \
-         [list $mss XQ.XMC.0 XQ.XMC.2] -x @XQ.XMS.1/0,1,2 -x @XQ.XMC.2/2,3
+         [list $mss XQ.XMS.1 XQ.XMC.0 XQ.XMC.2] -x @XQ.XMPIN.0/0,1 -x @XQ.XMC.2/1,2
 N PINB   [list $nss XQ.XMAN.1] [list $pss XQ.XMAP.2] [list $g4 XQ.XMPIN.g] -x @XQ.XMAN.1
 N qpa    [list $ps1 XQ.XMAP.1 XQ.XMAP.3]
 N RSTB   [list $nss XQ.XMRN.0] [list $pss XQ.XMRP.0] [list $g3 XQ.XMAN.g2 XQ.XMAP.g2] -x @XQ.XMRN.0
@@ -475,20 +484,20 @@ N SB     [list $ns3 XS.XMN12.2] [list $g1 XS.XMN3.g XS.XMP3.g XS.XMBN.g XS.XMBP.
          [list $ps1 XS.XMP12.2] -x @XS.XMN12.2
 N SCH    [list $nss XS.XMBN.1] [list $pss XS.XMBP.1] [list $g3 XQ.XMAN.g1 XQ.XMAP.g1] -x @XS.XMBN.1
 # yamaq_reset: MR's gate; gb reaches the K latch above the PMOS row
-N gn1    [list $ns1 XR.XMNS.1 XR.XMNAK.2]
+N gn1    [list $ns1 XR.XMNS.1 XR.XMNAK.2] [list $ps1 XR.XMPGH.1] -x @XR.XMPGH.1
 N gn2    [list $ns2 XR.XMNAK.1 XR.XMNAK.3]
 N gb     [list $nss XR.XMNS.0] [list $pss XR.XMPS.1 XR.XMPS.3 XR.XMPS.5 XR.XMPRK.1] \
          [list $g2 XR.XMGN.g XR.XMGP.g] [list $ps3] [list $g3 XR.XMKN12.g1 XR.XMKP23.g0] \
          -x @XR.XMPRK.1/0,1,2,3 -x @XR.XMKP23.1/3,4
 N G      [list $nss XR.XMGN.1 XR.XMGN.3] [list $pss XR.XMGP.1 XR.XMGP.3 XR.XMGP.5] \
          [list $g3 XR.XMLN12.g0 XR.XMLP12.g0] [list $mg2 {*}XR.XMR.g] -x @XR.XMGN.3
-N RST    [list $g1 XQ.XMRN.g XQ.XMRP.g XR.XMNAK.g1 XR.XMNAK.g2 XR.XMPRK.g1 \
+N RST    [list $g1 XQ.XMRN.g XQ.XMRP.g XR.XMNAK.g1 XR.XMNAK.g2 XR.XMPRK.g1 XR.XMPGH.g1 \
              XR.XMLN12.g1 XR.XMLP12.g1 XR.XMD1N.g XR.XMD1P.g]
 N rd1    [list $nss XR.XMD1N.1] [list $pss XR.XMD1P.1] [list $g3 XR.XMD2N.g XR.XMD2P.g] \
          [list $lbg XR.XMDC.g] -x @XR.XMD1N.1
 N RSTD   [list $nss XR.XMD2N.1] [list $pss XR.XMD2P.1] [list $g1 XR.XMKN12.g0 XR.XMKP1.g] -x @XR.XMD2N.1
 N K      [list $nss XR.XMKN12.0] [list $pss XR.XMKP1.0 XR.XMKP23.2] \
-         [list $g4 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMKBN.g XR.XMKBP.g] -x @XR.XMKN12.0
+         [list $g4 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMPGH.g0 XR.XMKBN.g XR.XMKBP.g] -x @XR.XMKN12.0
 N kn     [list $ns1 XR.XMKN12.1 XR.XMKN3.0]
 N KB     [list $nss XR.XMKBN.1] [list $pss XR.XMKBP.1] [list $g1 XR.XMKN3.g XR.XMKP23.g1] -x @XR.XMKBN.1
 N MRG_LOW [list $nss XR.XMLN12.1] [list $pss XR.XMLP12.0] [list $g2 XR.XMG2AB.g1 XR.XMG2CD.g1] \
@@ -497,7 +506,7 @@ N MRG_LOW [list $nss XR.XMLN12.1] [list $pss XR.XMLP12.0] [list $g2 XR.XMG2AB.g1
 # it to the P5 enable
 N PD     [list $g1 XQ.XMAN.g0 XQ.XMAP.g0] [list $ns6] [list $g4 XR.XMG2AB.g0 XR.XMG2CD.g0] \
          -x @XQ.XMAN.0-0.1/0,1 -x @XR.XMG2AB.g1/1,2
-N p5enb  [list $ns1 XR.XMG2AB.0] [list $pss XR.XMG2CD.1] \
+N p5enb  [list $ns1 XR.XMG2AB.2] [list $pss XR.XMG2CD.1] \
          [list $g1 XR.XMP5EN.g XR.XMP5EP.g] [list $mg2 XR.XMQB.g] -x @XR.XMG2AB.0
 N p5en   [list $nss XR.XMP5EN.0] [list $pss XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -x @XR.XMP5EN.0
 
@@ -507,8 +516,49 @@ N p5en   [list $nss XR.XMP5EN.0] [list $pss XR.XMP5EP.0] [list $mg1 XR.XMQA.g] -
 N ANODE  [list $ms7 XQ.XMC.1 {*}$MRD] [list $mps XR.XMP5.1] [list $mtop] -x @XQ.XMC.1 -w $ANW
 N VCAS   [list $mg1 XQ.XMC.g]
 N p5g    [list $mss XR.XMFN.1] [list $mg4 XR.XMP5.g] [list $mps XR.XMFP.1] -x @XR.XMFN.1
-N pa     [list $ms1 XR.XMQA.1] [list $mg4 XR.XMQPB.g] [list $mps XR.XMQPA.1] -x @XR.XMQA.1
-N pb     [list $ms1 XR.XMQB.1] [list $mg3 XR.XMQPA.g XR.XMFN.g XR.XMFP.g] [list $mps XR.XMQPB.1] -x @XR.XMG2AB.0+0.65
+N pa     [list $ms1 XR.XMQA.1] [list $mg4 XR.XMQPB.g XR.XMQKB.g] [list $mps XR.XMQPA.1] \
+         [list $ms2 XR.XMQKA.1] -x @XR.XMQA.1
+N pb     [list $ms1 XR.XMQB.1 XR.XMQKB.1] [list $mg3 XR.XMQPA.g XR.XMFN.g XR.XMFP.g XR.XMQKA.g] \
+         [list $mps XR.XMQPB.1] -x @XR.XMG2AB.0+0.65
+
+# ---- MIM capacitors ---------------------------------------------------------------
+# CP5EN and CP5ENB (3.2 x 3.2 um, the kit's generator: m3 bottom plate, m4
+# top plate) side by side left of the 5 V ring, above NL's column, where
+# nothing else is drawn; the bottom plates on
+# VSS (an m3 tab from each down to an m2 track to the 5 V ring's VSS edge),
+# the top plates on m4 tracks above them right to p5en's and p5enb's columns
+# (via3 at each column's top)
+proc MIM {name x y} {
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.2 l 3.2]
+    box values 0 0 0 0
+    getcell $g child 0 0 parent [q $x]i [q $y]i
+    identify $name
+}
+proc V3 {x y} {
+    R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    R m3   [expr {$x-0.165}] [expr {$y-0.19}] [expr {$x+0.165}] [expr {$y+0.19}]
+    R m4   [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+}
+set cxa 4.1; set cxb [expr {$cxa + 5.0}]; set cy [expr {$ym + 7.3}]
+MIM XR.XCP5EN  $cxa $cy
+MIM XR.XCP5ENB $cxb $cy
+foreach cx [list $cxa $cxb] {
+    R m3 [expr {$cx-1.8}] [expr {$ym-0.19}] [expr {$cx-1.3}] [expr {$cy-1.0}]
+    V2 [expr {$cx-1.55}] $ym
+}
+R m2 [expr {$cxa-1.74}] [expr {$ym-0.13}] [expr {$m5l+0.78}] [expr {$ym+0.13}]
+V1 [expr {$m5l+0.6}] $ym
+# p5enb and p5en: from each top plate up to its m4 track, p5en's the higher
+set xe [lindex $PIN(XR.XMP5EN.0) 1]; set ye [expr {$ym + 10.3}]
+set xb [lindex $PIN(XR.XMG2AB.0) 1]; set yb [expr {$ym + 9.6}]
+R m4 [expr {$cxb+0.6}] [expr {$cy+1.0}] [expr {$cxb+1.2}] [expr {$yb+0.15}]
+R m4 [expr {$cxb+0.6}] [expr {$yb-0.15}] [expr {$xb+0.165}] [expr {$yb+0.15}]
+R m3 [expr {$xb-0.165}] [expr {$ym+5.9}] [expr {$xb+0.165}] [expr {$yb+0.19}]
+V3 $xb $yb
+R m4 [expr {$cxa+0.6}] [expr {$cy+1.0}] [expr {$cxa+1.2}] [expr {$ye+0.15}]
+R m4 [expr {$cxa+0.6}] [expr {$ye-0.15}] [expr {$xe+0.165}] [expr {$ye+0.15}]
+R m3 [expr {$xe-0.165}] [expr {$ym+5.45}] [expr {$xe+0.165}] [expr {$ye+0.19}]
+V3 $xe $ye
 
 # ---- ports ---------------------------------------------------------------------------------
 L VSS   m1 [expr {$xr / 2}] $RAIL(vssl)
