@@ -120,10 +120,10 @@ and guard rings, one placement line per device, straight wires (m1 stubs, m2
 trunks, m3 columns), one line per net. The GDS goes to
 `build/layout/yamaq_fe.gds` and is never committed. `signoff run
 signoff/yamaq_fe.toml` judges it (SIGNOFF PASS): DRC clean in the kit's
-KLayout deck and in Magic, LVS match (61 devices, 11 ports), C-only
-extraction (122 fF of wiring), and one row on the block alone, the anode
+KLayout deck and in Magic, LVS match (67 devices, 11 ports), C-only
+extraction (141 fF of wiring), and one row on the block alone, the anode
 capacitance that the front end adds (bench `benches/fe.sp`, limit 60 fF).
-Drawn area 782 um2 (34.0 x 22.9 um). The schematic's ad, as, pd and ps of
+Drawn area 808 um2 (35.2 x 22.9 um). The schematic's ad, as, pd and ps of
 every device drawn in a shared diffusion are the drawn ones (summed from the
 extracted fingers). The channel's rows in `signoff/yamaq.toml` still
 simulate the front end's schematic: its layout is not yet listed there.
@@ -143,10 +143,15 @@ The 1.8 V stripe is at the bottom (the VBQ sink ML and the RSTD delay's load
 XMDC under the VSS tap, the NMOS row, the gate channel, the PMOS row in the VDD n-well), the 5 V stripe
 at the top right (the NMOS in a p+ guard ring, the gate channel, the PMOS in
 an n-well guard ring on VDDH). Along the 1.8 V stripe: the HOLD inverter, the
-Schmitt, the quench's series switch MS beside the SENSE pin MPIN with the
-pin's AOI21 and RST inverter, then MR's gate logic in signal order (the NAND3
-with the low-Vt XMPS, the driver, the NOR to MRG_LOW, the RSTD delay, the K
-latch) and the P5 enable. MC, two fingers of 4 um, stands over XMPS, so SENSE drops from MC's sources onto the
+Schmitt, the SENSE pin MPIN with the pin's AOI21 and RST inverter, then MR's
+gate logic in signal order (the NAND3 with the low-Vt XMPS and GN1's
+pull-ups XMPG/XMPH, the driver, the NOR to MRG_LOW, the RSTD delay, the K
+latch) and the P5 enable. In the 5 V stripe the quench's series switch MS,
+a 5 V device, stands left of MC (its drain on MC's SENSE track, NL one
+column down to ML), and LS_PD's keepers XMQKA/XMQKB at the right end. The
+two 3.2 x 3.2 um MIMs on P5EN and P5ENB (kit generator, bottom plates on
+VSS) stand left of the 5 V ring, over no device, their top plates on m4
+tracks to the P5 enable. MC, two fingers of 4 um, stands over XMPS, so SENSE drops from MC's sources onto the
 NAND3's input; MR, ten fingers of 4 um, stands right of MC over its driver,
 so G rises in one column to MR's gates; P5 is left of MC. ANODE is on MC's
 and MR's inner contacts and P5's right contact: one m2 trunk under MC and MR
