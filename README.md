@@ -135,9 +135,9 @@ VDD/2 to the anode through 0.3 V (mr_on_ns):
 
 | corner | anode_cap_ff extracted | schematic | mr_on_ns extracted | schematic |
 |---|---|---|---|---|
-| tt | 30.55 | 21.69 | 0.596 | 0.500 |
-| ss_cold | 30.15 | 21.33 | 0.863 | 0.714 |
-| ff_hot | 31.06 | 22.12 | 0.478 | 0.412 |
+| tt | 30.77 | 21.69 | 0.712 | 0.579 |
+| ss_cold | 30.35 | 21.34 | 1.031 | 0.827 |
+| ff_hot | 31.27 | 22.13 | 0.567 | 0.471 |
 
 The 1.8 V stripe is at the bottom (the VBQ sink ML and the RSTD delay's load
 XMDC under the VSS tap, the NMOS row, the gate channel, the PMOS row in the VDD n-well), the 5 V stripe
