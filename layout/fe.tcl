@@ -287,16 +287,18 @@ proc L {net layer x y} {
 # delay's load XMDC in a row of their own under the VSS tap; NMOS row; gate channel; PMOS row in the VDD n-well),
 # the 5 V stripe above (NMOS in a p+ guard ring, gate channel, PMOS in an
 # n-well guard ring on VDDH). From left to right in the 1.8 V stripe: the
-# HOLD inverter, the Schmitt, the quench's series switch MS and SENSE pin
-# MPIN with the pin's logic (the AOI21 and the RST inverter), then MR's gate
-# logic in the order its signal flows (the NAND3 with its low-Vt PMOS XMPS,
+# HOLD inverter, the Schmitt, the SENSE pin MPIN with the pin's logic (the
+# AOI21 and the RST inverter), then MR's gate logic in the order its signal
+# flows (the NAND3 with its low-Vt PMOS XMPS and GN1's pull-ups XMPG/XMPH,
 # the driver XMGN/XMGP, the NOR to MRG_LOW, the RSTD delay, the K latch) and
 # the P5 enable at the right end. In the 5 V stripe MC stands over XMPS, so
 # that SENSE, MC's source, drops straight onto the NAND3's input; MR stands
 # right of MC over its driver, so that G rises straight to MR's gates; LS_PD
 # and the P5 driver at the right end over the K latch and the P5 enable; P5
-# left of MC. ANODE is MC's inner contact, MR's inner contacts and P5's right
-# contact, on one short trunk and one column.
+# left of MC, the series switch MS (5 V) under P5, LS_PD's keepers at the right
+# end; the MIMs on P5EN and P5ENB left of the 5 V ring. ANODE is MC's inner
+# contact, MR's inner contacts and P5's right contact, on one short trunk and
+# one column.
 
 # MR: MRNF fingers of MRW um (the schematic's w is MRNF x MRW); ANODE on the
 # odd (inner) contacts, VSS on the even ones, so MRNF must be even
