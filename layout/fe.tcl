@@ -295,7 +295,7 @@ proc L {net layer x y} {
 # that SENSE, MC's source, drops straight onto the NAND3's input; MR stands
 # right of MC over its driver, so that G rises straight to MR's gates; LS_PD
 # and the P5 driver at the right end over the K latch and the P5 enable; P5
-# left of MC, the series switch MS (5 V) under P5, LS_PD's keepers at the right
+# left of MC, the series switch MS (5 V) left of MC, LS_PD's keepers at the right
 # end; the MIMs on P5EN and P5ENB left of the 5 V ring. ANODE is MC's inner
 # contact, MR's inner contacts and P5's right contact, on one short trunk and
 # one column.
