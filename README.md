@@ -125,8 +125,14 @@ extraction (141 fF of wiring), and one row on the block alone, the anode
 capacitance that the front end adds (bench `benches/fe.sp`, limit 60 fF).
 Drawn area 808 um2 (35.2 x 22.9 um). The schematic's ad, as, pd and ps of
 every device drawn in a shared diffusion are the drawn ones (summed from the
-extracted fingers). The channel's rows in `signoff/yamaq.toml` still
-simulate the front end's schematic: its layout is not yet listed there.
+extracted fingers). `signoff/yamaq.toml` lists yamaq_fe with this layout,
+so every channel bench simulates the extracted front end (C only) with the
+other blocks as schematic. Planted faults (`tests/faults/`, patches applied
+to a copy, each saying it is a deliberate test bug): `reset_switch_tenth`
+(MR a tenth of its width, schematic and layout alike, which LVS cannot see)
+is caught by dead_time_min; `anode_route_wide` (the anode route ten times
+wide) no longer fits the drawn front end and is a listed miss
+(`signoff/pending`).
 
 Figures of `benches/fe.sp` (`signoff sim signoff/yamaq_fe.toml fe --corner C`,
 with `--schematic` for the schematic): the anode capacitance that the front
