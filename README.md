@@ -68,47 +68,67 @@ PD (raising PD resets the divider).
 
 ## Results
 
-The table below is signoff's `spec/table.md`, copied unchanged from the run
-`signoff run signoff/yamaq.toml` of `make test` on a clean clone with an
-empty HOME (2026-12-24). That run ended SIGNOFF FAIL: the burst row, which
-fails at ss_cold and ss_hot since the burst bench counts listed photons that
-start no avalanche, was put in `signoff/pending` after it. Every figure is from **schematic** netlists
-(first-cut transistors, estimated wire loads, the divider's kit cells as
-transistors); no layout is drawn yet, so rows that the specification judges
-extracted are shown on the schematic. Rows not met stand in `signoff/pending`.
+The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml` and of
+`signoff/yamaq_fe.toml`, copied unchanged from the CI run `bash .ci/run` on a
+clean clone of commit 79cc77c with an empty HOME (2026-12-24, 26 minutes on
+8 cores; verdicts SIGNOFF OPEN and SIGNOFF PASS). In that run every channel
+bench simulates the front end `yamaq_fe` **extracted** from its layout (C
+only) and the hold-off, bias and divider blocks as **schematic** (estimated
+wire loads, the divider's kit cells as transistors); signoff marks a row
+"on the schematic" while any block of the run is not drawn, so read every
+row below as "front end extracted, the rest schematic". Rows not met stand in
+`signoff/pending`, each with its reason; the stretch row gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole channel with the divider: missed, extra or misplaced edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same whole-channel run at every corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 4.442 | ns | ss_cold | 2.244 | 4.442 | missed on the schematic |
-| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 3.0726 | ns | tt | 3.0726 | 3.0726 | missed on the schematic (stretch) |
-| dead time at the longest VREF setting of the declared range | at least 20 | 55.304 | ns | ff_hot | 55.304 | 2127.4 | met on the schematic |
+| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 3.6972 | ns | ss_cold | 1.856 | 3.6972 | met on the schematic |
+| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.5092 | ns | tt | 2.5092 | 2.5092 | missed on the schematic (stretch) |
+| dead time at the longest VREF setting of the declared range | at least 20 | 55.115 | ns | ff_hot | 55.115 | 2138.2 | met on the schematic |
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.013346 |  | tt, sigma/mean of 30 samples | 0.013346 | 0.013346 | met on the schematic |
-| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 4.0815 | pC | ss_hot | 2.0659 | 4.0815 | missed on the schematic |
-| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 50 |  | ss_hot | 0 | 50 | missed on the schematic |
-| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 70.747 | ns | ss_cold | 25.775 | 70.747 | met on the schematic |
-| power-down current from both rails together, taken from a transient | at most 2 | 1.4877 | uA | ff_hot temp=105 | 0.039656 | 1.4877 | met on the schematic |
-| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.50477 | mW | tt | 0.50477 | 0.50477 | met on the schematic |
+| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.010337 |  | tt, sigma/mean of 30 samples | 0.010337 | 0.010337 | met on the schematic |
+| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.99453 | pC | tt | 0.95032 | 0.99453 | met on the schematic |
+| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 30.856 | ns | ff_cold | 25.754 | 30.856 | met on the schematic |
+| power-down current from both rails together, taken from a transient | at most 2 | 1.6441 | uA | ff_hot temp=105 | 0.043548 | 1.6441 | met on the schematic |
+| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.25804 | mW | tt | 0.25804 | 0.25804 | met on the schematic |
 | detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 |  | % |  |  |  | not measured |
 | self-checking divider bench around the model, with the reset test that fails on any unknown output | at least 0, at most 0 |  |  |  |  |  | not measured |
 | DRC, antenna and open or short violations of the routed divider | at least 0, at most 0 |  |  |  |  |  | not measured |
 | worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 1.2959 | ns | ff_cold | 1.2959 | 3.5779 | met on the schematic |
+| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.4211 | ns | ff_cold | 0.4211 | 1.8864 | met on the schematic |
+| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1145 | ns | ss_hot | 0.0497 | 0.1145 | met on the schematic |
 | the whole-channel function run at ss_cold with VDDH raised to 5.5 V | at least 0, at most 0 | 0 |  | ss_cold vddh=5.5 | 0 | 0 | met on the schematic |
-| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 4.4518 | ns | ss_cold vddh=5.5 | 4.4518 | 4.4518 | missed on the schematic |
+| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 3.6959 | ns | ss_cold vddh=5.5 | 3.6959 | 3.6959 | met on the schematic |
+| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5649 | V | ff_hot | 5.5626 | 5.5649 | missed on the schematic |
+| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5626 | V | ff_hot | 5.5618 | 5.5626 | missed on the schematic |
+| highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5851 | V | ff_cold | 5.5649 | 5.5851 | missed on the schematic |
+| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2346 | V | ff_cold | 2.2182 | 2.2346 | missed on the schematic |
+| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2672 | V | ff_cold | 2.2321 | 2.2672 | missed on the schematic |
+| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2501 | V | ff_cold | 2.2017 | 2.2501 | missed on the schematic |
+| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1285 | V | ff_cold | 2.1086 | 2.1285 | missed on the schematic |
+| nodes between two stacked g5v0d10v5 MOS in the netlist as simulated (their voltage row is left out while there are none) | at least 0, at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
 
-Key figures at tt from the same run (schematic; `spec/values.csv`): dead time
-3.07 ns at VREF_MAX (1.40 V) and 221 ns at VREF_MIN (0.50 V); spread 1.3 %
-sigma/mean at VREF10 (0.725 V, 30 mismatch samples); charge 0.82 pC for an
-isolated avalanche (`charge_isolated_pc` of the avalanche bench) but 2.67 pC
-when a second photon arrives at re-arm while MR is still on; wake-up 30.8 ns;
-power 0.505 mW at 100 Mcps; power-down current 0.22 uA at 105 C (1.49 uA at
-ff_hot, 105 C); quench margin 2.17 ns.
+The drawn front end alone (`signoff/yamaq_fe.toml`, extracted; area
+808 um2, 141 fF of wiring):
 
-Dead time against VREF at tt, schematic, from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`):
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.272 | fF | ff_hot | 30.353 | 31.272 | met |
+
+Key figures at tt from the same run (front end extracted): dead time 2.51 ns
+at VREF_MAX (1.40 V) and 220 ns at VREF_MIN (0.50 V); spread 1.0 % sigma/mean
+at VREF10 (0.71 V, 30 mismatch samples); charge 0.94 pC for an isolated
+avalanche and 0.99 pC at most with a second photon 0 to 0.5 ns after re-arm;
+MR's gate below 0.5 V 0.08 ns after re-arm (0.05-0.11 ns over the corners);
+quench margin 0.91 ns (0.42 ns at ff_cold); wake-up 30.8 ns; power 0.258 mW
+at 100 Mcps; power-down current 0.24 uA at 105 C (1.64 uA at ff_hot, 105 C).
+Over the five corners the dead time at VREF_MAX is 1.86-3.70 ns and the
+longest setting 55 ns (ff_hot) to 2.1 us (ss_cold).
+
+Dead time against VREF at tt, front end extracted, from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`):
 
 ![dead time against VREF](docs/deadtime_vs_vref.png)
 

@@ -64,3 +64,4 @@ ngspice at the corner named, schematic netlists.
 | 55 | yamaq_fe layout | LVS: "the device at (30.19, 15.5) reaches the rest of its net only through the well or substrate" (XMQB), after LS_PD's keepers were added at the 5 V stripe's right end | the keepers took the 5 V ring past the 1.8 V stripe's end, and the VSS column that joins the ring's VSS edge to the VSS tap (at the ring's right edge) then stood off the tap's rail: the whole ring's VSS met the rest only through the substrate | the VSS tap drawn as far right as the 5 V ring; LVS 67 devices and 11 ports match |
 | 56 | yamaq_fe layout | the MIMs CP5EN and CP5ENB first failed Magic and KLayout DRC: capm.11 and capm.2b_a (HOLDB's column within 1.34 um of a cap, and NL's column within 1.2 um of a bottom plate), met3.3d, met4.2; a first placement also shorted HOLDB to VSS | the kit's cell is 5.06 um wide (the bottom plate's contact strip right of the cap), wider than the 3.6 um assumed | the caps side by side above NL's column's top, 1.7 um clear of HOLDB's column and 5 um apart, their m4 tracks above them 0.6 um apart |
 | 57 | tests/faults/anode_route_wide.patch | with MS and the MIMs left of MC the planted fault (anode route ten times wide) shorts ANODE to VSS and stops the layout script | the anode column grows left from MC's inner contact into NL's column and CP5ENB's bottom plate | open: the planted case stays ten times wide as specified and is listed as a miss in signoff/pending (the fault run builds no layout); twice the width fits but adds only 0.7 fF, which no row can see; a wide planted route needs NL's column and the MIMs moved away from MC's left side |
+| 58 | channel | function errors 6 at ff, 105 C, VDD 1.62 V with VDDH raised to 5.5 V (the crossing x_ff_hot_lowv run with the project row function_cross_ls's VDDH, `make crossings`, front end extracted): after the 1 us power-down the arming reset was followed by an EVT rise with no avalanche, 0.6 ns later, which the divider counted; the crossing at VDDH 4.5 V, the five corners and ss_cold with VDDH 5.5 V give 0 | seen in the run's waveforms (anode, SENSE, EVT): right after a release VCAS still sits near VDD, so MC is weak and SENSE follows the anode down late (0.95 V with the anode at 0.07 V); the reset latch's timer ends RST while SCH is still high, MRG_LOW (not RST and not G) rises and EVT = SCH and ARMED rises again; not confirmed with the hold-off's inner nodes saved | open: listed under crossings_once in signoff/pending; no attempt yet |
