@@ -178,13 +178,14 @@ def build(rundir, corners):
     missing, missed = [], []
 
     lines = [
-        "# Crossings, run once (schematic)",
+        "# Crossings, run once (front end extracted, other blocks schematic)",
         "",
         f"Run `make crossings` of {date}: `signoff sim {CONFIG} BENCH --corner NAME -j 1`",
         "for the benches function, deadtime and avalanche at each crossing corner, one sim",
         "at a time, outside CI; this page was written by `benches/crossings_table.py` from",
-        "the benches' own logs. Every figure is from **schematic** netlists (no layout in",
-        "the channel's configuration). Each cell is the figure and its verdict against the",
+        "the benches' own logs. The front end yamaq_fe is simulated **extracted** from its",
+        "layout (C only, as signoff/yamaq.toml lists it) and the other blocks as **schematic**.",
+        "Each cell is the figure and its verdict against the",
         "specification's row named in its column; MISSED is a crossing that fails its row,",
         "and a missing figure is a run that failed.",
         "",

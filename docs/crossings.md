@@ -1,21 +1,22 @@
-# Crossings, run once (schematic)
+# Crossings, run once (front end extracted, other blocks schematic)
 
-Run `make crossings` of 2026-12-24 00:49 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
+Run `make crossings` of 2026-12-24 03:01 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
 for the benches function, deadtime and avalanche at each crossing corner, one sim
 at a time, outside CI; this page was written by `benches/crossings_table.py` from
-the benches' own logs. Every figure is from **schematic** netlists (no layout in
-the channel's configuration). Each cell is the figure and its verdict against the
+the benches' own logs. The front end yamaq_fe is simulated **extracted** from its
+layout (C only, as signoff/yamaq.toml lists it) and the other blocks as **schematic**.
+Each cell is the figure and its verdict against the
 specification's row named in its column; MISSED is a crossing that fails its row,
 and a missing figure is a run that failed.
 
 | corner | function errors | dead time min_ns | longest max_ns | nonmonotonic | quench_margin_ns | charge_pc | charge_isolated_pc |
 |---|---|---|---|---|---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns | longest_setting: >= 20 ns | monotonic: 0 | quench_margin: >= 0.2 ns | charge: <= 1.125 pC | charge: <= 1.125 pC (the isolated avalanche alone) |
-| x_ss_cold_rlow | **3 MISSED** | 2.815 met | 1856 met | 0 met | 1.358 met | 1.051 met | 0.8953 met |
-| x_ff_hot_lowv | 0 met | 2.149 met | 44.95 met | 0 met | 0.7721 met | 1.007 met | 0.8997 met |
-| x_tt_rhigh | 0 met | 2.362 met | 236.4 met | 0 met | 1.123 met | 0.9956 met | 0.9093 met |
-| x_tt_rlow | 0 met | 2.057 met | 204.6 met | 0 met | 0.7115 met | 1.004 met | 0.9101 met |
-| x_ss_cold_hivdd | 0 met | 2.327 met | 1975 met | 0 met | 1.062 met | 1.021 met | 0.9165 met |
+| x_ss_cold_rlow | 0 met | 3.27 met | 1861 met | 0 met | 1.494 met | 1.074 met | 0.9201 met |
+| x_ff_hot_lowv | 0 met | 2.452 met | 45.22 met | 0 met | 0.8639 met | 0.9519 met | 0.9294 met |
+| x_tt_rhigh | 0 met | 2.677 met | 236.7 met | 0 met | 1.186 met | 0.9582 met | 0.9358 met |
+| x_tt_rlow | 0 met | 2.367 met | 205 met | 0 met | 0.8211 met | 0.9958 met | 0.9398 met |
+| x_ss_cold_hivdd | 0 met | 2.632 met | 2374 met | 0 met | 1.132 met | 0.9952 met | 0.9417 met |
 
 ## The same corners with VDDH 5.5 V
 
@@ -26,11 +27,11 @@ also give these figures.
 | corner | function errors | dead time min_ns |
 |---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns |
-| x_ss_cold_rlow | **3 MISSED** | 2.815 met |
-| x_ff_hot_lowv | 0 met | 2.148 met |
-| x_tt_rhigh | 0 met | 2.362 met |
-| x_tt_rlow | 0 met | 2.056 met |
-| x_ss_cold_hivdd | 0 met | 2.326 met |
+| x_ss_cold_rlow | 0 met | 3.277 met |
+| x_ff_hot_lowv | **6 MISSED** | 2.448 met |
+| x_tt_rhigh | 0 met | 2.676 met |
+| x_tt_rlow | 0 met | 2.367 met |
+| x_ss_cold_hivdd | 0 met | 2.631 met |
 
 ## Corners
 
@@ -50,10 +51,10 @@ excepted) or a run fails.
 
 | corner | bench | exit status |
 |---|---|---|
-| x_ss_cold_rlow | function | 1 |
+| x_ss_cold_rlow | function | 0 |
 | x_ss_cold_rlow | deadtime | 0 |
 | x_ss_cold_rlow | avalanche | 0 |
-| x_ff_hot_lowv | function | 0 |
+| x_ff_hot_lowv | function | 1 |
 | x_ff_hot_lowv | deadtime | 0 |
 | x_ff_hot_lowv | avalanche | 0 |
 | x_tt_rhigh | function | 0 |
@@ -69,5 +70,4 @@ excepted) or a run fails.
 ## Verdict
 
 Crossings that miss their row:
-- x_ss_cold_rlow function.errors = 3
-- x_ss_cold_rlow VDDH 5.5 V function.errors = 3
+- x_ff_hot_lowv VDDH 5.5 V function.errors = 6
