@@ -70,8 +70,9 @@ PD (raising PD resets the divider).
 
 The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml` and of
 `signoff/yamaq_fe.toml`, copied unchanged from the CI run `bash .ci/run` on a
-clean clone of commit 79cc77c with an empty HOME (2026-12-24, 26 minutes on
-8 cores; verdicts SIGNOFF OPEN and SIGNOFF PASS). In that run every channel
+clean clone of commit 61066d4 with an empty HOME (2026-12-24, 27 minutes on
+8 cores; verdicts SIGNOFF OPEN and SIGNOFF PASS; an earlier run on 79cc77c
+printed the same tables). In that run every channel
 bench simulates the front end `yamaq_fe` **extracted** from its layout (C
 only) and the hold-off, bias and divider blocks as **schematic** (estimated
 wire loads, the divider's kit cells as transistors); signoff marks a row
