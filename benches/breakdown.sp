@@ -11,8 +11,8 @@ YAMAQ breakdown bench: each step of one avalanche's dead time at VREF_MAX
 *   dead_ns         onset to the anode back at 0.3 V
 *   clear_ns        onset to the avalanche latch's clear (end of the quench)
 *   margin_ns       MR on minus the latch's clear (review R1)
-*   off_ns          anode back at 0.3 V to the reset path open: MRS's gate G
-*                   below 0.5 V (under the g5v0d10v5 threshold at every corner)
+*   off_ns          anode back at 0.3 V to MR off: MR's gate (the front end's
+*                   net MRG) below 0.5 V, under the g5v0d10v5 threshold at every corner
 *   rst_width_ns    RST up to RST down
 .include cells/yamaq.spice
 .include benches/spad.inc

@@ -121,7 +121,7 @@ The drawn front end alone (`signoff/yamaq_fe.toml`, extracted; area
 
 Key figures at tt from the same run (front end extracted): dead time 2.51 ns
 at VREF_MAX (1.40 V) and 220 ns at VREF_MIN (0.50 V); spread 1.0 % sigma/mean
-at VREF10 (0.71 V, 30 mismatch samples); charge 0.94 pC for an isolated
+at VREF10 (0.71 V, mean 10.35 ns, 30 mismatch samples); charge 0.94 pC for an isolated
 avalanche and 0.99 pC at most with a second photon 0 to 0.5 ns after re-arm;
 MR's gate below 0.5 V 0.08 ns after re-arm (0.05-0.11 ns over the corners);
 quench margin 0.91 ns (0.42 ns at ff_cold); wake-up 30.8 ns; power 0.258 mW
