@@ -24,7 +24,7 @@ VPHR phr 0 0
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .option trtol=1
 .control
-save v(anode) v(lat) v(xdut.sch) v(xdut.evt) v(xdut.dly) v(xdut.rst) v(xdut.mrg_low) v(xdut.xfe.mrg)
+save v(anode) v(lat) v(xdut.sch) v(xdut.evt) v(xdut.dly) v(xdut.rst) v(xdut.mrg_low) v(xdut.mrg)
 tran 10p 260n 0 0.2n
 let h = @vdd[dc]/2
 * each measure starts from a value that the checks below reject
@@ -46,7 +46,7 @@ meas tran trst when v(xdut.rst)=$&h rise=1 from=239n
 meas tran tmr when v(xdut.mrg_low)=$&h fall=1 from=239n
 meas tran tre when v(anode)=0.3 fall=1 from=241n
 meas tran tclr when v(lat)=0.5 fall=1 from=239n
-meas tran toff when v(xdut.xfe.mrg)=0.5 fall=1 from=241n
+meas tran toff when v(xdut.mrg)=0.5 fall=1 from=241n
 meas tran trstf when v(xdut.rst)=$&h fall=1 from=239n
 let ok = 1
 if ton < 239n or ton > 241n

@@ -1,7 +1,7 @@
 YAMAQ front-end bench: the anode's capacitance from the front end, MR's turn-on
 * yamaq_fe alone (drawn: signoff/yamaq_fe.toml) with its loads in the channel:
 * the bench SPAD on ANODE (no photon), 15 fF on SCH (the hold-off's inputs),
-* 10 fF on MRG_LOW; RST through a kit inverter from a PWL edge; HOLD and PD as
+* 10 fF on MRG_LOW, 6 fF on MRG (the hold-off's timer and the wire); RST through a kit inverter from a PWL edge; HOLD and PD as
 * logic levels. VBQ and VCAS come from the two bias legs of yamaq_bias built of
 * the same kit devices (the VBQ diode, the VCAS replica on VDD with its MIM),
 * fed by ideal reference currents equal to that cell's at tt (3.5 uA and
@@ -47,9 +47,10 @@ VPH ph 0 0
 XSP anode ph lat qc spad
 VWIN win 0 pwl(0 0 5n 0 5.05n 1 18n 1 18.05n 0)
 BAN 0 anode I = 100u * v(win) * sg((3.3 - v(anode)) / 0.02)
-XDUT anode rst pd hold vbq vcas sch mrg_low vdd vddh 0 yamaq_fe
+XDUT anode rst pd hold vbq vcas sch mrg_low mrg vdd vddh 0 yamaq_fe
 CSCH sch 0 15f
-CMRG mrg_low 0 10f
+CMRGL mrg_low 0 10f
+CMRG mrg 0 6f
 * the twin SPAD alone
 XSP2 anode2 ph lat2 qc2 spad
 BAN2 0 anode2 I = 100u * v(win) * sg((3.3 - v(anode2)) / 0.02)

@@ -23,6 +23,11 @@ with RUNDIR defaulting to $SIGNOFF_DIR. It prints, in volts, as
     stack_node_hv_v              the same for stack nodes between two 5 V
                                  devices (only if the netlist has one)
     stack_nodes_hv               how many such nodes the netlist has (always)
+    bbm_v                        break-before-make of the reset switch MR and
+                                 the power-down clamp P5: the highest level,
+                                 over the run, of the lesser of MR's gate drive
+                                 (Vgs) and P5's (Vsg); both devices conduct at
+                                 once only where it passes their thresholds
 
 and for each of them NAME_sustained_v, the highest level that the same
 quantity holds for at least 0.1 ns without a break, so that a sub-0.1 ns edge
@@ -47,6 +52,12 @@ include, a failed or short simulation, a run that is not busy (no PD release,
 power-down and second release with avalanches of the bench SPAD before and
 after the power-down), or an empty device list exits non-zero and prints no
 figure.
+
+MR and P5 are found by what they connect, so that the schematic's and the
+extracted netlist's names both serve: MR is every 5 V NMOS of the macro
+between the bench's anode net and ground, P5 every 5 V PMOS between the anode
+and the bench's VDDH net. None of either, or MR's parts on more than one gate
+net, exits non-zero.
 
 Why a raw file of every node: the deck cannot save only the devices' nets,
 which come from this parse of the netlist as simulated, after the run; ngspice
@@ -613,6 +624,36 @@ def _crossings(t, x, level):
     return t[up + 1], t[dn + 1]
 
 
+ANODE_NET = "anode"
+VDDH_NET = "vddh"
+
+
+def bbm(devices, t, v):
+    """Break-before-make of MR (5 V NMOS, anode to ground) and P5 (5 V
+    PMOS, anode to VDDH): the highest level over the run of the lesser of
+    MR's Vgs and P5's Vsg, and its time."""
+    def ends(dv):
+        return {dv.d, dv.s}
+    mr = [dv for dv in devices if dv.cls == "hv" and "nfet" in dv.model
+          and ends(dv) == {ANODE_NET, "0"}]
+    p5 = [dv for dv in devices if dv.cls == "hv" and "pfet" in dv.model
+          and ends(dv) == {ANODE_NET, VDDH_NET}]
+    if not mr or not p5:
+        raise OverstressError(f"break-before-make: {len(mr)} 5 V NMOS between {ANODE_NET} and "
+                              f"ground, {len(p5)} 5 V PMOS between {ANODE_NET} and {VDDH_NET}")
+    gates = {dv.g for dv in mr}
+    if len(gates) != 1:
+        raise OverstressError(f"break-before-make: MR's parts sit on {len(gates)} gate nets: "
+                              + " ".join(sorted(gates)))
+    vmr = v(mr[0].g)
+    vp5 = np.max(np.vstack([v(VDDH_NET) - v(dv.g) for dv in p5]), axis=0)
+    both = np.minimum(vmr, vp5)
+    k = int(np.argmax(both))
+    what = (f"MR ({len(mr)} part(s), gate {mr[0].g}) and P5 ({len(p5)} part(s), gate "
+            + " ".join(sorted({dv.g for dv in p5})) + ")")
+    return float(both[k]), what, float(t[k])
+
+
 def busy_run(t, v):
     """Check that the run did what the deck means: PD released, entered and
     released again, with avalanches of the bench SPAD (its latch LAT) before
@@ -710,6 +751,10 @@ def run(rundir, pdk_root=None):
             lines.append(f"overstress: {fig} worst: {what}, {kind} {when*1e9:.3f} ns, {val:.4f} V")
             figs.append(f"{fig} = {val:.4f}")
     figs.append(f"stack_nodes_hv = {n_shv}")
+    bv, bwhat, bwhen = bbm(own, t, v)
+    lines.append(f"overstress: break-before-make: {bwhat}: the lesser of their gate drives "
+                 f"peaks at {bv:.4f} V at {bwhen*1e9:.3f} ns")
+    figs.append(f"bbm_v = {bv:.4f}")
     return lines + figs
 
 

@@ -13,7 +13,9 @@ YAMAQ overstress bench: terminal-pair voltages of every device over a busy run
 *   720 ns      PD released (anode at VDDH, P5 letting go, VCAS and VBQ waking)
 *   740-785 ns  10 photons 5 ns apart
 *   800-900 ns  re-arm race again, every photon right at re-arm (0 ns)
-*   900-1000 ns quiet
+*   910 ns      a photon; PD entered the moment MR's gate (MRG) rises for its
+*               reset, so that P5 must wait for MR to let go (break-before-make)
+*   950 ns      PD released; photons at 970 and 975 ns
 * Waveforms: every node voltage (save all) in one binary raw file in the run
 * folder. The deck cannot save only the devices' nets: they come from the
 * netlist as simulated, which only the post script parses, after the run.
@@ -29,9 +31,15 @@ YAMAQ overstress bench: terminal-pair voltages of every device over a busy run
 .include benches/rearm.inc
 .include benches/vref.inc
 VREFS vrefs 0 pwl(0 {vref_max} 230n {vref_max} 230.1n {vref_min} 700n {vref_min} 700.1n {vref_max})
-VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 520n 0 520.1n {vdd} 720n {vdd} 720.1n 0)
+VPDW pdw 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 520n 0 520.1n {vdd} 720n {vdd} 720.1n 0)
+* PDL: set (1 V) by MR's gate rising after 910.5 ns, cleared at 950 ns
+CPDL pdl 0 10f
+BPDL 0 pdl I = 1m*sg((v(xdut.mrg) - 0.5*{vdd})/0.02)*sg((time - 910.5n)/10p)*(1.05 - v(pdl))*(1 - sg((time - 950n)/10p))
++ - 1m*sg((time - 950n)/10p)*v(pdl)
+BPDI pdi 0 V = max(v(pdw), {vdd}*min(max(v(pdl), 0), 1))
 * listed photons: 1 V pulses, 20 ps edges and 50 ps flat (the pulse of
-* benches/photons.py); 30-125 ns every 5 ns, 250 and 490 ns, 740-785 ns every 5 ns
+* benches/photons.py); 30-125 ns every 5 ns, 250 and 490 ns, 740-785 ns every 5 ns,
+* 910, 970 and 975 ns
 VPHL phl 0 pwl(0 0
 + 30.000n 0 30.020n 1 30.070n 1 30.090n 0
 + 35.000n 0 35.020n 1 35.070n 1 35.090n 0
@@ -64,7 +72,10 @@ VPHL phl 0 pwl(0 0
 + 770.000n 0 770.020n 1 770.070n 1 770.090n 0
 + 775.000n 0 775.020n 1 775.070n 1 775.090n 0
 + 780.000n 0 780.020n 1 780.070n 1 780.090n 0
-+ 785.000n 0 785.020n 1 785.070n 1 785.090n 0)
++ 785.000n 0 785.020n 1 785.070n 1 785.090n 0
++ 910.000n 0 910.020n 1 910.070n 1 910.090n 0
++ 970.000n 0 970.020n 1 970.070n 1 970.090n 0
++ 975.000n 0 975.020n 1 975.070n 1 975.090n 0)
 * re-arm-relative photons (benches/rearm.inc): EN and the delay DR in volts = ns
 VEN en 0 pwl(0 0 130n 0 130.1n 1 230n 1 230.1n 0 800n 0 800.1n 1 900n 1 900.1n 0)
 VDR dr 0 pwl(0 0 150n 0 150.1n 0.1 170n 0.1 170.1n 0.2 190n 0.2 190.1n 0.5 210n 0.5 210.1n 1.0

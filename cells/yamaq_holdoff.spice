@@ -1,10 +1,11 @@
 * yamaq_holdoff: event gating, hold-off monostable (fixed floor + VREF-starved
-* ramp), reset latch with a 0.6 ns safety timer, HOLD for the sense sink.
+* ramp), reset latch with a safety timer (from MR's turn-off), HOLD for the sense sink.
 * VDD domain, 1.8 V devices only.
 *
 * Ports
 *   SCH      in   sense Schmitt output, 1 while the SPAD anode is up
 *   MRG_LOW  in   1 while the reset switch MR is off and RST is low (reset block)
+*   MRG      in   MR's gate (reset block, 1.8 V logic): 1 while MR is on
 *   PD       in   1 = power-down
 *   ISTV     io   starved-ramp current sink (bias cell NMOS drain, I_STV to VSS)
 *   EVT      out  SCH and ARMED, ARMED = not RST and MRG_LOW (divider clock)
@@ -28,7 +29,7 @@
 *   PD forces N high, so RST = not N is 0 in power-down. SCH and TB act on N
 *   directly: SCH fall to RST fall is two stages, DLY to RST rise two stages.
 *
-.subckt yamaq_holdoff SCH MRG_LOW PD ISTV EVT DLY RST HOLD VDD VSS
+.subckt yamaq_holdoff SCH MRG_LOW MRG PD ISTV EVT DLY RST HOLD VDD VSS
 
 *** PD inverter
 * PD inverter, PDB drives 3 gates, not timing critical
@@ -190,15 +191,20 @@ XMS3P sp DLY VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 * clears DLY when GOB rises: DLY low within 0.4 ns of RST rising, and in PD
 XMS4N DLY GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-*** Timer: T held low, rises through RT into CT from MRG_LOW's fall
+*** Timer: T held low, rises through RT into CT while MRG_LOW and MRG are both
+*** low (RST high, MR off: from RST's rise until MR is on, then from MR's turn-off)
 * charge switch, on resistance small beside RT
-XMPT tx MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRT tx T VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XMPT tx1 MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* charge switch in series, off while MR's gate is up: 1.68 um for the stack's on resistance
+XMPTG tx MRG tx1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRT tx T VSS sky130_fd_pr__res_high_po w=0.35 l=70
 * RT: about 40 kOhm, with CT about 0.45 ns of the 0.7 ns timer
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 * CT: about 6 fF, small for low switching charge
 * clears T fast when MRG_LOW rises
 XMNT T MRG_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clears T while MR's gate is up, so the timer restarts at MR's turn-off; minimum, a light load on MRG
+XMNTG T MRG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timer detector, trips near VDD/2
 XMTBP TB T VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * timer detector NMOS

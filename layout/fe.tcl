@@ -572,6 +572,7 @@ L HOLD  m2 [lindex $PIN(XQ.XMHN.g) 1 0] $g2
 L RST   m2 [lindex $PIN(XR.XMNAK.g1) 1 0] $g1
 L SCH   m3 [lindex $PIN(XS.XMBN.1) 1] 6.4
 L MRG_LOW m3 [lindex $PIN(XR.XMLN12.1) 1] 7.3
+L MRG   m2 [lindex $PIN(XR.XMLN12.g0) 1 0] $g3
 L VCAS  m2 [lindex $PIN(XQ.XMC.g) 1 0] $mg1
 L ANODE m3 [lindex $PIN(XQ.XMC.1) 1] [expr {$mtop - 0.1}]
 # every device's place (its centre, um), for the log

@@ -22,7 +22,9 @@ PFET = "sky130_fd_pr__pfet_01v8"
 # - `out` is a port of the macro: not a stack node although two channels share it;
 # - x1.xm.xa.kx between the two 5 V devices M5A and M5B: a 5 V stack node;
 # - MB's gate is the leaf port VB, which the level above ties to the mid-level
-#   net vbias (x1.xm.vbias).
+#   net vbias (x1.xm.vbias);
+# - the macro's reset switch MR (5 V NMOS, ANODE to VSS, gate IN) and clamp P5
+#   (5 V PMOS, ANODE to VDDH, gate OUT), for the break-before-make figure.
 CELLS = f"""* cells of the test
 .subckt yamaq_leaf IN OUT VB VDD VSS
 XMA OUT IN mid VSS {NFET} w=1 l=0.15 $ top of the stack
@@ -45,8 +47,10 @@ XBIAS vbias vbias VSS VSS {NFET} w=1 l=1
 X0 Y A VGND VNB {NFET} w=650000u l=150000u
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends sky130_fd_sc_hd__inv_1
-.subckt yamaq IN OUT VDD VSS
+.subckt yamaq IN OUT ANODE VDDH VDD VSS
 XM IN OUT VDD VSS yamaq_mid
+XMR ANODE IN VSS VSS {NFET5} w=4 l=0.5
+XP5 ANODE OUT VDDH VDDH {PFET5} w=0.42 l=0.5
 XINV OUT VSS VSS VDD VDD outb sky130_fd_sc_hd__inv_1
 .ends yamaq
 """
@@ -56,8 +60,9 @@ RUN = """
 .include kit/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include cells.spice
 VDD vdd 0 1.8
+VDDH vddh 0 5
 XDRV in 0 0 vdd vdd inb sky130_fd_sc_hd__inv_1
-X1 inb out vdd 0 yamaq
+X1 inb out anode vddh vdd 0 yamaq
 .control
 save all
 tran 10p 10n 0 0.2n
@@ -99,7 +104,8 @@ def test_parser_flattens_classes_and_stack_nodes(tmp_path):
     # the bench's inverter XDRV is outside the macro
     assert not any(n.startswith("xdrv") for n in by)
     assert set(by) == {"x1.xm.xa.xm" + s for s in "abcdefg"} | {
-        "x1.xm.xa.xm5a", "x1.xm.xa.xm5b", "x1.xm.xbias", "x1.xinv.x0", "x1.xinv.x1"}
+        "x1.xm.xa.xm5a", "x1.xm.xa.xm5b", "x1.xm.xbias", "x1.xinv.x0", "x1.xinv.x1",
+        "x1.xmr", "x1.xp5"}
     ma, mb = by["x1.xm.xa.xma"], by["x1.xm.xa.xmb"]
     assert (ma.d, ma.g, ma.s, ma.b) == ("out", "inb", "x1.xm.xa.mid", "0")
     assert (mb.d, mb.g, mb.s) == ("x1.xm.xa.mid", "x1.xm.vbias", "0")
@@ -107,7 +113,7 @@ def test_parser_flattens_classes_and_stack_nodes(tmp_path):
     assert ma.cls == "lv" and by["x1.xinv.x1"].cls == "lv"
     assert by["x1.xinv.x0"].std and not ma.std
     assert by["x1.xinv.x0"].d == "x1.outb"
-    assert ports == {"inb", "out", "vdd", "0"}
+    assert ports == {"inb", "out", "anode", "vddh", "vdd", "0"}
     assert ("x1.xm.xa.cw", ["x1.xm.xa.mid", "0"]) in others
     sn = o.stack_nodes(devices, ports)
     # the kit inverter's unloaded output is two channels and nothing else
@@ -168,7 +174,7 @@ def test_parser_rejects_missing_include_and_port_count(tmp_path):
 
 
 def test_empty_macro_fails(tmp_path):
-    cells = ".subckt yamaq IN OUT VDD VSS\nR1 IN OUT 1k\n.ends yamaq\n" + \
+    cells = ".subckt yamaq IN OUT ANODE VDDH VDD VSS\nR1 IN OUT 1k\n.ends yamaq\n" + \
         CELLS.split(".subckt yamaq IN")[0]
     write_run(tmp_path, cells=cells)
     with pytest.raises(o.OverstressError, match="no MOS"):
@@ -292,7 +298,7 @@ def test_run_prints_figures(tmp_path, capsys):
     figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert set(figs) >= {"hv_vgs_v", "hv_vgd_v", "hv_vds_v", "lv_vgs_v", "lv_vgd_v",
                          "lv_vds_v", "stack_node_v", "stack_node_hv_v",
-                         "lv_vds_sustained_v", "stack_node_sustained_v", "stack_nodes_hv"}
+                         "lv_vds_sustained_v", "stack_node_sustained_v", "stack_nodes_hv", "bbm_v"}
     assert "left out of the figures" in out
     assert "1 avalanches before the power-down, 1 after it" in out
     assert "lv_vds_v worst: x1.xm.xa.xm" in out
@@ -354,3 +360,60 @@ def test_idle_run_fails(tmp_path, capsys):
     good_run(tmp_path, avalanches=(2e-9,))
     assert o.main([str(tmp_path)]) != 0
     no_figure(capsys)
+
+
+# ---- break-before-make of MR and P5 -------------------------------------------
+
+def bbm_devices():
+    return [dev("x1.xmr", "hv", "anode", "x1.g", "0"),
+            dev("x1.xp5", "hv", "anode", "x1.pg", "vddh"),
+            dev("x1.xmc", "hv", "anode", "vcas", "sense"),
+            dev("x1.xl", "lv", "anode", "x1.g", "0")]
+
+
+def bbm_wave(g, pg):
+    t = np.linspace(0, 4e-9, 5)
+    w = {"x1.g": np.array(g, float), "x1.pg": np.array(pg, float),
+         "vddh": np.full(5, 5.0)}
+    return t, (lambda n: w[n])
+
+
+def test_bbm_known_overlap():
+    # MR's gate 0 .. 1.8 .. 0; P5's gate 5 V (off) but 4.2 V at 2 ns (Vsg 0.8):
+    # the lesser of the two drives peaks at 0.8 V at 2 ns
+    t, v = bbm_wave([0, 1.8, 1.8, 0, 0], [5, 5, 4.2, 5, 5])
+    devs = bbm_devices()
+    devs[0].model, devs[1].model = NFET5, PFET5
+    val, what, when = o.bbm(devs, t, v)
+    assert val == pytest.approx(0.8) and when == pytest.approx(2e-9)
+    assert "gate x1.g" in what and "x1.pg" in what
+
+
+def test_bbm_takes_the_lesser_in_both_orders():
+    devs = bbm_devices()
+    devs[0].model, devs[1].model = NFET5, PFET5
+    # MR's drive the lesser (0.3 V against Vsg 5 V) ...
+    t, v = bbm_wave([0, 0.3, 0, 0, 0], [5, 0, 5, 5, 5])
+    assert o.bbm(devs, t, v)[0] == pytest.approx(0.3)
+    # ... and P5's the lesser (Vsg 0.3 V against 1.8 V)
+    t, v = bbm_wave([0, 1.8, 0, 0, 0], [5, 4.7, 5, 5, 5])
+    assert o.bbm(devs, t, v)[0] == pytest.approx(0.3)
+    # apart in time: never both on, the figure stays at 0
+    t, v = bbm_wave([1.8, 0, 0, 0, 0], [5, 5, 0, 5, 5])
+    assert o.bbm(devs, t, v)[0] == pytest.approx(0.0)
+
+
+def test_bbm_without_mr_or_p5_fails():
+    devs = bbm_devices()
+    devs[0].model, devs[1].model = NFET5, PFET5
+    t, v = bbm_wave([0] * 5, [5] * 5)
+    with pytest.raises(o.OverstressError, match="break-before-make"):
+        o.bbm([d for d in devs if d.name != "x1.xmr"], t, v)
+    with pytest.raises(o.OverstressError, match="break-before-make"):
+        o.bbm([d for d in devs if d.name != "x1.xp5"], t, v)
+    # MR's parts on two gate nets
+    two = devs + [dev("x1.xmr2", "hv", "anode", "x1.other", "0")]
+    two[-1].model = NFET5
+    with pytest.raises(o.OverstressError, match="gate nets"):
+        o.bbm(two, t, v)
+

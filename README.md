@@ -34,16 +34,17 @@ configuration (`signoff/`).
       |       | yamaq_reset:  PD & MRG_LOW -> LS_PD -> P5 (VDDH -> ANODE in PD) |
 ANODE +-------+               RST & SENSE high & K -> G (1.8 V) -> MR           |
               |               (ANODE -> VSS); K latch keeps MR off once it let  |
-              |               go; MRG_LOW = not(RST or G) ------------------+   |
+              |               go; MRG_LOW = not(RST or G); MRG = G ---------+   |
               | yamaq_quench: MC cascode ANODE -> SENSE (gate VCAS),        |   |
               |               ML sink (off while HOLD), SENSE pin to VDD    |   |
               |               while SCH and not RST, or PD                  |   |
               | yamaq_sense:  Schmitt SENSE -> SCH                          |   |
               +-------|-----------------------^-----------------------------|---+
-                     SCH                   RST, HOLD                     MRG_LOW
+                     SCH                   RST, HOLD                MRG_LOW, MRG
               yamaq_holdoff: EVT = SCH & ARMED; floor and VREF-starved ramp side
                              by side -> DLY; RST latch (held until MR is on,
-                             cleared by SCH low or a fixed width); HOLD
+                             cleared by SCH low, or by a timer that runs
+                             only once MR has let go: a photon at re-arm); HOLD
               yamaq_bias:    VREF -> degenerated starving NMOS (ISTV), VCAS replica,
                              VBQ; PD opens every leg and parks VCAS at VDD
               yamaq_div3:    3 x dfrtp twisted ring, clock EVT, reset by PD until

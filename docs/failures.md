@@ -51,7 +51,7 @@ ngspice at the corner named, schematic netlists.
 | 42 | yamaq_fe layout | with MR at 4 um (the planted fault reset_switch_tenth), LS_PD slid left over G's column (m3 spacing) | LS_PD took the next free place after MR | LS_PD and the P5 driver anchored over the K latch |
 | 43 | yamaq_fe layout | m3 columns of RSTD and K 0.62 um apart (wire check; Magic DRC met3.2, 18 boxes), after the RSTD delay was put before the K latch | the K latch took the next free place after XMD2, whose drain column (RSTD) then stood 0.01 um short of the m3 pitch from K's column on the latch's left contact | the K latch placed 0.1 um further right |
 | 44 | benches/fe.sp | at ff_hot the anode stood at 1.96 V from t = 0 (extracted and schematic), so the charging step began there and not at 0 V; tt and ss_cold started at 0 V | the SENSE pin holds itself on once SCH is high (PINB = not(PD or (SCH and RSTB))); with no reset before HOLD rose, the DC solution at ff_hot was the state with the pin on, SENSE at VDD and the anode pulled up through MC | RST high for the first 0.5 ns, so that every corner starts from a reset as in the channel: the anode starts at 0 V at ff_hot (anode_cap_ff 18.45 fF on the schematic against 18.08, mr_on_ns 0.373 against 0.374) |
-| 45 | channel | the function run at ss, -40 C, VDD 1.62 V, VDDH 4.5 V with res and cap low (crossing x_ss_cold_rlow, `make crossings`, docs/crossings.md) gave errors 3 (extra 2, count 1), and the same with VDDH 5.5 V; the locked corners and the four other crossings give 0 | after the 1 us power-down, the photon at 2380 ns comes 35 ns after the release while VCAS is still low (1.49 V from 2350 to 2370 ns, 1.6 V at 2380, 2.0 V at 2400, 2.55 V at 2449 ns; about 2.7 V settled): SENSE climbs only to 0.80-0.93 V over 20 ns, past VT+ (SCH up at 2392 ns), and EVT rises three times (2392.3, 2395.8, 2399.3 ns) for that one avalanche before MR resets the anode at 2402 ns. Seen in the same deck rerun with VCAS, SCH and RST saved; suspected: MR's gate waits for SENSE high (its input trips near 1 V), so each fixed-width RST ends with the anode still up and the channel fires again. Why only res and cap low show it was not established | open: not fixed (signoff/pending crossings_once) |
+| 45 | channel | the function run at ss, -40 C, VDD 1.62 V, VDDH 4.5 V with res and cap low (crossing x_ss_cold_rlow, `make crossings`, docs/crossings.md) gave errors 3 (extra 2, count 1), and the same with VDDH 5.5 V; the locked corners and the four other crossings give 0 | after the 1 us power-down, the photon at 2380 ns comes 35 ns after the release while VCAS is still low (1.49 V from 2350 to 2370 ns, 1.6 V at 2380, 2.0 V at 2400, 2.55 V at 2449 ns; about 2.7 V settled): SENSE climbs only to 0.80-0.93 V over 20 ns, past VT+ (SCH up at 2392 ns), and EVT rises three times (2392.3, 2395.8, 2399.3 ns) for that one avalanche before MR resets the anode at 2402 ns. Seen in the same deck rerun with VCAS, SCH and RST saved; suspected: MR's gate waits for SENSE high (its input trips near 1 V), so each fixed-width RST ends with the anode still up and the channel fires again. Why only res and cap low show it was not established | fixed by row 48 (the SENSE pin): the crossing gives errors 0 since |
 | 46 | yamaq_sense | VT+ 0.910 V (sample 15) and 0.903 V (sample 24) of 30 mismatch samples at ss_cold against the 0.7-0.9 V target (`make mismatch`, docs/mismatch.md); the other corners and VT- hold in every sample | VT+ at ss_cold is 0.889 V without mismatch, 11 mV under the target's top, and its mismatch sigma is 7.1 mV | open: not fixed (signoff/pending mismatch_once); SENSE stops near 1.1 V at ss_cold, so about 0.19 V remains above the worst sample |
 | 47 | yamaq_reset | with a photon at re-arm the avalanche bench gave 2.47 pC at ss_cold, but 1.01 pC with a 0.02 ns largest step (schematic) | the latch K was cleared by a detector of its own on SENSE (SL, a skewed inverter) whose trip at ss_cold lay below the short dip of SENSE before the new avalanche lifted it again; whether the dip crossed it depended on the time step, and MR came back on | K is cleared by GB's own rise, once RSTD (RST delayed ~0.15 ns, after GB's fall) is high: the same trip that turns MR off latches it off; 0.90-0.95 pC over the five corners at d = 0 to 0.1 ns (schematic) |
 | 48 | channel | function errors 3 and 4 at ss_cold and ss_hot (schematic), three to four EVT rises for the photon 35 ns after a PD release; the same as row 45 at a crossing | after a release VCAS settles for ~100 ns at ss; SENSE's high level, VCAS less one threshold, was then ~0.8-0.9 V, at the reset's SENSE trip, so MR let go at once and the hold-off fired again until the anode was down | the SENSE pin (yamaq_quench): a PMOS holds SENSE at VDD while SCH is high and RST low, and in power-down, so every reset starts with SENSE at VDD; errors 0 at the five corners and at ss_cold with VDDH 5.5 V (schematic) |
@@ -64,4 +64,4 @@ ngspice at the corner named, schematic netlists.
 | 55 | yamaq_fe layout | LVS: "the device at (30.19, 15.5) reaches the rest of its net only through the well or substrate" (XMQB), after LS_PD's keepers were added at the 5 V stripe's right end | the keepers took the 5 V ring past the 1.8 V stripe's end, and the VSS column that joins the ring's VSS edge to the VSS tap (at the ring's right edge) then stood off the tap's rail: the whole ring's VSS met the rest only through the substrate | the VSS tap drawn as far right as the 5 V ring; LVS 67 devices and 11 ports match |
 | 56 | yamaq_fe layout | the MIMs CP5EN and CP5ENB first failed Magic and KLayout DRC: capm.11 and capm.2b_a (HOLDB's column within 1.34 um of a cap, and NL's column within 1.2 um of a bottom plate), met3.3d, met4.2; a first placement also shorted HOLDB to VSS | the kit's cell is 5.06 um wide (the bottom plate's contact strip right of the cap), wider than the 3.6 um assumed | the caps side by side above NL's column's top, 1.7 um clear of HOLDB's column and 5 um apart, their m4 tracks above them 0.6 um apart |
 | 57 | tests/faults/anode_route_wide.patch | with MS and the MIMs left of MC the planted fault (anode route ten times wide) shorts ANODE to VSS and stops the layout script | the anode column grows left from MC's inner contact into NL's column and CP5ENB's bottom plate | open: the planted case stays ten times wide as specified and is listed as a miss in signoff/pending (the fault run builds no layout); twice the width fits but adds only 0.7 fF, which no row can see; a wide planted route needs NL's column and the MIMs moved away from MC's left side |
-| 58 | channel | function errors 6 at ff, 105 C, VDD 1.62 V with VDDH raised to 5.5 V (the crossing x_ff_hot_lowv run with the project row function_cross_ls's VDDH, `make crossings`, front end extracted): after the 1 us power-down the arming reset was followed by an EVT rise with no avalanche, 0.6 ns later, which the divider counted; the crossing at VDDH 4.5 V, the five corners and ss_cold with VDDH 5.5 V give 0 | seen in the run's waveforms (anode, SENSE, EVT): right after a release VCAS still sits near VDD, so MC is weak and SENSE follows the anode down late (0.95 V with the anode at 0.07 V); the reset latch's timer ends RST while SCH is still high, MRG_LOW (not RST and not G) rises and EVT = SCH and ARMED rises again; not confirmed with the hold-off's inner nodes saved | open: listed under crossings_once in signoff/pending; no attempt yet |
+| 58 | channel | function errors 6 at ff, 105 C, VDD 1.62 V with VDDH raised to 5.5 V (the crossing x_ff_hot_lowv run with the project row function_cross_ls's VDDH, `make crossings`, front end extracted): after the 1 us power-down the arming reset was followed by an EVT rise with no avalanche, 0.6 ns later, which the divider counted; the crossing at VDDH 4.5 V, the five corners and ss_cold with VDDH 5.5 V give 0 | the run rerun with the hold-off's and the reset's nodes saved: the arming reset discharges the anode from VDDH, and its RST was ended by the reset latch's timer (0.6 ns from RST's rise) 0.8 ns after RST rose, with the anode still at 2.1 V; the SENSE pin (on while SCH is high and RST low) then fought MC, so SENSE hung near 0.26 V; MR let go at SENSE's 1 V trip, MRG_LOW rose, and SCH fell 0.5 ns after MR let go, too late: EVT = SCH and ARMED rose. A scratch deck of the arming reset alone showed the timer ending it at every corner and crossing, with SCH falling 0.55 ns after MR let go at ss_hot too | attempt 1: the timer charges only while RST is high and MR's gate is low (a PMOS on MRG in series with its charge switch, an NMOS on MRG clearing it); MRG, MR's gate, is a new port of yamaq_fe (labelled on the drawn core) and of yamaq_holdoff; RT 40 -> 70 kOhm. The timer now ends a reset only when SCH stays high after MR has let go (a photon at re-arm); the arming reset ends on SCH's fall at every corner and crossing (timer 0.30 ns or more behind it), the crossing's function run gives errors 0, and dead time, charge and burst are unchanged (breakdown at tt, ss_cold, ff_hot; avalanche at ss_hot; burst at ss_cold). Kept as the project row function_arm_cross |

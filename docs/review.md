@@ -15,7 +15,7 @@ at some corners, the others stand in `signoff/pending`.
 | R3 | longest setting too short at ff_hot and the ff 105 C 1.62 V crossing | VREF_MIN chosen low; ramp cap sized for 24 ns at 0.5 uA | longest_setting at every corner, met: least 55 ns at ff_hot (after the steering fix, docs/failures.md 20); the ff 105 C 1.62 V / 4.5 V crossing, run once outside CI (docs/crossings.md, x_ff_hot_lowv, front end extracted): longest setting 45.2 ns, met |
 | R4 | bias mirrors: headroom, spread, wake-up slew | VREF drives the degenerated starving NMOS (W*L = 30 um^2) directly | spread (30 samples, met: 1.03 % at VREF10 = 0.71 V, mean 10.35 ns; CI run on 61066d4, front end extracted), monotonic (met at every corner) and wakeup rows; the wakeup run also showed the VREF pin kicked by the starving device's gate charge through its 10 kOhm source, fixed by steering its current (docs/failures.md 19, 20) |
 | R5 | SENSE overstress during long hold-offs | VCAS replica at low density with its reference below VDD and a VCAS MIM; since the first cut's review, SENSE is pinned to VDD by a PMOS while the anode is up and not being reset, which replaced the first cut's ~0.25 uA trickle sink MT (docs/failures.md 3-6, 48-49) | the function bench counts SENSE above VDD + 0.1 V as an error, at VREF_MIN and every corner |
-| R6 | PD release adds a count; floating SENSE in PD | SENSE pinned to VDD in PD, HOLD = 1, divider enabled at the first EVT fall after release, P5/MR break-before-make | function bench enters PD from activity, holds 1 us, releases and counts; powerdown row pd_current at 105 C; break-before-make was shown by the first cut's yamaq_reset block bench (since removed); in the present design P5 is enabled only while MRG_LOW (MR's gate low and RST low), and no bench measures the two gates' overlap now |
+| R6 | PD release adds a count; floating SENSE in PD | SENSE pinned to VDD in PD, HOLD = 1, divider enabled at the first EVT fall after release, P5/MR break-before-make | function bench enters PD from activity, holds 1 us, releases and counts; powerdown row pd_current at 105 C; break-before-make: project row break_before_make, the overstress bench (every corner) enters power-down the moment MR's gate rises for a reset and releases it three times, and prints the highest level of the lesser of MR's Vgs and P5's Vsg (bbm_v): 0.050-0.067 V over the five corners (`signoff sim signoff/yamaq.toml overstress`, 2026-12-24, front end extracted) against 0.5 V |
 | R7 | count rebuilt two ways | one definition (every OUT transition), self-correcting ring | tests/test_measure.py (200 events give 66 + 2, 7 give 2 + 1); burst rebuilds the count; model tests pending (model not built) |
 | R8 | sense headroom at ss_cold | VCAS replica mandatory; VT+ 0.76-0.89 V, VT- 0.52-0.65 V over the five corners (benches/blocks/yamaq_sense_tb.sp, schematic) | function and deadtime at ss_cold |
 
@@ -28,7 +28,7 @@ it.
 | case | fault | status | shown by |
 |---|---|---|---|
 | 1 | level shifters never checked at 1.62 V / 5.5 V, ss, -40 C: the plan moved VDD and VDDH together, so the shifters were never run at 1.62 V with VDDH at 5.5 V, where the input NMOS has least overdrive against the most strongly driven cross-coupled PMOS | rows added; the reset block sized at that crossing | project rows function_cross_ls and dead_time_cross_ls (ss_cold with VDDH 5.5 V): function_cross_ls is met, dead_time_cross_ls is pending with ss_cold. The first cut's yamaq_reset block bench (schematic, since removed) gave RST to MR on 0.60 ns at that crossing (budget 0.8) and 0.375 ns at 1.98 V / 4.5 V; the whole channel at 1.98 V / 4.5 V, ss, -40 C was run once outside CI (docs/crossings.md, x_ss_cold_hivdd): function errors 0, dead time 2.33 ns |
-| 2 | RST could end before MR turns on: a fixed-width RST that starts at DLY can end before the slow shifter turns MR on, re-arming with the anode still high | fixed | RST holds until MRG_LOW has fallen (MR conducting), then clears on SCH low or a fixed width from MRG_LOW's fall; ARMED returns only on MRG_LOW's next rise (yamaq_holdoff); function bench re-arm sweep |
+| 2 | RST could end before MR turns on: a fixed-width RST that starts at DLY can end before the slow shifter turns MR on, re-arming with the anode still high | fixed | RST holds until MRG_LOW has fallen (MR conducting), then clears on SCH low, or on a timer that runs only once MR has let go (X1 below); ARMED returns only on MRG_LOW's next rise (yamaq_holdoff); function bench re-arm sweep |
 | 3 | hold-off ramp node floats in power-down: with RST forced low and the starving leg open, nothing set the ramp capacitor | fixed | floor and ramp held cleared while PD = 1 (yamaq_holdoff); powerdown bench runs PD with the ramp node started at 0, 0.9 and 1.8 V and takes the largest current |
 | 4 | entering PD adds an OUT edge that the host counts: PD resets the divider, which can move OUT, and counting every OUT transition "since release" counts that edge | fixed in the definition | E counts OUT transitions from PD release until PD next rises, and the host reads OUT and RES before raising PD; benches/measure.py reads the count just before PD rises; tests/test_measure.py test_count_is_read_before_pd_rises |
 | 5 | an avalanche during reset exceeds the charge limit: a photon just after the anode crosses 0.3 V, while MR is still on, lets the SPAD conduct into MR | still open, listed | the avalanche bench sweeps a second photon 0 to 0.5 ns after re-arm and reports the largest charge: 2.67 pC at tt, 4.08 pC at ss_hot against 1.125 pC (row charge pending) |
@@ -52,3 +52,9 @@ extracted, C only; the other blocks schematic) unless another run is named.
 | C8 | a failed meas kept its old value | every measured vector of every deck is set to an impossible value before its meas and tested after (docs/failures.md 32) | a copy of deadtime.sp with one point's photon removed printed no min_ns or max_ns (the run of docs/failures.md 32) |
 | C9 | doc/ and docs/ held the same record | doc/design_review.rst merged into this file and deleted | the tree |
 | C10 | make sim and make test needed CI's venv | the Makefile makes and uses build/venv itself; .ci/run calls make test | `make sim` on a clean clone with an empty HOME (README, Commands); `.ci/run` on a clean clone |
+
+## Found at the crossings
+
+| id | fault | fix | shown by |
+|---|---|---|---|
+| X1 | at ff, 105 C, VDD 1.62 V, VDDH 5.5 V the function run counted an event with no avalanche after a PD release (docs/failures.md 58): the reset latch's timer, started at RST's rise, ended the arming reset (anode from VDDH) while MR was still pulling the anode down; when MR let go, SCH was still high and EVT rose | the timer runs only while RST is high and MR is off (yamaq_holdoff gets MR's gate, MRG, from the front end), so it ends a reset only when SCH stays high after MR let go (a photon at re-arm); RST now ends on SCH's fall in every reset | project row function_arm_cross (function at ff_hot with VDD 1.62 V, VDDH 5.5 V); `make crossings` rerun (docs/crossings.md) |
