@@ -6,6 +6,12 @@ YAMAQ avalanche bench: charge per avalanche at VREF_MAX
 * switch may still be on (second review, case 5), from the re-arm-relative
 * source of benches/rearm.inc, and take the charge of that second avalanche.
 * charge_pc is the largest of all; charge_isolated_pc the isolated one.
+* Time step: with the 1 ns largest step alone, the second avalanche's charge
+* at d = 0 came out anywhere from 0.96 to 1.18 pC at one crossing as the step
+* was changed (docs/failures.md 59); it settles (0.965-0.967 pC) only with
+* steps of 10 ps or less while MR lets go. So runs 2 to 12 place a breakpoint
+* every 5 ps (VBRK's edges) over 2 ns from 0.1 ns before the re-arm that run 1
+* measured; outside that window the 1 ns largest step stands.
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
@@ -17,6 +23,10 @@ VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 VEN en 0 pwl(0 0 241n 0 241.1n {enr})
 VDR dr 0 {dre}
+* breakpoints only: VBRK drives nothing but RBRK
+.param tbrk=290n nbrk=1
+VBRK brk 0 pulse(0 1 {tbrk} 1p 1p 3p 10p {nbrk})
+RBRK brk 0 1meg
 .option trtol=1
 * accumulators live in the plot that exists before the first transient
 .control
@@ -29,14 +39,19 @@ tran 10p 300n 0 1n
 * -1 (charges and times are never negative here) and is tested below
 let q1 = -1
 let nq = -1
+let tre = -1
 meas tran q1 find v(qc) at=299n
 meas tran nq when v(lat)=0.5 rise=1
+meas tran tre when v(anode)=0.3 fall=1 from=241n
 let qmax = q1
 let qiso = q1
-if nq < 239n or nq > 241n or q1 < 0
+if nq < 239n or nq > 241n or q1 < 0 or tre < 241n
   let ok = 0
-  echo "avalanche: the isolated avalanche at 240 ns is missing (nq $&nq, q1 $&q1)"
+  echo "avalanche: the isolated avalanche at 240 ns or its re-arm is missing (nq $&nq, q1 $&q1, tre $&tre)"
 end
+let tb = tre - 0.1n
+alterparam tbrk = $&tb
+alterparam nbrk = 200
 alterparam enr = 1
 foreach d 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
   alterparam dre = $d
