@@ -65,3 +65,4 @@ ngspice at the corner named, schematic netlists.
 | 56 | yamaq_fe layout | the MIMs CP5EN and CP5ENB first failed Magic and KLayout DRC: capm.11 and capm.2b_a (HOLDB's column within 1.34 um of a cap, and NL's column within 1.2 um of a bottom plate), met3.3d, met4.2; a first placement also shorted HOLDB to VSS | the kit's cell is 5.06 um wide (the bottom plate's contact strip right of the cap), wider than the 3.6 um assumed | the caps side by side above NL's column's top, 1.7 um clear of HOLDB's column and 5 um apart, their m4 tracks above them 0.6 um apart |
 | 57 | tests/faults/anode_route_wide.patch | with MS and the MIMs left of MC the planted fault (anode route ten times wide) shorts ANODE to VSS and stops the layout script | the anode column grows left from MC's inner contact into NL's column and CP5ENB's bottom plate | open: the planted case stays ten times wide as specified and is listed as a miss in signoff/pending (the fault run builds no layout); twice the width fits but adds only 0.7 fF, which no row can see; a wide planted route needs NL's column and the MIMs moved away from MC's left side |
 | 58 | channel | function errors 6 at ff, 105 C, VDD 1.62 V with VDDH raised to 5.5 V (the crossing x_ff_hot_lowv run with the project row function_cross_ls's VDDH, `make crossings`, front end extracted): after the 1 us power-down the arming reset was followed by an EVT rise with no avalanche, 0.6 ns later, which the divider counted; the crossing at VDDH 4.5 V, the five corners and ss_cold with VDDH 5.5 V give 0 | the run rerun with the hold-off's and the reset's nodes saved: the arming reset discharges the anode from VDDH, and its RST was ended by the reset latch's timer (0.6 ns from RST's rise) 0.8 ns after RST rose, with the anode still at 2.1 V; the SENSE pin (on while SCH is high and RST low) then fought MC, so SENSE hung near 0.26 V; MR let go at SENSE's 1 V trip, MRG_LOW rose, and SCH fell 0.5 ns after MR let go, too late: EVT = SCH and ARMED rose. A scratch deck of the arming reset alone showed the timer ending it at every corner and crossing, with SCH falling 0.55 ns after MR let go at ss_hot too | attempt 1: the timer charges only while RST is high and MR's gate is low (a PMOS on MRG in series with its charge switch, an NMOS on MRG clearing it); MRG, MR's gate, is a new port of yamaq_fe (labelled on the drawn core) and of yamaq_holdoff; RT 40 -> 70 kOhm. The timer now ends a reset only when SCH stays high after MR has let go (a photon at re-arm); the arming reset ends on SCH's fall at every corner and crossing (timer 0.30 ns or more behind it), the crossing's function run gives errors 0, and dead time, charge and burst are unchanged (breakdown at tt, ss_cold, ff_hot; avalanche at ss_hot; burst at ss_cold). Kept as the project row function_arm_cross |
+| 59 | benches/avalanche.sp | after row 58's fix the crossing x_ss_cold_rlow (`make crossings`) gave charge 1.175 pC against 1.125, all of it at d = 0 (a second photon right at re-arm); before the fix 1.074 pC there | rerun alone with other largest steps, the same d = 0 case gave 1.175 (1 ns), 0.958 (0.1 ns), 1.048 (0.05 ns), 1.003 (0.02 ns), 0.967 (0.01 ns) and 0.965 pC (5 ps): the figure depended on where the time points fell while MR lets go, not on the design | runs 2 to 12 of the bench put a breakpoint every 5 ps over 2 ns from 0.1 ns before the re-arm that run 1 measures (a pulse source that drives only a resistor): 0.968 pC at that crossing, 0.906-0.910 pC for d = 0.05 to 0.5 ns; the bench takes 4 minutes there instead of about 3 |
