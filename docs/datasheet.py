@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""The generated parts of docs/datasheet.md and its plots, from one sign-off run.
+
+    python3 docs/datasheet.py BUILD RUN [--docs DIR]
+
+BUILD is the build/ folder of a clone in which `make test` (CI's command) has
+run; RUN names that run in the text (for instance "CI run of 2026-12-24 on
+commit abc1234"). It reads:
+
+- BUILD/signoff/yamaq/spec/values.csv and BUILD/signoff/yamaq_fe/spec/values.csv
+  (signoff's figures: row, where, value, unit, netlist);
+- signoff/yamaq.limits.toml and signoff/yamaq.toml (the rows' limits and words)
+  and signoff/pending (rows not met);
+- the run folders of the deadtime, wakeup and model benches under
+  BUILD/signoff/yamaq/spec/ (their logs and waveforms) for the plots.
+
+It rewrites the text of docs/datasheet.md between the lines
+`<!-- generated: docs/datasheet.py -->` and `<!-- end generated -->`, and
+writes docs/datasheet_deadtime.png, docs/datasheet_wakeup.png and
+docs/datasheet_rate.png. A missing file, row, corner or unparsed line stops it
+with an error and writes nothing.
+"""
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+BEGIN = "<!-- generated: docs/datasheet.py -->"
+END = "<!-- end generated -->"
+
+# what each bench simulates, for the table's "from" column
+SOURCE = {
+    "yamaq_fe": "extracted (yamaq_fe alone)",
+    "model": "model against the channel (front end extracted)",
+    "divider_rtl": "RTL (Icarus)",
+    "divider_flow": "routed (OpenROAD, slow and fast Liberty)",
+}
+CHANNEL = "channel: front end extracted, other blocks schematic"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(path):
+    """{row: [(where, value, unit)]} from a signoff values.csv."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file")
+    out = {}
+    with open(path, newline="") as f:
+        rd = csv.reader(f)
+        head = next(rd, None)
+        if head != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: unexpected header {head}")
+        for n, rec in enumerate(rd, 2):
+            if len(rec) != 5:
+                raise DatasheetError(f"{path}:{n}: {len(rec)} fields")
+            row, where, value, unit, _ = rec
+            try:
+                v = float(value)
+            except ValueError:
+                raise DatasheetError(f"{path}:{n}: unparsed value {value!r}") from None
+            out.setdefault(row, []).append((where, v, unit))
+    if not out:
+        raise DatasheetError(f"{path}: no figures")
+    return out
+
+
+def read_pending(path):
+    keys = set()
+    with open(path) as f:
+        for line in f:
+            if line.strip():
+                keys.add(line.split()[0])
+    return keys
+
+
+def limit_text(r):
+    lo, hi = r.get("min"), r.get("max")
+    u = r.get("unit", "")
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g} {u}".strip() if lo != hi else f"{lo:g} {u}".strip()
+    if hi is not None:
+        return f"<= {hi:g} {u}".strip()
+    if lo is not None:
+        return f">= {lo:g} {u}".strip()
+    return ""
+
+
+def meets(r, v):
+    lo, hi = r.get("min"), r.get("max")
+    return (lo is None or v >= lo) and (hi is None or v <= hi)
+
+
+def fmt(v):
+    if v == 0:
+        return "0"
+    a = abs(v)
+    if a >= 100:
+        return f"{v:.0f}"
+    if a >= 10:
+        return f"{v:.1f}"
+    if a >= 1:
+        return f"{v:.2f}"
+    return f"{v:.3g}"
+
+
+def corner_of(where):
+    """The locked corner a 'where' names, and the rest (variant) or ''."""
+    w = where.strip()
+    m = re.match(r"^(tt|ss_hot|ss_cold|ff_hot|ff_cold)\b[ ,]*(.*)$", w)
+    if not m:
+        raise DatasheetError(f"unparsed corner {where!r}")
+    return m.group(1), m.group(2).strip()
+
+
+def table(rows, values, pending, prefix, source_of):
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | from | status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for r in rows:
+        name = r["name"]
+        key = f"{prefix}:spec:{name}"
+        got = values.get(name, [])
+        cells = {c: [] for c in CORNERS}
+        for where, v, _ in got:
+            c, rest = corner_of(where)
+            mark = "" if meets(r, v) else " (missed)"
+            cells[c].append(f"{fmt(v)}{mark}" + (f" ({rest})" if rest else ""))
+        if not got:
+            status = "pending: not measured" if key in pending else "NOT MEASURED"
+        elif all(meets(r, v) for _, v, _ in got):
+            status = "met" + (" (stretch)" if r.get("stretch") else "")
+        else:
+            status = ("pending" if key in pending else ("stretch, missed" if r.get("stretch") else "MISSED"))
+        src = source_of(r)
+        lines.append(f"| {name} | {limit_text(r)} | "
+                     + " | ".join("; ".join(cells[c]) if cells[c] else "" for c in CORNERS)
+                     + f" | {src} | {status} |")
+    return lines
+
+
+def channel_source(r):
+    bench = r["figure"].split(".")[0]
+    return SOURCE.get(bench, CHANNEL)
+
+
+# ---------------------------------------------------------------- plots ----
+
+def plot_deadtime(spec, out, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from plot_deadtime import read_points
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    for c in CORNERS:
+        pts = read_points(os.path.join(spec, "deadtime", c, "run.log"))
+        ax.semilogy([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, label=c)
+    ax.set_xlabel("VREF (V)")
+    ax.set_ylabel("dead time (ns)")
+    ax.set_title("dead time against VREF, five corners", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, f"{run}; front end extracted, other blocks schematic", fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def wakeup_points(spec, corner):
+    import measure
+    d = measure.load(os.path.join(spec, "wakeup", corner, "wakeup.txt"),
+                     {"lat": "v(lat)", "anode": "v(anode)", "pd": "v(pd)"})
+    t = d["t"] * 1e9
+    wins = measure.windows(t, d["pd"], float(np.max(d["pd"])) / 2)
+    release = wins[0][0]
+    dts = measure.dead_times(d, release)
+    if len(dts) < 5:
+        raise DatasheetError(f"wakeup {corner}: only {len(dts)} events")
+    return [(o - release, dt) for o, dt in dts]
+
+
+def plot_wakeup(spec, out, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for c in CORNERS:
+        pts = wakeup_points(spec, c)
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], ".-", ms=3, lw=0.8, label=c)
+    ax.set_xlabel("onset after PD release (ns)")
+    ax.set_ylabel("dead time (ns)")
+    ax.set_title("wake-up at each corner's 20 ns setting, photons every 5 ns", fontsize=9)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, f"{run}; front end extracted, other blocks schematic", fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def model_points(spec):
+    """{corner: {name: value}} of the model bench's printed lines."""
+    out = {}
+    pat = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+    for c in CORNERS:
+        path = os.path.join(spec, "model", c, "run.log")
+        if not os.path.isfile(path):
+            raise DatasheetError(f"{path}: no such file")
+        vals = {}
+        with open(path) as f:
+            for line in f:
+                m = pat.match(line)
+                if m:
+                    try:
+                        vals[m.group(1)] = float(m.group(2))
+                    except ValueError:
+                        pass
+        for k in ("tau_ns", "count_error_pct"):
+            if k not in vals:
+                raise DatasheetError(f"{path}: no {k}")
+        out[c] = vals
+    return out
+
+
+def plot_rate(spec, out, run, channel_rate):
+    """Detected rate against photon rate: the model's non-paralyzable curve
+    with each corner's simulated tau, and the transistor channel's detected
+    rate on the 100 Mcps Poisson list at each corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import yamaq_model as ym
+    pts = model_points(spec)
+    n = np.logspace(6, 9, 61)
+    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    ax.loglog(n / 1e6, n / 1e6, "k:", lw=0.8, label="no loss")
+    for c in CORNERS:
+        tau = pts[c]["tau_ns"] * 1e-9
+        ln, = ax.loglog(n / 1e6, ym.detected_rate(n, tau) / 1e6, lw=1, label=f"model, {c} (tau {pts[c]['tau_ns']:.2f} ns)")
+        nr, mr = channel_rate(pts[c])
+        ax.loglog([nr / 1e6], [mr / 1e6], "o", ms=4, color=ln.get_color())
+    ax.set_xlabel("photon rate (Mcps)")
+    ax.set_ylabel("detected rate (Mcps)")
+    ax.set_title("detected against photon rate, at the 10 ns setting (VREF10)", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=6)
+    fig.text(0.01, 0.01, f"{run}; lines: model; dots: transistor channel on the 100 Mcps Poisson list",
+             fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def main(argv):
+    args = list(argv[1:])
+    docs = HERE
+    if "--docs" in args:
+        k = args.index("--docs")
+        docs = args[k + 1]
+        del args[k:k + 2]
+    if len(args) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    build, run = args
+    spec = os.path.join(build, "signoff", "yamaq", "spec")
+    try:
+        vals = read_values(os.path.join(spec, "values.csv"))
+        fe_vals = read_values(os.path.join(build, "signoff", "yamaq_fe", "spec", "values.csv"))
+        with open(os.path.join(ROOT, "signoff", "yamaq.limits.toml"), "rb") as f:
+            locked = tomllib.load(f).get("spec", [])
+        with open(os.path.join(ROOT, "signoff", "yamaq.toml"), "rb") as f:
+            own = tomllib.load(f).get("spec", [])
+        with open(os.path.join(ROOT, "signoff", "yamaq_fe.toml"), "rb") as f:
+            fe_rows = tomllib.load(f).get("spec", [])
+        pending = read_pending(os.path.join(ROOT, "signoff", "pending"))
+        text = [BEGIN, "",
+                f"Figures from the {run}. Each cell is the worst figure that signoff printed "
+                "for the row at that corner (a second figure in brackets where the row also "
+                "runs a variant of the corner); \"(missed)\" marks a figure outside its limit. "
+                "The column \"from\" says what was simulated.", "",
+                "### The specification's rows (locked)", ""]
+        text += table(locked, vals, pending, "yamaq", channel_source)
+        text += ["", "### The project's own rows", ""]
+        text += table(own, vals, pending, "yamaq", channel_source)
+        text += ["", "### The drawn front end alone", ""]
+        text += table(fe_rows, fe_vals, pending, "yamaq_fe", lambda r: SOURCE["yamaq_fe"])
+        text += ["", END]
+        path = os.path.join(docs, "datasheet.md")
+        with open(path) as f:
+            old = f.read()
+        if old.count(BEGIN) != 1 or old.count(END) != 1:
+            raise DatasheetError(f"{path}: needs one '{BEGIN}' and one '{END}' line")
+        head, rest = old.split(BEGIN)
+        _, tail = rest.split(END)
+        plot_deadtime(spec, os.path.join(docs, "datasheet_deadtime.png"), run)
+        plot_wakeup(spec, os.path.join(docs, "datasheet_wakeup.png"), run)
+        plot_rate(spec, os.path.join(docs, "datasheet_rate.png"), run, channel_rate)
+    except (DatasheetError, OSError, ValueError, KeyError, SystemExit) as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    with open(path, "w") as f:
+        f.write(head + "\n".join(text) + tail)
+    print(f"datasheet: wrote {path} and three plots from {spec}")
+    return 0
+
+
+def channel_rate(p):
+    """(photon rate, detected rate) of the transistor channel in cps, from the
+    model bench's printed list length, duration and channel count."""
+    for k in ("photons", "duration_ns", "channel_count"):
+        if k not in p:
+            raise DatasheetError(f"the model bench printed no {k}")
+    d = p["duration_ns"] * 1e-9
+    return p["photons"] / d, p["channel_count"] / d
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,6 +1,6 @@
 # Mismatch, run once (front end extracted, other blocks schematic)
 
-Run `make mismatch` of 2026-12-24 03:35 UTC, outside CI, one ngspice at a time:
+Run `make mismatch` of 2026-12-24 05:16 UTC, outside CI, one ngspice at a time:
 
 - `signoff sim signoff/yamaq.toml breakdown --corner ss_cold --samples 30 -j 1`:
   the breakdown bench (one avalanche at VREF_MAX, the dead time's steps) with
@@ -21,10 +21,10 @@ room to its bound; sigma is the samples' standard deviation (n - 1); the
 
 | figure | corner | limit or budget | worst (sample) | mean | sigma | 3-sigma edge | samples |
 |---|---|---|---|---|---|---|---|
-| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row dead_time_min) | 3.789 (sample 20) | 3.705 | 0.0508 | 3.857 | all 30 within |
-| breakdown.off_ns | ss_cold | budget: about 0.15 ns, anode back at 0.3 V to the reset path open (cells/yamaq_reset.spice; docs/failures.md 17) | 0.1022 (sample 22) | 0.09928 | 0.00131 | 0.1032 | all 30 within |
-| breakdown.rst_mr_ns | ss_cold | none: RST to MR's gate past threshold has no budget of its own; reported | 0.2051 (sample 9) | 0.1865 | 0.0106 | 0.2182 | no bound |
-| breakdown.margin_ns | ss_cold | limit: >= 0.2 ns (row quench_margin, review R1) | 1.856 (sample 27) | 1.916 | 0.0425 | 1.789 | all 30 within |
+| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row dead_time_min) | 3.802 (sample 25) | 3.719 | 0.0483 | 3.864 | all 30 within |
+| breakdown.off_ns | ss_cold | budget: about 0.15 ns, anode back at 0.3 V to the reset path open (cells/yamaq_reset.spice; docs/failures.md 17) | 0.1033 (sample 30) | 0.1011 | 0.00152 | 0.1056 | all 30 within |
+| breakdown.rst_mr_ns | ss_cold | none: RST to MR's gate past threshold has no budget of its own; reported | 0.205 (sample 9) | 0.1864 | 0.0105 | 0.218 | no bound |
+| breakdown.margin_ns | ss_cold | limit: >= 0.2 ns (row quench_margin, review R1) | 1.854 (sample 2) | 1.919 | 0.0407 | 1.797 | all 30 within |
 | sense.vtp | tt | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.8527 (sample 15) | 0.8328 | 0.0068 | 0.8532 | all 30 within |
 | sense.vtp | ss_hot | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.8468 (sample 15) | 0.8281 | 0.00657 | 0.8478 | all 30 within |
 | sense.vtp | ss_cold | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.9106 (sample 15) | 0.8896 | 0.00712 | 0.911 | **2 of 30 past it** |
