@@ -2,6 +2,8 @@
 # make sim    the whole channel at typical: dead time against VREF, and its PNG
 # make blocks the block bench of yamaq_sense (the Schmitt's DC thresholds) at typical
 # make layout the drawn front end build/layout/yamaq_fe.gds (layout/fe.tcl, Magic)
+# make flow   the divider through the kit's stock OpenROAD flow (flow/run.sh),
+#             then its routed netlist as SPICE, build/flow/yamaq_div3.spice
 # make layout-png  docs/yamaq_fe_layout.png from that GDS (layout/png.py, KLayout)
 # make test   builds what is built, runs pytest and signoff on every
 #             configuration in signoff/, then prints signoff/pending
@@ -21,6 +23,10 @@ DT_LOG := build/signoff/yamaq.sim.deadtime/spec/deadtime/tt/run.log
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 FE_GDS := build/layout/yamaq_fe.gds
+FLOW_OUT := build/flow
+DIV_SPICE := $(FLOW_OUT)/yamaq_div3.spice
+DIV_ROUTED := $(FLOW_OUT)/orfs/results/sky130hd/yamaq_div3/base
+KIT_HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 VENV := build/venv
 VENV_STAMP := $(VENV)/made
@@ -32,7 +38,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 
-.PHONY: all venv build sim blocks layout layout-png test pytest signoff pending crossings mismatch tables-test clean
+.PHONY: all venv build sim blocks layout layout-png flow test pytest signoff pending crossings mismatch tables-test clean
 
 all: test
 
@@ -47,8 +53,9 @@ $(VENV_STAMP):
 venv: $(VENV_STAMP)
 
 # the photon lists are committed, and the build fails if they differ from
-# their generator; the front end's GDS is built (never committed)
-build: $(VENV_STAMP) layout
+# their generator; the front end's GDS and the routed divider are built
+# (never committed)
+build: $(VENV_STAMP) layout flow
 	$(PYTHON) benches/photons.py --check
 
 # Magic exits 0 after a Tcl error in its script: the GDS, written last, is
@@ -60,6 +67,16 @@ layout:
 	  { grep -i 'error' build/layout/fe.log; exit 1; }
 	@test -s $(FE_GDS) || { tail -n 20 build/layout/fe.log; echo "layout/fe.tcl wrote no GDS"; exit 1; }
 	@grep '^yamaq_fe: ' build/layout/fe.log
+
+# the flow's figures go to build/flow/figures.txt; the SPICE, written last,
+# is removed first, so that a failed flow or conversion leaves none
+flow:
+	@mkdir -p $(FLOW_OUT)
+	rm -f $(DIV_SPICE)
+	SIGNOFF_DIR= bash flow/run.sh > $(FLOW_OUT)/figures.txt || { cat $(FLOW_OUT)/figures.txt; exit 1; }
+	@cat $(FLOW_OUT)/figures.txt
+	python3 flow/v2spice.py $(DIV_ROUTED)/6_final.v $(DIV_ROUTED)/6_final.def $(DIV_ROUTED)/6_final.spef \
+	  $(KIT_HD_SPICE) $(DIV_SPICE)
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py $(FE_GDS) docs/yamaq_fe_layout.png 900
