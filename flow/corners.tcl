@@ -1,44 +1,45 @@
-# flow/corners.tcl: each corner's own figures of the routed divider, for
-# flow/run.sh. Reads the flow's final database, its OpenRCX SPEF and its final
-# SDC (the committed one with the 5% derates) with the Liberty files that the
-# flow's final report read (env YAMAQ_LIBS: "corner file ..."), and prints
-#   setup_slack_CORNER_ns, hold_slack_CORNER_ns  worst over every check
-#   core_setup_slack_CORNER_ns  the same, over checks at the registers only
-#                               (the output ports left out)
-#   clk_to_out_CORNER_ns        CLK pin to OUT, clock tree included (the
-#                               architecture's budget: 0.6 ns at ss)
-#   pulse_width_slack_ns        the flops' minimum pulse width, worst corner
+# flow/corners.tcl: one Liberty corner's own figures of the routed divider,
+# for flow/run.sh. Reads the flow's final database and its OpenRCX SPEF with
+# the one Liberty file of the corner (env YAMAQ_CORNER, YAMAQ_LIB; the file
+# that the flow's final report read for it), and the committed SDC
+# (YAMAQ_SDC, with its 5% derates) with YAMAQ_EVT_CORNER set, so that the
+# corner is timed at the shortest EVT the channel makes there (the SDC says
+# why); the clock is propagated, as the routed tree is in the database.
+# Prints
+#   period_CORNER_ns              the EVT period it was timed at
+#   setup_slack_CORNER_ns, hold_slack_CORNER_ns   worst over every check
+#                                 (recovery and removal included)
+#   core_setup_slack_CORNER_ns    the same, over checks at the registers only
+#   clk_to_out_CORNER_ns          CLK pin to OUT, clock tree included
+#   pulse_width_slack_CORNER_ns   the flops' minimum pulse width
 set res $::env(YAMAQ_RES)
-set corners {}
-foreach {c lib} $::env(YAMAQ_LIBS) {
-  if { [lsearch $corners $c] < 0 } { lappend corners $c }
+set c $::env(YAMAQ_CORNER)
+if { $::env(YAMAQ_EVT_CORNER) ne $c } {
+  error "YAMAQ_EVT_CORNER ($::env(YAMAQ_EVT_CORNER)) is not the corner $c"
 }
-define_corners {*}$corners
-foreach {c lib} $::env(YAMAQ_LIBS) {
-  read_liberty -corner $c $lib
-}
+read_liberty $::env(YAMAQ_LIB)
 read_db $res/6_final.odb
 read_spef $res/6_final.spef
-read_sdc $res/6_final.sdc
+read_sdc $::env(YAMAQ_SDC)
+set_propagated_clock [all_clocks]
 
-proc worst { role corner args } {
-  set pe [lindex [find_timing_paths -path_delay $role -corner $corner -sort_by_slack {*}$args] 0]
+proc worst { role args } {
+  set pe [lindex [find_timing_paths -path_delay $role -sort_by_slack {*}$args] 0]
   if { $pe eq "" } {
-    error "no path ($role $corner $args)"
+    error "no path ($role $args)"
   }
   return [sta::format_time [$pe slack] 4]
 }
 
-foreach c $corners {
-  puts "setup_slack_${c}_ns = [worst max $c]"
-  puts "hold_slack_${c}_ns = [worst min $c]"
-  puts "core_setup_slack_${c}_ns = [worst max $c -to [all_registers]]"
-  set pe [lindex [find_timing_paths -path_delay max -corner $c -to [get_ports OUT]] 0]
-  if { $pe eq "" } {
-    error "no path to OUT at $c"
-  }
-  puts "clk_to_out_${c}_ns = [sta::format_time [$pe data_arrival_time] 4]"
+puts "period_${c}_ns = [sta::format_time [[sta::find_clock evt] period] 4]"
+puts "setup_slack_${c}_ns = [worst max]"
+puts "hold_slack_${c}_ns = [worst min]"
+puts "core_setup_slack_${c}_ns = [worst max -to [all_registers]]"
+set pe [lindex [find_timing_paths -path_delay max -to [get_ports OUT]] 0]
+if { $pe eq "" } {
+  error "no path to OUT"
 }
+puts "clk_to_out_${c}_ns = [sta::format_time [$pe data_arrival_time] 4]"
 
 sta::redirect_string_begin
 report_check_types -min_pulse_width -verbose
@@ -47,4 +48,4 @@ set slacks [regexp -all -inline -- {(-?[0-9.]+)\s+slack \((?:MET|VIOLATED)\)} $p
 if { [llength $slacks] < 2 } {
   error "no pulse-width check in: $pw"
 }
-puts "pulse_width_slack_ns = [lindex $slacks 1]"
+puts "pulse_width_slack_${c}_ns = [lindex $slacks 1]"

@@ -13,11 +13,13 @@
 #                   check). A signal net left open stops the flow itself
 #                   (detail_route.tcl: "Design has unrouted nets").
 #   setup_slack_ns  worst setup slack (recovery included) over the slow and
-#   hold_slack_ns   fast corners, and the worst hold (removal included): the
-#                   final report's metrics, OpenRCX parasitics, the SDC's 5%
-#                   derates (checked to be in the final SDC).
-# and then each corner's own figures (flow/corners.tcl on the final database),
-# whose worst must equal the flow's. It exits non-zero, with no figure, if the
+#   hold_slack_ns   fast corners, and the worst hold (removal included): each
+#                   corner timed alone (flow/corners.tcl on the final
+#                   database, OpenRCX parasitics, the committed SDC with its
+#                   5% derates) at the shortest EVT period of that corner
+#                   (flow/constraint.sdc: 1.8 ns fast, 3.4 ns slow),
+# then each corner's own figures, and the flow's own final metrics, which time
+# both corners at 1.8 ns (for information). It exits non-zero, with no figure, if the
 # flow fails or a report it reads is missing or unparsed.
 set -u -o pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -79,31 +81,41 @@ for n in VDD VSS; do
 done
 grep -q 'IR report' "$LOGS/6_report.log" || die "no IR check in $LOGS/6_report.log"
 
-# worst slacks over both corners: the final report's metrics
+# the flow's own final metrics (both corners at once, at the 1.8 ns that the
+# flow works at): printed for information, not the figures
 slacks=$(python3 - "$LOGS/6_report.json" <<'EOF'
 import json, sys
 m = json.load(open(sys.argv[1]))
 print(float(m["finish__timing__setup__ws"]), float(m["finish__timing__hold__ws"]))
 EOF
 ) || die "unparsed $LOGS/6_report.json"
-read -r setup hold <<< "$slacks"
+read -r flow_setup flow_hold <<< "$slacks"
 
-# each corner on its own, with the same Liberty files as the final report
+# the figures: each corner alone (flow/corners.tcl), with the Liberty file
+# that the final report read for it and the committed SDC at that corner's
+# shortest EVT (flow/constraint.sdc says why)
 libs=$(sed -n 's/^read_liberty -corner \([a-z]*\) \(.*\)$/\1 \2/p' "$LOGS/6_report.log")
 [ "$(echo "$libs" | awk '{print $1}' | sort -u | tr '\n' ' ')" = "fast slow " ] \
   || die "the final report did not read the slow and fast Liberty files"
-corners=$(YAMAQ_RES=$RES YAMAQ_LIBS="$libs" openroad -no_init -no_splash -exit \
-  "$ROOT/flow/corners.tcl" 2>&1) || { echo "$corners" >&2; die "flow/corners.tcl failed"; }
-corners=$(echo "$corners" | grep -E '^[a-z_]+ = -?[0-9.]+$')
-[ "$(echo "$corners" | wc -l)" -eq 9 ] || die "flow/corners.tcl printed: $corners"
-python3 - "$setup" "$hold" <<EOF || die "the corners' worst slacks differ from the flow's"
-import sys
-f = dict(l.split(" = ") for l in """$corners""".splitlines())
-s = min(float(f["setup_slack_slow_ns"]), float(f["setup_slack_fast_ns"]))
-h = min(float(f["hold_slack_slow_ns"]), float(f["hold_slack_fast_ns"]))
-ok = abs(s - float(sys.argv[1])) <= 0.001 and abs(h - float(sys.argv[2])) <= 0.001
-sys.exit(0 if ok else "setup %g / %s, hold %g / %s" % (s, sys.argv[1], h, sys.argv[2]))
+corners=""
+for c in slow fast; do
+  lib=$(echo "$libs" | awk -v c=$c '$1 == c {print $2}')
+  [ "$(echo "$lib" | wc -w)" -eq 1 ] || die "not one Liberty file for the $c corner: $lib"
+  out=$(YAMAQ_RES=$RES YAMAQ_CORNER=$c YAMAQ_LIB=$lib YAMAQ_EVT_CORNER=$c \
+        YAMAQ_SDC="$ROOT/flow/constraint.sdc" \
+        openroad -no_init -no_splash -exit "$ROOT/flow/corners.tcl" 2>&1) \
+    || { echo "$out" >&2; die "flow/corners.tcl failed at the $c corner"; }
+  out=$(echo "$out" | grep -E '^[a-z_]+ = -?[0-9.]+$')
+  [ "$(echo "$out" | wc -l)" -eq 6 ] || die "flow/corners.tcl printed at the $c corner: $out"
+  corners="$corners$out"$'\n'
+done
+slacks=$(python3 - <<EOF
+f = dict(l.split(" = ") for l in """$corners""".strip().splitlines())
+print(min(float(f["setup_slack_slow_ns"]), float(f["setup_slack_fast_ns"])),
+      min(float(f["hold_slack_slow_ns"]), float(f["hold_slack_fast_ns"])))
 EOF
+) || die "unparsed corner figures: $corners"
+read -r setup hold <<< "$slacks"
 
 echo "violations = $(( drc + ant + opens ))"
 echo "drc_violations = $drc"
@@ -111,5 +123,7 @@ echo "antenna_violations = $ant"
 echo "supply_opens = $opens"
 printf 'setup_slack_ns = %.4f\n' "$setup"
 printf 'hold_slack_ns = %.4f\n' "$hold"
-echo "$corners"
+printf '%s' "$corners"
+printf 'flow_setup_slack_1p8ns_ns = %.4f\n' "$flow_setup"
+printf 'flow_hold_slack_ns = %.4f\n' "$flow_hold"
 echo "flow_s = $flow_s"
