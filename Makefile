@@ -5,6 +5,8 @@
 # make flow   the divider through the kit's stock OpenROAD flow (flow/run.sh),
 #             then its routed netlist as SPICE, build/flow/yamaq_div3.spice
 # make layout-png  docs/yamaq_fe_layout.png from that GDS (layout/png.py, KLayout)
+# make datasheet RUN="..."  docs/datasheet.md's tables and plots from the
+#             sign-off run in build/ (docs/datasheet.py), after make test
 # make test   builds what is built, runs pytest and signoff on every
 #             configuration in signoff/, then prints signoff/pending
 # make crossings  once, outside CI: function, deadtime and avalanche at the five
@@ -38,7 +40,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 
-.PHONY: all venv build sim blocks layout layout-png flow test pytest signoff pending crossings mismatch tables-test clean
+.PHONY: all venv build sim blocks layout layout-png flow datasheet test pytest signoff pending crossings mismatch tables-test clean
 
 all: test
 
@@ -77,6 +79,12 @@ flow:
 	@cat $(FLOW_OUT)/figures.txt
 	python3 flow/v2spice.py $(DIV_ROUTED)/6_final.v $(DIV_ROUTED)/6_final.def $(DIV_ROUTED)/6_final.spef \
 	  $(KIT_HD_SPICE) $(DIV_SPICE)
+
+# the datasheet's generated tables and plots from the sign-off run in build/
+# (after make test); RUN names that run in the text
+datasheet: $(VENV_STAMP)
+	@test -n "$(RUN)" || { echo 'make datasheet RUN="the run that made build/"'; exit 1; }
+	$(PYTHON) docs/datasheet.py build "$(RUN)"
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py $(FE_GDS) docs/yamaq_fe_layout.png 900

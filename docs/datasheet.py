@@ -213,7 +213,7 @@ def model_points(spec):
     out = {}
     pat = re.compile(r"^\s*(\w+) = (\S+)\s*$")
     for c in CORNERS:
-        path = os.path.join(spec, "model", c, "run.log")
+        path = os.path.join(spec, "model", c, "command.log")
         if not os.path.isfile(path):
             raise DatasheetError(f"{path}: no such file")
         vals = {}
@@ -225,7 +225,7 @@ def model_points(spec):
                         vals[m.group(1)] = float(m.group(2))
                     except ValueError:
                         pass
-        for k in ("tau_ns", "count_error_pct"):
+        for k in ("tau_ns", "count_error_pct", "n_channel", "n_photons"):
             if k not in vals:
                 raise DatasheetError(f"{path}: no {k}")
         out[c] = vals
@@ -315,13 +315,18 @@ def main(argv):
 
 
 def channel_rate(p):
-    """(photon rate, detected rate) of the transistor channel in cps, from the
-    model bench's printed list length, duration and channel count."""
-    for k in ("photons", "duration_ns", "channel_count"):
+    """(photon rate, detected rate) of the transistor channel in cps on the
+    committed Poisson list: the model bench's n_photons and n_channel over the
+    list's span (first to last arrival, as the bench takes it)."""
+    import yamaq_model as ym
+    for k in ("n_photons", "n_channel"):
         if k not in p:
             raise DatasheetError(f"the model bench printed no {k}")
-    d = p["duration_ns"] * 1e-9
-    return p["photons"] / d, p["channel_count"] / d
+    times = ym.read_arrivals(os.path.join(ROOT, "tests", "cases", "poisson_100mcps.txt"))
+    if len(times) != int(p["n_photons"]):
+        raise DatasheetError(f"the list has {len(times)} photons, the bench read {p['n_photons']:g}")
+    span = (float(times[-1]) - float(times[0])) * 1e-9
+    return p["n_photons"] / span, p["n_channel"] / span
 
 
 if __name__ == "__main__":

@@ -20,10 +20,13 @@ twisted-ring divide-by-three in kit standard cells drives the pad. PD = 1
 holds the anode at VDDH (the diode below breakdown) through a level-shifted
 5 V clamp P5, pins the sense node and opens the bias.
 
-**What.** Six leaf blocks in hand-written SPICE on SKY130 kit devices
+**What.** Five leaf blocks in hand-written SPICE on SKY130 kit devices
 (`cells/`), the levels `yamaq_fe` (the front end, drawn by `layout/fe.tcl`) and `yamaq`
-(the macro), plain ngspice benches (`benches/`), and the sign-off
-configuration (`signoff/`).
+(the macro); the divider in SystemVerilog (`rtl/`) with its Icarus bench
+(`tb/`), taken through the kit's stock OpenROAD flow (`flow/`), whose routed
+netlist is the divider that the channel benches simulate; the Python model
+of the channel (`model/`); plain ngspice benches (`benches/`), the sign-off
+configuration (`signoff/`) and the datasheet ([docs/datasheet.md](docs/datasheet.md)).
 
 ## Block diagram
 
@@ -142,7 +145,7 @@ and guard rings, one placement line per device, straight wires (m1 stubs, m2
 trunks, m3 columns), one line per net. The GDS goes to
 `build/layout/yamaq_fe.gds` and is never committed. `signoff run
 signoff/yamaq_fe.toml` judges it (SIGNOFF PASS): DRC clean in the kit's
-KLayout deck and in Magic, LVS match (67 devices, 11 ports), C-only
+KLayout deck and in Magic, LVS match (67 devices, 12 ports), C-only
 extraction (141 fF of wiring), and one row on the block alone, the anode
 capacitance that the front end adds (bench `benches/fe.sp`, limit 60 fF).
 Drawn area 808 um2 (35.2 x 22.9 um). The schematic's ad, as, pd and ps of
@@ -216,6 +219,8 @@ table scripts' own tests (`benches/test_once_tables.py`), first of both.
     make blocks   # the block bench of yamaq_sense (Schmitt DC thresholds) at typical (outside CI)
     make layout   # the front end's GDS, build/layout/yamaq_fe.gds (Magic, layout/fe.tcl)
     make layout-png  # docs/yamaq_fe_layout.png from that GDS (KLayout, layout/png.py)
+    make flow     # the divider through the stock OpenROAD flow, its routed netlist as SPICE (build/flow/)
+    make datasheet RUN="..."  # docs/datasheet.md's tables and plots from the sign-off run in build/
     make test     # photon lists checked, pytest, signoff run on every configuration, signoff/pending
     make crossings  # once, outside CI: function, deadtime, avalanche at the five crossings, docs/crossings.md
     make mismatch   # once, outside CI: 30 mismatch samples (breakdown at ss_cold, Schmitt thresholds), docs/mismatch.md
@@ -232,7 +237,8 @@ one bench by hand once the venv is made:
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/yamaq.toml burst --corner tt
 
 The project needs the tool `signoff` (the sign-off; `signoff help`), ngspice,
-Magic, python3 with its venv module and access to the Python package index,
+Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) and
+Yosys, python3 with its venv module and access to the Python package index,
 the SKY130 kit under `$PDK_ROOT`, and for the picture a Python with the
 klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means every failure stands in
@@ -242,15 +248,17 @@ klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
 
 | path | what |
 |---|---|
-| cells/ | the leaves yamaq_quench, yamaq_sense, yamaq_holdoff, yamaq_reset, yamaq_bias, yamaq_div3; the levels yamaq_fe, yamaq |
+| cells/ | the leaves yamaq_quench, yamaq_sense, yamaq_holdoff, yamaq_reset, yamaq_bias; the levels yamaq_fe, yamaq |
+| rtl/, tb/ | the divider yamaq_div3 in SystemVerilog; its self-checking Icarus bench and runner (tb/run.sh, bench divider_rtl) |
+| flow/ | the divider through the kit's stock OpenROAD flow (config.mk, constraint.sdc, run.sh; bench divider_flow) and the routed netlist to SPICE (v2spice.py) |
+| model/ | the channel's model (yamaq_model.py) and its agreement bench against the transistors (agreement.py, bench model) |
 | benches/ | the channel benches (plain ngspice decks), their measurement scripts, the once-run configuration crossings.toml and its table scripts |
 | benches/blocks/ | the block bench of yamaq_sense and its runner run.sh |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| docs/ | failures, review record, crossings and mismatch tables, plots |
+| docs/ | datasheet (its tables and plots written by datasheet.py), failures, review record, crossings and mismatch tables, plots |
 | layout/ | the front end's Magic script and its picture script |
-| tests/ | pytest of the measurement, photon and overstress scripts, and the photon lists |
+| tests/ | pytest of the measurement, photon, overstress and model scripts and of the divider bench's runner; the photon lists (cases/); the planted faults (faults/) |
 
 Not simulated and not claimed: afterpulsing, timing jitter, device noise
-(ngspice's devices are silent in transient). Not built yet: the drawn front
-end in the channel's configuration, the Python model, the divider's
-SystemVerilog and flow, the datasheet (see `signoff/pending`).
+(ngspice's devices are silent in transient). Later work: a four-by-four
+pixel cluster sharing one bias cell.
