@@ -1,9 +1,9 @@
 # Design failures
 
-Each failure met on the way to the first cut: what failed, its cause, its fix.
-Figures are from block benches (`benches/blocks/`; those of yamaq_reset and
-yamaq_holdoff were removed after the first cut) or channel decks run with
-ngspice at the corner named, schematic netlists.
+Each failure met on the way: what failed, its cause, its fix. Figures are
+from the bench or run that each row names; rows 1-33 from block benches
+(`benches/blocks/`; those of yamaq_reset and yamaq_holdoff were removed after
+the first cut) or channel decks with schematic netlists.
 
 | # | block | what failed | cause | fix |
 |---|---|---|---|---|
@@ -66,3 +66,11 @@ ngspice at the corner named, schematic netlists.
 | 57 | tests/faults/anode_route_wide.patch | with MS and the MIMs left of MC the planted fault (anode route ten times wide) shorts ANODE to VSS and stops the layout script | the anode column grows left from MC's inner contact into NL's column and CP5ENB's bottom plate | open: the planted case stays ten times wide as specified and is listed as a miss in signoff/pending (the fault run builds no layout); twice the width fits but adds only 0.7 fF, which no row can see; a wide planted route needs NL's column and the MIMs moved away from MC's left side |
 | 58 | channel | function errors 6 at ff, 105 C, VDD 1.62 V with VDDH raised to 5.5 V (the crossing x_ff_hot_lowv run with the project row function_cross_ls's VDDH, `make crossings`, front end extracted): after the 1 us power-down the arming reset was followed by an EVT rise with no avalanche, 0.6 ns later, which the divider counted; the crossing at VDDH 4.5 V, the five corners and ss_cold with VDDH 5.5 V give 0 | the run rerun with the hold-off's and the reset's nodes saved: the arming reset discharges the anode from VDDH, and its RST was ended by the reset latch's timer (0.6 ns from RST's rise) 0.8 ns after RST rose, with the anode still at 2.1 V; the SENSE pin (on while SCH is high and RST low) then fought MC, so SENSE hung near 0.26 V; MR let go at SENSE's 1 V trip, MRG_LOW rose, and SCH fell 0.5 ns after MR let go, too late: EVT = SCH and ARMED rose. A scratch deck of the arming reset alone showed the timer ending it at every corner and crossing, with SCH falling 0.55 ns after MR let go at ss_hot too | attempt 1: the timer charges only while RST is high and MR's gate is low (a PMOS on MRG in series with its charge switch, an NMOS on MRG clearing it); MRG, MR's gate, is a new port of yamaq_fe (labelled on the drawn core) and of yamaq_holdoff; RT 40 -> 70 kOhm. The timer now ends a reset only when SCH stays high after MR has let go (a photon at re-arm); the arming reset ends on SCH's fall at every corner and crossing (timer 0.30 ns or more behind it), the crossing's function run gives errors 0, and dead time, charge and burst are unchanged (breakdown at tt, ss_cold, ff_hot; avalanche at ss_hot; burst at ss_cold). Kept as the project row function_arm_cross |
 | 59 | benches/avalanche.sp | after row 58's fix the crossing x_ss_cold_rlow (`make crossings`) gave charge 1.175 pC against 1.125, all of it at d = 0 (a second photon right at re-arm); before the fix 1.074 pC there | rerun alone with other largest steps, the same d = 0 case gave 1.175 (1 ns), 0.958 (0.1 ns), 1.048 (0.05 ns), 1.003 (0.02 ns), 0.967 (0.01 ns) and 0.965 pC (5 ps): the figure depended on where the time points fell while MR lets go, not on the design | runs 2 to 12 of the bench put a breakpoint every 5 ps over 2 ns from 0.1 ns before the re-arm that run 1 measures (a pulse source that drives only a resistor): 0.968 pC at that crossing, 0.906-0.910 pC for d = 0.05 to 0.5 ns; the bench takes 4 minutes there instead of about 3 |
+| 60 | tb/tb_yamaq_div3.sv | the divider bench reported 21926 failures on a correct divider | Icarus 13's `$isunknown` on a concatenation that holds a net returned 1 with every bit 0 or 1 | each output bit is checked for 0 or 1 on its own |
+| 61 | tb/tb_yamaq_div3.sv | the illegal-state test did not compile (force from an automatic variable refused; from a module variable evaluated once) | Icarus's limits on force | each illegal state forced as constants, one case each |
+| 62 | model/agreement.py | the command bench's deck had no PD buffer (sky130_fd_sc_hd__buf_2) | signoff adds the kit cells that deck benches name to their netlists, not to a command bench's | the buffer listed in the bench's cell list |
+| 63 | tests/faults/armed_from_ramp.patch | the planted fault (ARMED's second term from the ramp end, DLYB = not DLY, in place of MRG_LOW) is not caught: model_agreement gives 0 % at tt, and the function bench errors 0 | ARMED's other term, not RST, holds EVT off until RST clears after SCH's fall, and DLYB is back high before MR turns on, so ARMED returns about 0.4 ns earlier, never later | none: the design and the row stay as they are; the fault stays as specified and is a listed miss (signoff/pending); on scratch copies only a late arming of about 3 ns or more moves the count past 3 % |
+| 64 | flow/config.mk | the stock power grid failed (PDN-0185) with a 24 um core | its first met4 and met5 straps need 28.8 um of core each way | core 30.4 x 29.9 um |
+| 65 | flow/grt_clock.tcl | after global routing the half-cycle paths were timed at 0.9 ns, not 0.6 | the stock global-route step re-creates the clock with its period alone and drops the waveform | the step's post hook reads the SDC again; flow/run.sh checks the waveform in the final SDC |
+| 66 | flow/run.sh | an antenna report that is empty when clean cannot count as a parsed zero, and the final report's worst-slack section has no hold line | the flow's report formats | the antenna count from the routing log's check line; the slacks from per-corner timing runs (flow/corners.tcl) |
+| 67 | flow/constraint.sdc | divider_setup -1.50 ns (first flow run): EVT to OUT held to the architecture's 0.6 ns at ss, and the slow Liberty corner timed at the fast corner's 1.8 ns EVT with a 0.6 ns low phase | no kit flop and buffer reach 0.6 ns into 200 fF at ss (2.10 ns routed, 1.23 ns the best pair in Liberty, 1.12 ns the hand-made divider in SPICE); and the channel cannot make a 1.8 ns EVT at ss, where its shortest dead time is 3.55 ns and EVT's low time at least 2.0 ns (function runs) | each Liberty corner timed alone at the shortest EVT the channel makes there (1.8 ns with 0.6 ns low at the fast corner, 3.4 ns with 1.2 ns low at the slow one); OUT held to one EVT period, as the host counts its transitions with no clock; the 0.6 ns budget listed as unmet in signoff/pending. Setup slack 0.41 ns, hold 0.23 ns (make flow) |
