@@ -10,7 +10,7 @@ YAMAQ avalanche bench: charge per avalanche at VREF_MAX
 * at d = 0 came out anywhere from 0.96 to 1.18 pC at one crossing as the step
 * was changed (docs/failures.md 59); it settles (0.965-0.967 pC) only with
 * steps of 10 ps or less while MR lets go. So runs 2 to 12 place a breakpoint
-* every 5 ps (VBRK's edges) over 2 ns from 0.1 ns before the re-arm that run 1
+* every 5 ps (VBRK's edges) over 1 ns from 0.1 ns before the re-arm that run 1
 * measured; outside that window the 1 ns largest step stands.
 .include cells/yamaq.spice
 .include benches/spad.inc
@@ -51,7 +51,7 @@ if nq < 239n or nq > 241n or q1 < 0 or tre < 241n
 end
 let tb = tre - 0.1n
 alterparam tbrk = $&tb
-alterparam nbrk = 200
+alterparam nbrk = 100
 alterparam enr = 1
 foreach d 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
   alterparam dre = $d

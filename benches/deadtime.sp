@@ -1,5 +1,5 @@
 YAMAQ deadtime bench: one isolated photon at each of 8 VREF points
-* Whole channel (yamaq, first-cut transistors, divider in kit cells) with the
+* Whole channel (yamaq: front end extracted, the routed divider) with the
 * bench SPAD. Each point is its own transient: PD = 1 until 5 ns, the arming
 * cycle runs at VREF_MAX, VREF steps to the point at 15 ns (through 10 kOhm),
 * one photon at 240 ns, after the bias has settled from the release (wake-up is
@@ -23,14 +23,21 @@ save v(anode) v(lat) v(xdut.mrg_low)
 let vrl = vector(8)
 let dts = vector(8)
 let ok = 1
+* qm is set at VREF_MAX, the first transient: made here, in the plot that
+* exists before any transient, so that it outlives the later ones
+let qm = -1
 * 8 points evenly over the declared range vref_min..vref_max (benches/vref.inc)
 let k = 0
 while k < 8
   let vrl[k] = @vrefmin[dc] + (@vrefmax[dc] - @vrefmin[dc])*k/7
   let k = k + 1
 end
-let k = 0
-while k < 8
+* run from VREF_MAX (k = 7, the shortest transient) down to VREF_MIN (k = 0,
+* 4.24 us); the first point that fails voids the run, so the loop stops there
+* instead of simulating the rest (a channel that never re-arms took up to
+* 15 minutes a corner over all eight)
+let k = 7
+while k >= 0
   let vr = vrl[k]
   alterparam vref = $&vr
   reset
@@ -66,7 +73,10 @@ while k < 8
   end
   let dtk = dts[k]
   echo "point $&k vref $&vr dt_ns $&dtk"
-  let k = k + 1
+  let k = k - 1
+  if ok = 0
+    let k = -1
+  end
 end
 let nonmono = 0
 let k = 1

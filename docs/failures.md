@@ -74,3 +74,4 @@ the first cut) or channel decks with schematic netlists.
 | 65 | flow/grt_clock.tcl | after global routing the half-cycle paths were timed at 0.9 ns, not 0.6 | the stock global-route step re-creates the clock with its period alone and drops the waveform | the step's post hook reads the SDC again; flow/run.sh checks the waveform in the final SDC |
 | 66 | flow/run.sh | an antenna report that is empty when clean cannot count as a parsed zero, and the final report's worst-slack section has no hold line | the flow's report formats | the antenna count from the routing log's check line; the slacks from per-corner timing runs (flow/corners.tcl) |
 | 67 | flow/constraint.sdc | divider_setup -1.50 ns (first flow run): EVT to OUT held to the architecture's 0.6 ns at ss, and the slow Liberty corner timed at the fast corner's 1.8 ns EVT with a 0.6 ns low phase | no kit flop and buffer reach 0.6 ns into 200 fF at ss (2.10 ns routed, 1.23 ns the best pair in Liberty, 1.12 ns the hand-made divider in SPICE); and the channel cannot make a 1.8 ns EVT at ss, where its shortest dead time is 3.55 ns and EVT's low time at least 2.0 ns (function runs) | each Liberty corner timed alone at the shortest EVT the channel makes there (1.8 ns with 0.6 ns low at the fast corner, 3.4 ns with 1.2 ns low at the slow one); OUT held to one EVT period, as the host counts its transitions with no clock; the 0.6 ns budget listed as unmet in signoff/pending. Setup slack 0.41 ns, hold 0.23 ns (make flow) |
+| 68 | CI | `.ci/run` took 53 minutes on 8 cores (226 CPU-minutes), of which the planted fault reset_switch_tenth's deadtime runs took 55 CPU-minutes | with MR at a tenth of its width the channel never re-arms (MR lets go at SENSE's 1 V trip with the anode still near 1 V), and the deadtime bench simulated all eight points, the first 4.24 us long, each with the channel firing again and again | the deadtime bench runs from VREF_MAX (the shortest transient) down and stops at the first point that fails (its run is void in any case): about 2 minutes a corner under that fault; the avalanche bench's breakpoints cover 1 ns instead of 2 (the same charges to 1 fC at tt) |
