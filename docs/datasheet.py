@@ -45,7 +45,7 @@ SOURCE = {
     "divider_rtl": "RTL (Icarus)",
     "divider_flow": "routed (OpenROAD, slow and fast Liberty)",
 }
-CHANNEL = "channel: front end extracted, other blocks schematic"
+CHANNEL = "channel: front end extracted, divider routed, hold-off and bias schematic"
 
 
 class DatasheetError(Exception):
@@ -170,8 +170,8 @@ def plot_deadtime(spec, out, run):
     ax.set_title("dead time against VREF, five corners", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"{run}; front end extracted, other blocks schematic", fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.01, f"{run}\nfront end extracted, divider routed, hold-off and bias schematic", fontsize=6)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)
 
@@ -202,8 +202,8 @@ def plot_wakeup(spec, out, run):
     ax.set_title("wake-up at each corner's 20 ns setting, photons every 5 ns", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"{run}; front end extracted, other blocks schematic", fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.01, f"{run}\nfront end extracted, divider routed, hold-off and bias schematic", fontsize=6)
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)
 
@@ -254,9 +254,9 @@ def plot_rate(spec, out, run, channel_rate):
     ax.set_title("detected against photon rate, at the 10 ns setting (VREF10)", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=6)
-    fig.text(0.01, 0.01, f"{run}; lines: model; dots: transistor channel on the 100 Mcps Poisson list",
+    fig.text(0.01, 0.01, f"{run}\nlines: model; dots: transistor channel on the 100 Mcps Poisson list",
              fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)
 

@@ -74,64 +74,74 @@ PD (raising PD resets the divider).
 
 The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml` and of
 `signoff/yamaq_fe.toml`, copied unchanged from the CI run `bash .ci/run` on a
-clean clone of commit 61066d4 with an empty HOME (2026-12-24, 27 minutes on
-8 cores; verdicts SIGNOFF OPEN and SIGNOFF PASS; an earlier run on 79cc77c
-printed the same tables). In that run every channel
+clean clone of commit 93236d9 with an empty HOME (2026-12-24, 33 minutes on
+8 cores; verdicts SIGNOFF OPEN and SIGNOFF PASS). In that run every channel
 bench simulates the front end `yamaq_fe` **extracted** from its layout (C
-only) and the hold-off, bias and divider blocks as **schematic** (estimated
-wire loads, the divider's kit cells as transistors); signoff marks a row
+only), the hold-off and bias blocks as **schematic** (estimated wire loads)
+and the divider as the **routed** netlist of the stock OpenROAD flow (kit
+cells as transistors, the flow's wire capacitance); signoff marks a row
 "on the schematic" while any block of the run is not drawn, so read every
-row below as "front end extracted, the rest schematic". Rows not met stand in
-`signoff/pending`, each with its reason; the stretch row gates nothing.
+channel row below as "front end extracted, the rest schematic". The model
+row compares the model with that channel; the divider rows are the RTL in
+Icarus and the routed divider's own timing. Rows not met stand in
+`signoff/pending`, each with its reason; the stretch row gates nothing. The
+datasheet ([docs/datasheet.md](docs/datasheet.md)) gives every row at each
+corner from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole channel with the divider: missed, extra or misplaced edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same whole-channel run at every corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 3.6972 | ns | ss_cold | 1.856 | 3.6972 | met on the schematic |
-| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.5092 | ns | tt | 2.5092 | 2.5092 | missed on the schematic (stretch) |
-| dead time at the longest VREF setting of the declared range | at least 20 | 55.115 | ns | ff_hot | 55.115 | 2138.2 | met on the schematic |
+| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 3.7001 | ns | ss_cold | 1.8627 | 3.7001 | met on the schematic |
+| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.5135 | ns | tt | 2.5135 | 2.5135 | missed on the schematic (stretch) |
+| dead time at the longest VREF setting of the declared range | at least 20 | 55.126 | ns | ff_hot | 55.126 | 2138 | met on the schematic |
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.010337 |  | tt, sigma/mean of 30 samples | 0.010337 | 0.010337 | met on the schematic |
-| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.99453 | pC | tt | 0.95032 | 0.99453 | met on the schematic |
+| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.0093727 |  | tt, sigma/mean of 30 samples | 0.0093727 | 0.0093727 | met on the schematic |
+| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.96737 | pC | ss_cold | 0.95132 | 0.96737 | met on the schematic |
 | 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 30.856 | ns | ff_cold | 25.754 | 30.856 | met on the schematic |
-| power-down current from both rails together, taken from a transient | at most 2 | 1.6441 | uA | ff_hot temp=105 | 0.043548 | 1.6441 | met on the schematic |
-| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.25804 | mW | tt | 0.25804 | 0.25804 | met on the schematic |
-| detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 |  | % |  |  |  | not measured |
-| self-checking divider bench around the model, with the reset test that fails on any unknown output | at least 0, at most 0 |  |  |  |  |  | not measured |
-| DRC, antenna and open or short violations of the routed divider | at least 0, at most 0 |  |  |  |  |  | not measured |
-| worst setup slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack over the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.4211 | ns | ff_cold | 0.4211 | 1.8864 | met on the schematic |
-| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1145 | ns | ss_hot | 0.0497 | 0.1145 | met on the schematic |
+| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 50.741 | ns | ss_cold | 30.765 | 50.741 | met on the schematic |
+| power-down current from both rails together, taken from a transient | at most 2 | 1.6196 | uA | ff_hot temp=105 | 0.043274 | 1.6196 | met on the schematic |
+| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.29698 | mW | tt | 0.29698 | 0.29698 | met on the schematic |
+| detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 | 0.8621 | % | ff_hot | 0 | 0.8621 | met on the schematic |
+| self-checking divider bench around the model, with the reset test that fails on any unknown output | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
+| DRC, antenna and open or short violations of the routed divider | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack over the slow and fast corners | at least 0 | 0.4122 | ns | tt | 0.4122 | 0.4122 | met |
+| worst hold slack over the slow and fast corners | at least 0 | 0.226 | ns | tt | 0.226 | 0.226 | met |
+| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.4526 | ns | ff_cold | 0.4526 | 1.9027 | met on the schematic |
+| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1176 | ns | ss_hot | 0.0514 | 0.1176 | met on the schematic |
 | the whole-channel function run at ss_cold with VDDH raised to 5.5 V | at least 0, at most 0 | 0 |  | ss_cold vddh=5.5 | 0 | 0 | met on the schematic |
-| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 3.6959 | ns | ss_cold vddh=5.5 | 3.6959 | 3.6959 | met on the schematic |
-| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5649 | V | ff_hot | 5.5626 | 5.5649 | missed on the schematic |
-| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5626 | V | ff_hot | 5.5618 | 5.5626 | missed on the schematic |
-| highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5851 | V | ff_cold | 5.5649 | 5.5851 | missed on the schematic |
-| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2346 | V | ff_cold | 2.2182 | 2.2346 | missed on the schematic |
-| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2672 | V | ff_cold | 2.2321 | 2.2672 | missed on the schematic |
-| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2501 | V | ff_cold | 2.2017 | 2.2501 | missed on the schematic |
-| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1285 | V | ff_cold | 2.1086 | 2.1285 | missed on the schematic |
+| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 3.7187 | ns | ss_cold vddh=5.5 | 3.7187 | 3.7187 | met on the schematic |
+| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5658 | V | ff_hot | 5.5636 | 5.5658 | missed on the schematic |
+| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5639 | V | ff_hot | 5.5628 | 5.5639 | missed on the schematic |
+| highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.583 | V | ff_cold | 5.5663 | 5.583 | missed on the schematic |
+| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2477 | V | ff_cold | 2.2263 | 2.2477 | missed on the schematic |
+| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2813 | V | ff_cold | 2.2395 | 2.2813 | missed on the schematic |
+| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2581 | V | ff_cold | 2.2101 | 2.2581 | missed on the schematic |
+| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1277 | V | ff_cold | 2.1086 | 2.1277 | missed on the schematic |
 | nodes between two stacked g5v0d10v5 MOS in the netlist as simulated (their voltage row is left out while there are none) | at least 0, at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
+| the lesser of MR's Vgs and P5's Vsg at its highest over a run that enters power-down while MR is on and releases it three times | at most 0.5 | 0.0674 | V | ff_cold | 0.0499 | 0.0674 | met on the schematic |
+| the whole-channel function run at ff_hot with VDD lowered to 1.62 V (VDDH 5.5 V) | at least 0, at most 0 | 0 |  | ff_hot vdd=1.62 | 0 | 0 | met on the schematic |
 
 The drawn front end alone (`signoff/yamaq_fe.toml`, extracted; area
-808 um2, 141 fF of wiring):
+808 um2):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.272 | fF | ff_hot | 30.353 | 31.272 | met |
+| capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.272 | fF | ff_hot | 30.355 | 31.272 | met |
 
 Key figures at tt from the same run (front end extracted): dead time 2.51 ns
-at VREF_MAX (1.40 V) and 220 ns at VREF_MIN (0.50 V); spread 1.0 % sigma/mean
-at VREF10 (0.71 V, mean 10.35 ns, 30 mismatch samples); charge 0.94 pC for an isolated
-avalanche and 0.99 pC at most with a second photon 0 to 0.5 ns after re-arm;
-MR's gate below 0.5 V 0.08 ns after re-arm (0.05-0.11 ns over the corners);
-quench margin 0.91 ns (0.42 ns at ff_cold); wake-up 30.8 ns; power 0.258 mW
-at 100 Mcps; power-down current 0.24 uA at 105 C (1.64 uA at ff_hot, 105 C).
-Over the five corners the dead time at VREF_MAX is 1.86-3.70 ns and the
-longest setting 55 ns (ff_hot) to 2.1 us (ss_cold).
+at VREF_MAX (1.40 V) and 220 ns at VREF_MIN (0.50 V); spread 0.94 % sigma/mean
+at VREF10 (0.71 V, mean 10.38 ns, 30 mismatch samples); charge 0.94 pC for an
+isolated avalanche and 0.95 pC at most with a second photon 0 to 0.5 ns after
+re-arm; MR's gate below 0.5 V 0.08 ns after re-arm (0.05-0.12 ns over the
+corners); quench margin 0.94 ns (0.45 ns at ff_cold); wake-up 30.8 ns (50.7 ns
+at ss_cold); power 0.297 mW at 100 Mcps; power-down current 0.24 uA at 105 C
+(1.62 uA at ff_hot, 105 C); break-before-make of MR and P5 0.06 V (0.07 V at
+most); the model's count on the 100 Mcps Poisson list within 0.86 % of the
+channel's at every corner (tau 10.4 ns and 2.05 pJ an event at tt); the routed
+divider's setup slack 0.41 ns and hold slack 0.23 ns. Over the five corners the
+dead time at VREF_MAX is 1.86-3.70 ns and the longest setting 55 ns (ff_hot)
+to 2.1 us (ss_cold).
 
 Dead time against VREF at tt, front end extracted, from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`):
 

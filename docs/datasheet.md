@@ -110,6 +110,56 @@ kit cells. The tables below are written by `docs/datasheet.py` from one
 sign-off run, named in their first line.
 
 <!-- generated: docs/datasheet.py -->
+
+Figures from the CI run of 2026-12-24 on commit 93236d9 (bash .ci/run, clean clone). Each cell is the worst figure that signoff printed for the row at that corner (a second figure in brackets where the row also runs a variant of the corner); "(missed)" marks a figure outside its limit. The column "from" says what was simulated.
+
+### The specification's rows (locked)
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | 0 | 0 |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| function | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| dead_time_min | <= 4 ns | 2.51 | 3.59 | 3.70 | 2.06 | 1.86 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| dead_time_min_stretch | <= 2.5 ns | 2.51 (missed) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | stretch, missed |
+| longest_setting | >= 20 ns | 220 | 88.6 | 2138 | 55.1 | 756 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| monotonic | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| spread | <= 0.06 | 0.00937 (sigma/mean of 30 samples) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| charge | <= 1.125 pC | 0.951 | 0.959 | 0.967 | 0.953 | 0.953 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| burst | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| wakeup | <= 200 ns | 30.8 | 30.8 | 50.7 | 30.9 | 30.9 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| pd_current | <= 2 uA | 0.238 (temp=105) | 0.0433 (temp=105) | 0.0433 (temp=105) | 1.62 (temp=105) | 1.62 (temp=105) | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| power | <= 0.6 mW | 0.297 |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| model_agreement | <= 3 % | 0 | 0 | 0 | 0.862 | 0 | model against the channel (front end extracted) | met |
+| divider_bench | 0 | 0 |  |  |  |  | RTL (Icarus) | met |
+| divider_routed | 0 | 0 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
+| divider_setup | >= 0 ns | 0.412 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
+| divider_hold | >= 0 ns | 0.226 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
+
+### The project's own rows
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|---|
+| quench_margin | >= 0.2 ns | 0.94 | 1.69 | 1.90 | 0.609 | 0.453 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| reset_off | <= 0.15 ns | 0.077 | 0.118 | 0.101 | 0.0646 | 0.0514 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| function_cross_ls | 0 |  |  | 0 (vddh=5.5) |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| dead_time_cross_ls | <= 4 ns |  |  | 3.72 (vddh=5.5) |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| overstress_hv_vgs | <= 5.5 V |  |  |  | 5.57 (missed) | 5.56 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_hv_vgd | <= 5.5 V |  |  |  | 5.56 (missed) | 5.56 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_hv_vds | <= 5.5 V |  |  |  | 5.57 (missed) | 5.58 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_lv_vgs | <= 1.98 V |  |  |  | 2.23 (missed) | 2.25 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_lv_vgd | <= 1.98 V |  |  |  | 2.24 (missed) | 2.28 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_lv_vds | <= 1.98 V |  |  |  | 2.21 (missed) | 2.26 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_stack_node | <= 1.98 V |  |  |  | 2.11 (missed) | 2.13 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_stack_nodes_hv | 0 |  |  |  | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| break_before_make | <= 0.5 V | 0.0593 | 0.0503 | 0.0499 | 0.0665 | 0.0674 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| function_arm_cross | 0 |  |  |  | 0 (vdd=1.62) |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+
+### The drawn front end alone
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|---|
+| anode_cap | <= 60 fF | 30.8 |  | 30.4 | 31.3 |  | extracted (yamaq_fe alone) | met |
+
 <!-- end generated -->
 
 ## Not simulated, and later work

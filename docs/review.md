@@ -11,10 +11,10 @@ where a row holds only at some corners, the others stand in `signoff/pending`.
 
 | id | fault | fixed by | shown by |
 |---|---|---|---|
-| R1 | MR on before the avalanche latch clears: anode pinned, lock-up | fixed unstarved floor ahead of the starved ramp (yamaq_holdoff) | deadtime prints quench_margin_ns; project row quench_margin (>= 0.2 ns, every corner), met: least 0.42 ns at ff_cold (CI run on 61066d4, front end extracted); the function bench counts a latch held over 5 ns as a lock-up |
+| R1 | MR on before the avalanche latch clears: anode pinned, lock-up | fixed unstarved floor ahead of the starved ramp (yamaq_holdoff) | deadtime prints quench_margin_ns; project row quench_margin (>= 0.2 ns, every corner), met: least 0.45 ns at ff_cold (CI run on 93236d9, front end extracted); the function bench counts a latch held over 5 ns as a lock-up |
 | R2 | re-arm race: photon while MR is still on | RST is a latch with a width independent of SENSE; ARMED = not RST and MRG_LOW; delay cleared during RST | function bench: photons 0 to 1.5 ns after re-arm in 0.1 ns steps (re-arm-relative source, benches/rearm.inc) and 100 Mcps at VREF10, with EVT low under 0.6 ns counted as an error; the model bench (model/agreement.py, row model_agreement at every corner) runs the channel on the 100 Mcps Poisson list at VREF10 and compares its count with the model's on the same list |
 | R3 | longest setting too short at ff_hot and the ff 105 C 1.62 V crossing | VREF_MIN chosen low; ramp cap sized for 24 ns at 0.5 uA | longest_setting at every corner, met: least 55 ns at ff_hot (after the steering fix, docs/failures.md 20); the ff 105 C 1.62 V / 4.5 V crossing, run once outside CI (docs/crossings.md, x_ff_hot_lowv, front end extracted): longest setting 45.2 ns, met |
-| R4 | bias mirrors: headroom, spread, wake-up slew | VREF drives the degenerated starving NMOS (W*L = 30 um^2) directly | spread (30 samples, met: 1.03 % at VREF10 = 0.71 V, mean 10.35 ns; CI run on 61066d4, front end extracted), monotonic (met at every corner) and wakeup rows; the wakeup run also showed the VREF pin kicked by the starving device's gate charge through its 10 kOhm source, fixed by steering its current (docs/failures.md 19, 20) |
+| R4 | bias mirrors: headroom, spread, wake-up slew | VREF drives the degenerated starving NMOS (W*L = 30 um^2) directly | spread (30 samples, met: 0.94 % at VREF10 = 0.71 V, mean 10.38 ns; CI run on 93236d9, front end extracted), monotonic (met at every corner) and wakeup rows; the wakeup run also showed the VREF pin kicked by the starving device's gate charge through its 10 kOhm source, fixed by steering its current (docs/failures.md 19, 20) |
 | R5 | SENSE overstress during long hold-offs | VCAS replica at low density with its reference below VDD and a VCAS MIM; since the first cut's review, SENSE is pinned to VDD by a PMOS while the anode is up and not being reset, which replaced the first cut's ~0.25 uA trickle sink MT (docs/failures.md 3-6, 48-49) | the function bench counts SENSE above VDD + 0.1 V as an error, at VREF_MIN and every corner |
 | R6 | PD release adds a count; floating SENSE in PD | SENSE pinned to VDD in PD, HOLD = 1, divider enabled at the first EVT fall after release, P5/MR break-before-make | function bench enters PD from activity, holds 1 us, releases and counts; powerdown row pd_current at 105 C; break-before-make: project row break_before_make, the overstress bench (every corner) enters power-down the moment MR's gate rises for a reset and releases it three times, and prints the highest level of the lesser of MR's Vgs and P5's Vsg (bbm_v): 0.050-0.067 V over the five corners (`signoff sim signoff/yamaq.toml overstress`, 2026-12-24, front end extracted) against 0.5 V |
 | R7 | count rebuilt two ways | one definition (every OUT transition), self-correcting ring | tests/test_measure.py (200 events give 66 + 2, 7 give 2 + 1); burst rebuilds the count; tests/test_model.py checks N = 3 E + r on every ring state; the divider's Icarus bench (tb/, row divider_bench) checks it after every event of 100 windows |
