@@ -207,19 +207,19 @@ wiring. Picture from `make layout-png`:
 a time, at the five crossings that the specification's ranges allow and the
 locked corners do not reach (`benches/crossings.toml`, which includes
 `signoff/yamaq.toml` and adds the corners), and `benches/crossings_table.py`
-writes [docs/crossings.md](docs/crossings.md). The run of 2026-12-24 03:01
-UTC (front end extracted, other blocks schematic): every figure meets its row
-at the five crossings (dead time at VREF_MAX 2.37-3.27 ns, charge
-0.95-1.07 pC); with VDDH raised to 5.5 V, as the project's row
-function_cross_ls also runs them, the function run at ff, 105 C, VDD 1.62 V
-has 6 errors, a phantom event after the arming reset that follows a PD
-release (docs/failures.md 58, open in `signoff/pending`). `make mismatch`
+writes [docs/crossings.md](docs/crossings.md). The run of 2026-12-24 07:12
+UTC on commit 93236d9 (front end extracted, divider routed, other blocks
+schematic): every figure meets its row at the five crossings (dead time at
+VREF_MAX 2.37-3.29 ns, charge 0.94-0.97 pC), and with VDDH raised to 5.5 V too;
+the phantom event that an earlier run found at ff, 105 C, VDD 1.62 V, VDDH
+5.5 V (docs/failures.md 58) is fixed and kept as the project row
+function_arm_cross. `make mismatch`
 takes 30 fixed-seed mismatch samples of the breakdown bench at ss_cold and of
 the Schmitt's DC thresholds at the five corners, and
 `benches/mismatch_table.py` writes [docs/mismatch.md](docs/mismatch.md):
-at ss_cold the dead time at VREF_MAX is at most 3.79 ns, the quench margin at
-least 1.86 ns and the reset path opens at most 0.10 ns after re-arm in all 30
-samples; VT+ passes its 0.9 V budget in 2 of 30 samples at ss_cold (0.911 V,
+at ss_cold the dead time at VREF_MAX is at most 3.80 ns, the quench margin at
+least 1.85 ns and the reset path opens at most 0.10 ns after re-arm in all 30
+samples; VT+ goes past its 0.9 V budget in 2 of 30 samples at ss_cold (0.911 V,
 docs/failures.md 46). Neither target is part of `make test` or CI; `make tables-test` runs the
 table scripts' own tests (`benches/test_once_tables.py`), first of both.
 

@@ -1,6 +1,6 @@
 # Crossings, run once (front end extracted, other blocks schematic)
 
-Run `make crossings` of 2026-12-24 05:16 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
+Run `make crossings` of 2026-12-24 07:12 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
 for the benches function, deadtime and avalanche at each crossing corner, one sim
 at a time, outside CI; this page was written by `benches/crossings_table.py` from
 the benches' own logs. The front end yamaq_fe is simulated **extracted** from its
@@ -12,11 +12,11 @@ and a missing figure is a run that failed.
 | corner | function errors | dead time min_ns | longest max_ns | nonmonotonic | quench_margin_ns | charge_pc | charge_isolated_pc |
 |---|---|---|---|---|---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns | longest_setting: >= 20 ns | monotonic: 0 | quench_margin: >= 0.2 ns | charge: <= 1.125 pC | charge: <= 1.125 pC (the isolated avalanche alone) |
-| x_ss_cold_rlow | 0 met | 3.28 met | 1861 met | 0 met | 1.494 met | 0.968 met | 0.9203 met |
-| x_ff_hot_lowv | 0 met | 2.459 met | 45.2 met | 0 met | 0.8635 met | 0.9418 met | 0.9297 met |
-| x_tt_rhigh | 0 met | 2.684 met | 236.8 met | 0 met | 1.18 met | 0.9517 met | 0.9359 met |
-| x_tt_rlow | 0 met | 2.375 met | 205 met | 0 met | 0.8211 met | **missing** | **missing** |
-| x_ss_cold_hivdd | **missing** | **missing** | **missing** | **missing** | **missing** | **missing** | **missing** |
+| x_ss_cold_rlow | 0 met | 3.291 met | 1858 met | 0 met | 1.481 met | 0.9695 met | 0.9216 met |
+| x_ff_hot_lowv | 0 met | 2.459 met | 45.23 met | 0 met | 0.7875 met | 0.9377 met | 0.9292 met |
+| x_tt_rhigh | 0 met | 2.683 met | 236.7 met | 0 met | 1.107 met | 0.9525 met | 0.9345 met |
+| x_tt_rlow | 0 met | 2.37 met | 205 met | 0 met | 0.801 met | 0.9517 met | 0.9403 met |
+| x_ss_cold_hivdd | 0 met | 2.635 met | 2373 met | 0 met | 1.119 met | 0.9725 met | 0.9415 met |
 
 ## The same corners with VDDH 5.5 V
 
@@ -27,11 +27,11 @@ also give these figures.
 | corner | function errors | dead time min_ns |
 |---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns |
-| x_ss_cold_rlow | 0 met | 3.288 met |
+| x_ss_cold_rlow | 0 met | 3.299 met |
 | x_ff_hot_lowv | 0 met | 2.457 met |
 | x_tt_rhigh | 0 met | 2.683 met |
-| x_tt_rlow | 0 met | 2.374 met |
-| x_ss_cold_hivdd | not run | **missing** |
+| x_tt_rlow | 0 met | 2.373 met |
+| x_ss_cold_hivdd | 0 met | 2.639 met |
 
 ## Corners
 
@@ -62,23 +62,11 @@ excepted) or a run fails.
 | x_tt_rhigh | avalanche | 0 |
 | x_tt_rlow | function | 0 |
 | x_tt_rlow | deadtime | 0 |
-| x_tt_rlow | avalanche | 1 |
-| x_ss_cold_hivdd | function | 2 |
-| x_ss_cold_hivdd | deadtime | 1 |
-| x_ss_cold_hivdd | avalanche | 1 |
+| x_tt_rlow | avalanche | 0 |
+| x_ss_cold_hivdd | function | 0 |
+| x_ss_cold_hivdd | deadtime | 0 |
+| x_ss_cold_hivdd | avalanche | 0 |
 
 ## Verdict
 
-Missing figures (runs that failed):
-- x_tt_rlow avalanche.charge_pc: build/crossings/x_tt_rlow.avalanche/spec/avalanche/x_tt_rlow/run.log: no such log (exit status 1)
-- x_tt_rlow avalanche.charge_isolated_pc: build/crossings/x_tt_rlow.avalanche/spec/avalanche/x_tt_rlow/run.log: no such log (exit status 1)
-- x_ss_cold_hivdd function.errors: build/crossings/x_ss_cold_hivdd.function/spec/function/x_ss_cold_hivdd/run.log: no such log (exit status 2)
-- x_ss_cold_hivdd deadtime.min_ns: build/crossings/x_ss_cold_hivdd.deadtime/spec/deadtime/x_ss_cold_hivdd/run.log: no such log (exit status 1)
-- x_ss_cold_hivdd deadtime.max_ns: build/crossings/x_ss_cold_hivdd.deadtime/spec/deadtime/x_ss_cold_hivdd/run.log: no such log (exit status 1)
-- x_ss_cold_hivdd deadtime.nonmonotonic: build/crossings/x_ss_cold_hivdd.deadtime/spec/deadtime/x_ss_cold_hivdd/run.log: no such log (exit status 1)
-- x_ss_cold_hivdd deadtime.quench_margin_ns: build/crossings/x_ss_cold_hivdd.deadtime/spec/deadtime/x_ss_cold_hivdd/run.log: no such log (exit status 1)
-- x_ss_cold_hivdd avalanche.charge_pc: build/crossings/x_ss_cold_hivdd.avalanche/spec/avalanche/x_ss_cold_hivdd/run.log: no such log (exit status 1)
-- x_ss_cold_hivdd avalanche.charge_isolated_pc: build/crossings/x_ss_cold_hivdd.avalanche/spec/avalanche/x_ss_cold_hivdd/run.log: no such log (exit status 1)
-- x_ss_cold_hivdd VDDH 5.5 V deadtime.min_ns: build/crossings/x_ss_cold_hivdd.deadtime/spec/deadtime/x_ss_cold_hivdd_vddh_5.5/run.log: no such log (exit status 1)
-
-No figure that was measured misses its row.
+Every figure meets its row at every crossing.

@@ -58,4 +58,4 @@ extracted, C only; the other blocks schematic) unless another run is named.
 
 | id | fault | fix | shown by |
 |---|---|---|---|
-| X1 | at ff, 105 C, VDD 1.62 V, VDDH 5.5 V the function run counted an event with no avalanche after a PD release (docs/failures.md 58): the reset latch's timer, started at RST's rise, ended the arming reset (anode from VDDH) while MR was still pulling the anode down; when MR let go, SCH was still high and EVT rose | the timer runs only while RST is high and MR is off (yamaq_holdoff gets MR's gate, MRG, from the front end), so it ends a reset only when SCH stays high after MR let go (a photon at re-arm); RST now ends on SCH's fall in every reset | project row function_arm_cross (function at ff_hot with VDD 1.62 V, VDDH 5.5 V); `make crossings` rerun (docs/crossings.md) |
+| X1 | at ff, 105 C, VDD 1.62 V, VDDH 5.5 V the function run counted an event with no avalanche after a PD release (docs/failures.md 58): the reset latch's timer, started at RST's rise, ended the arming reset (anode from VDDH) while MR was still pulling the anode down; when MR let go, SCH was still high and EVT rose | the timer runs only while RST is high and MR is off (yamaq_holdoff gets MR's gate, MRG, from the front end), so it ends a reset only when SCH stays high after MR let go (a photon at re-arm); RST now ends on SCH's fall in every reset | project row function_arm_cross (function at ff_hot with VDD 1.62 V, VDDH 5.5 V), met in the CI run on 93236d9; `make crossings` of 2026-12-24 07:12 UTC on the same commit: function errors 0 at every crossing, with VDDH 4.5 and 5.5 V (docs/crossings.md) |
