@@ -21,7 +21,6 @@ docs/datasheet_rate.png. A missing file, row, corner or unparsed line stops it
 with an error and writes nothing.
 """
 import csv
-import math
 import os
 import re
 import sys
@@ -34,7 +33,10 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+LIMITS = os.path.join(ROOT, "signoff", "yamaq.limits.toml")
+# the locked corners, in the order the specification lists them
+with open(LIMITS, "rb") as _f:
+    CORNERS = [c["name"] for c in tomllib.load(_f)["corner"]]
 BEGIN = "<!-- generated: docs/datasheet.py -->"
 END = "<!-- end generated -->"
 
@@ -118,10 +120,11 @@ def fmt(v):
 def corner_of(where):
     """The locked corner a 'where' names, and the rest (variant) or ''."""
     w = where.strip()
-    m = re.match(r"^(tt|ss_hot|ss_cold|ff_hot|ff_cold)\b[ ,]*(.*)$", w)
-    if not m:
-        raise DatasheetError(f"unparsed corner {where!r}")
-    return m.group(1), m.group(2).strip()
+    for c in sorted(CORNERS, key=len, reverse=True):
+        m = re.match(rf"^{re.escape(c)}\b[ ,]*(.*)$", w)
+        if m:
+            return c, m.group(1).strip()
+    raise DatasheetError(f"unparsed corner {where!r}")
 
 
 def table(rows, values, pending, prefix, source_of):
@@ -276,7 +279,7 @@ def main(argv):
     try:
         vals = read_values(os.path.join(spec, "values.csv"))
         fe_vals = read_values(os.path.join(build, "signoff", "yamaq_fe", "spec", "values.csv"))
-        with open(os.path.join(ROOT, "signoff", "yamaq.limits.toml"), "rb") as f:
+        with open(LIMITS, "rb") as f:
             locked = tomllib.load(f).get("spec", [])
         with open(os.path.join(ROOT, "signoff", "yamaq.toml"), "rb") as f:
             own = tomllib.load(f).get("spec", [])
