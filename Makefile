@@ -1,10 +1,12 @@
 # YAMAQ: SPAD active-recharge front end on SKY130.
 # make sim    the whole channel at typical: dead time against VREF, and its PNG
 # make blocks the block bench of yamaq_sense (the Schmitt's DC thresholds) at typical
-# make layout the drawn front end build/layout/yamaq_fe.gds (layout/fe.tcl, Magic)
+# make layout the drawn blocks, build/layout/yamaq_X.gds from layout/X.tcl (Magic)
 # make flow   the divider through the kit's stock OpenROAD flow (flow/run.sh),
 #             then its routed netlist as SPICE, build/flow/yamaq_div3.spice
-# make layout-png  docs/yamaq_fe_layout.png from that GDS (layout/png.py, KLayout)
+# make layout-png  docs/yamaq_fe_layout.png, yamaq_bias_layout.png and
+#             yamaq_holdoff_layout.png from
+#             those GDS (layout/png.py, KLayout)
 # make datasheet RUN="..."  docs/datasheet.md's tables and plots from the
 #             sign-off run in build/ (docs/datasheet.py), after make test
 # make test   builds what is built, runs pytest and signoff on every
@@ -14,6 +16,8 @@
 # make mismatch   once, outside CI: 30 mismatch samples of the breakdown bench
 #             at ss_cold and of the Schmitt's thresholds, table in docs/mismatch.md
 # make tables-test  the tests of those two tables' scripts (not in make test)
+# make model-rate2  once, outside CI: the model bench at tt with its second
+#             comparison, on the 200 Mcps list (lambda tau about 2)
 # The Python packages live in build/venv, made once by the first target that
 # needs them (python3 -m venv, then pip); its bin comes first on PATH for every
 # recipe, so signoff's post scripts ("python3 benches/...") run from it too.
@@ -25,6 +29,8 @@ DT_LOG := build/signoff/yamaq.sim.deadtime/spec/deadtime/tt/run.log
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 FE_GDS := build/layout/yamaq_fe.gds
+BIAS_GDS := build/layout/yamaq_bias.gds
+HO_GDS := build/layout/yamaq_holdoff.gds
 FLOW_OUT := build/flow
 DIV_SPICE := $(FLOW_OUT)/yamaq_div3.spice
 DIV_ROUTED := $(FLOW_OUT)/orfs/results/sky130hd/yamaq_div3/base
@@ -40,7 +46,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 
-.PHONY: all venv build sim blocks layout layout-png flow datasheet test pytest signoff pending crossings mismatch tables-test clean
+.PHONY: all venv build sim blocks layout layout-png flow datasheet test pytest signoff pending crossings mismatch tables-test model-rate2 clean
 
 all: test
 
@@ -60,15 +66,19 @@ venv: $(VENV_STAMP)
 build: $(VENV_STAMP) layout flow
 	$(PYTHON) benches/photons.py --check
 
-# Magic exits 0 after a Tcl error in its script: the GDS, written last, is
-# removed first so that a run that stops early leaves none
+# every block script in layout/ (draw.tcl is their primitives) draws one cell:
+# layout/X.tcl writes build/layout/yamaq_X.gds. Magic exits 0 after a Tcl
+# error in its script: the GDS, written last, is removed first so that a run
+# that stops early leaves none
+LAYOUT_SCRIPTS := $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))
 layout:
 	@mkdir -p build/layout
-	rm -f $(FE_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe.tcl < /dev/null > build/layout/fe.log 2>&1 || \
-	  { grep -i 'error' build/layout/fe.log; exit 1; }
-	@test -s $(FE_GDS) || { tail -n 20 build/layout/fe.log; echo "layout/fe.tcl wrote no GDS"; exit 1; }
-	@grep '^yamaq_fe: ' build/layout/fe.log
+	@set -e; for s in $(LAYOUT_SCRIPTS); do b=$$(basename $$s .tcl); g=build/layout/yamaq_$$b.gds; \
+	  rm -f $$g; echo "magic $$s"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$s < /dev/null > build/layout/$$b.log 2>&1 || \
+	    { grep -i 'error' build/layout/$$b.log; exit 1; }; \
+	  test -s $$g || { tail -n 20 build/layout/$$b.log; echo "$$s wrote no GDS"; exit 1; }; \
+	  grep "^yamaq_$$b: " build/layout/$$b.log; done
 
 # the flow's figures go to build/flow/figures.txt; the SPICE, written last,
 # is removed first, so that a failed flow or conversion leaves none
@@ -88,6 +98,8 @@ datasheet: $(VENV_STAMP)
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py $(FE_GDS) docs/yamaq_fe_layout.png 900
+	$(KLAYOUT_PYTHON) layout/png.py $(BIAS_GDS) docs/yamaq_bias_layout.png 420
+	$(KLAYOUT_PYTHON) layout/png.py $(HO_GDS) docs/yamaq_holdoff_layout.png 900
 
 sim: build
 	$(SIGNOFF) sim signoff/yamaq.toml deadtime --corner tt
@@ -105,7 +117,7 @@ blocks:
 # file) and the loop goes on; the table script then marks its figures missing,
 # writes the page all the same and exits non-zero.
 CROSS_CONFIG := benches/crossings.toml
-CROSS_CORNERS := x_ss_cold_rlow x_ff_hot_lowv x_tt_rhigh x_tt_rlow x_ss_cold_hivdd
+CROSS_CORNERS := x_ss_cold_rlow x_ff_cold_lowv x_ff_hot_lowv x_tt_rhigh x_tt_rlow x_ss_cold_hivdd
 CROSS_BENCHES := function deadtime avalanche
 MM_SAMPLES := 30
 # the Schmitt's thresholds are cheap (a second a run): sampled at every locked corner
@@ -139,6 +151,12 @@ mismatch: tables-test
 	  echo $$? > build/mismatch/sense.rc; tail -n 3 build/mismatch/sense.log
 	$(PYTHON) benches/mismatch_table.py build/mismatch docs/mismatch.md \
 	  --samples $(MM_SAMPLES) --sense-corners $(MM_SENSE_CORNERS)
+
+# the model bench's second list adds a channel run of about 2 minutes at tt
+# to the bench's 4.5: once, outside CI, its figures count_error_rate2_pct and
+# the counts in build/model-rate2/spec/model/tt/command.log
+model-rate2: build
+	YAMAQ_MODEL_RATE2=1 $(SIGNOFF) sim signoff/yamaq.toml model --corner tt -j 1 --out build/model-rate2
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -16,6 +16,8 @@ YAMAQ burst bench: 200 photons 5 ns apart at VREF_MAX
 VREFS vrefs 0 {vref_max}
 VPHR phr 0 0
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+* trtol 1: at ngspice's default (7) the bench SPAD's latch chattered at a
+* quench at ff_hot (a second onset with no photon, docs/failures.md 69)
 .option trtol=1
 * the largest step is 0.2 ns, as in the function bench
 .control

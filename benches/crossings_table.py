@@ -178,13 +178,14 @@ def build(rundir, corners):
     missing, missed = [], []
 
     lines = [
-        "# Crossings, run once (front end extracted, other blocks schematic)",
+        "# Crossings, run once (front end, hold-off and bias extracted)",
         "",
         f"Run `make crossings` of {date}: `signoff sim {CONFIG} BENCH --corner NAME -j 1`",
         "for the benches function, deadtime and avalanche at each crossing corner, one sim",
         "at a time, outside CI; this page was written by `benches/crossings_table.py` from",
-        "the benches' own logs. The front end yamaq_fe is simulated **extracted** from its",
-        "layout (C only, as signoff/yamaq.toml lists it) and the other blocks as **schematic**.",
+        "the benches' own logs. The front end, the hold-off and the bias are simulated",
+        "**extracted** from their layouts (C only, as signoff/yamaq.toml lists them), the",
+        "divider as its routed netlist.",
         "Each cell is the figure and its verdict against the",
         "specification's row named in its column; MISSED is a crossing that fails its row,",
         "and a missing figure is a run that failed.",

@@ -3,7 +3,8 @@ YAMAQ deadtime bench: one isolated photon at each of 8 VREF points
 * bench SPAD. Each point is its own transient: PD = 1 until 5 ns, the arming
 * cycle runs at VREF_MAX, VREF steps to the point at 15 ns (through 10 kOhm),
 * one photon at 240 ns, after the bias has settled from the release (wake-up is
-* the wakeup bench's); the run lasts 4.24 us at VREF_MIN and 740 ns elsewhere. Dead time = avalanche onset (latch set) to the anode
+* the wakeup bench's); the run lasts at most 4.24 us at VREF_MIN and 740 ns
+* elsewhere, and stops once the anode is back below 0.2 V. Dead time = avalanche onset (latch set) to the anode
 * back below 0.3 V (within 10 % of the 3 V excess bias).
 * Figures: min_ns (at VREF_MAX), max_ns (at VREF_MIN), nonmonotonic (steps of
 * rising VREF at which the dead time fails to fall), quench_margin_ns (at
@@ -41,6 +42,9 @@ while k >= 0
   let vr = vrl[k]
   alterparam vref = $&vr
   reset
+* each run ends once the anode is back below 0.2 V after the photon (every
+* figure is taken by then); a channel that never re-arms runs to the end
+  stop when time > 241n when v(anode) < 0.2
   if k = 0
     tran 10p 4240n 0 1n
   else

@@ -123,7 +123,7 @@ def build(rundir, n, sense_corners):
                         f"{mean:.4g} | {sigma:.3g} | {edge3(mean, sigma, lo, hi):.4g} | {status} |")
 
     lines = [
-        "# Mismatch, run once (front end extracted, other blocks schematic)",
+        "# Mismatch, run once (front end, hold-off and bias extracted)",
         "",
         f"Run `make mismatch` of {date}, outside CI, one ngspice at a time:",
         "",
@@ -140,8 +140,9 @@ def build(rundir, n, sense_corners):
         "  the mismatch), at each of these corners.",
         "",
         "This page was written by `benches/mismatch_table.py` from each sample's own log.",
-        "The breakdown bench simulates the front end **extracted** (C only) and the other",
-        "blocks as **schematic**; the Schmitt's bench simulates yamaq_sense's **schematic**.",
+        "The breakdown bench simulates the front end, the hold-off and the bias **extracted**",
+        "(C only, as signoff/yamaq.toml lists them) and the routed divider; the Schmitt's",
+        "bench simulates yamaq_sense's **schematic**.",
         "Worst is the sample with the least",
         "room to its bound; sigma is the samples' standard deviation (n - 1); the",
         "3-sigma edge is the mean plus or minus three sigma toward the nearer bound.",

@@ -18,6 +18,7 @@ CASES = pathlib.Path(__file__).resolve().parent.parent / "tests" / "cases"
 EDGE_NS = 0.02
 FLAT_NS = 0.05
 POISSON_SEED = 20261223
+RATE2_SEED = 20261224
 
 
 def function_list():
@@ -45,12 +46,6 @@ def power_list():
     return [30.0 + 10.0 * k for k in range(30)]
 
 
-def wakeup_list():
-    """Wake-up bench: photons every 5 ns from 1 ns after PD release (at 20 ns)
-    until 420 ns."""
-    return [21.0 + 5.0 * k for k in range(80)]
-
-
 def poisson_list(rate_mcps=100.0, duration_ns=2000.0, start_ns=30.0, seed=POISSON_SEED):
     """Poisson arrivals at rate_mcps for duration_ns, from start_ns, seeded."""
     rng = np.random.default_rng(seed)
@@ -63,12 +58,18 @@ def poisson_list(rate_mcps=100.0, duration_ns=2000.0, start_ns=30.0, seed=POISSO
         out.append(round(t, 3))
 
 
+def poisson_rate2_list():
+    """The model bench's second list (make model-rate2): 200 Mcps for 1 us,
+    where lambda tau is about 2 at the 10 ns setting, its own seed."""
+    return poisson_list(rate_mcps=200.0, duration_ns=1000.0, seed=RATE2_SEED)
+
+
 LISTS = {
     "function_photons": function_list,
     "burst_photons": burst_list,
     "power_photons": power_list,
-    "wakeup_photons": wakeup_list,
     "poisson_100mcps": poisson_list,
+    "poisson_200mcps": poisson_rate2_list,
 }
 
 

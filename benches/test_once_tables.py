@@ -55,7 +55,7 @@ def test_known_logs_give_known_table(tmp_path):
     assert missed == ["x_ss_cold_rlow avalanche.charge_pc = 2.004",
                       "x_tt_rlow avalanche.charge_pc = 2.004"]
     assert "Run `make crossings` of 2026-12-24 01:00 UTC" in text
-    assert "**extracted**" in text and "**schematic**" in text
+    assert "**extracted**" in text and "the hold-off and the bias" in text
     assert "| x_tt_rlow | tt, VDD 1.8 V, VDDH 5.0 V, 27 C, res low, cap low |" in text
 
 

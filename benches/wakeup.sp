@@ -3,7 +3,9 @@ YAMAQ wakeup bench: PD release to a settled dead time at the 20 ns setting
 * VREF by bisection (9 steps over vref_min..vref_max, one isolated photon per
 * step, dead time falling with VREF). Then it runs PD = 1 from the start
 * (operating point in power-down) with VREF at that value, releases PD at
-* 20 ns and fires photons every 5 ns (tests/cases/wakeup_photons.inc);
+* 20 ns and fires a photon 1 ns after each re-arm (the re-arm-relative
+* source of benches/rearm.inc), so that every event after the release starts
+* as soon as the SPAD is live again and each dead time is the hold-off's own;
 * benches/measure.py takes each event's dead time and prints t_ns, the time
 * from PD release to the onset of the first event from which every dead time
 * is within 10 % of the settled value.
@@ -11,13 +13,17 @@ YAMAQ wakeup bench: PD release to a settled dead time at the 20 ns setting
 .include benches/spad.inc
 .include benches/drive.inc
 .include benches/vref.inc
-.include tests/cases/wakeup_photons.inc
+.include benches/rearm.inc
 .param vref=1.0 pdrel=5n tstart=15n
 VREFS vrefs 0 pwl(0 {vref_max} {tstart} {vref_max} {tstart+0.1n} {vref})
-* bisection runs: one photon at 240 ns (bias settled) on PHR, the list masked (enl = 0);
-* the final run: the list, PHR off
-VPHS phs 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
-BPHR phr 0 V = v(phs)*{1-enl}
+* bisection runs: one photon at 240 ns (bias settled) on PHL, the re-arm
+* source off (enl = 1); the final run: PHL masked, the re-arm source on with
+* D = 1 ns (enl = 0). A fixed photon grid (every 5 ns) put a photon right at
+* the re-arm whenever the 20 ns setting came out just under 20 ns, which
+* alternated the dead times by 2 ns at the 10 % bound (docs/failures.md 72)
+VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
+VEN en 0 {1-enl}
+VDR dr 0 1
 VPDI pdi 0 pwl(0 {vdd} {pdrel} {vdd} {pdrel+0.1n} 0)
 .option trtol=1
 .control
@@ -28,7 +34,7 @@ let vmin = lo
 let vmax = hi
 let v20 = 0
 let ok = 1
-alterparam enl = 0
+alterparam enl = 1
 let n = 0
 while n < 9
   let mid = (lo + hi)/2
@@ -71,7 +77,7 @@ if ok = 1
   alterparam vref = $&v20
   alterparam tstart = 0
   alterparam pdrel = 20n
-  alterparam enl = 1
+  alterparam enl = 0
   reset
   tran 10p 430n 0 1n
   set wr_singlescale

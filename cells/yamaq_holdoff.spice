@@ -38,34 +38,38 @@ XMPDBP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMPDBN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** Latch node N = not(PDB and (MRG_LOW and (DLY or RST) or RST and SCH and TB))
-* set: DLY-MRG_LOW-PDB stack of 3, wide for DLY to RST under 0.1 ns
-XMNN1 N DLY na1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* set: DLY-MRG_LOW-PDB stack of 3, 3 um: N carries about 20 fF of drawn wire
+* (it reaches the HOLD, EVT, RST and GOB gates); much wider, its gate loads DLY
+* more than N's fall gains
+XMNN1 N DLY na1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * hold while MR is off, minimum
 XMNN2 N RST na1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* set only while MR is off (ARMED)
-XMNN3 na1 MRG_LOW nc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* set only while MR is off (ARMED), 3 um as XMNN1
+XMNN3 na1 MRG_LOW nc VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * hold while MR is on ...
 XMNN4 N RST nb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ... and the anode is still up ...
 XMNN5 nb1 SCH nb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ... and the timer has not expired
 XMNN6 nb2 TB nc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* shared foot: no set and no hold in power-down
-XMNN7 nc PDB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shared foot: no set and no hold in power-down, 3 um as XMNN1
+XMNN7 nc PDB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * PD forces N high (RST low), not timing critical
 XMNP1 N PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clear path, 2 PMOS in series to N: MRG_LOW low ...
 XMNP2 np1 MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* idle keeper (DLY and RST low), minimum
+* idle keeper (DLY and RST low), minimum: a wider one loads DLY and fights
+* the set, and costs dead time
 XMNP3 np0 DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* idle keeper
-XMNP4 np1 RST np0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* idle keeper, 1.5 um: with XMNP7 holds N and np1 near VDD against the charge
+* that XMNP5's turn-off kicks in when a photon lands at re-arm
+XMNP4 np1 RST np0 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * ... and SCH low: SCH fall to RST fall in 2 stages
 XMNP5 N SCH np1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * ... or the timer expired (TB low)
 XMNP6 N TB np1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* keeps N high once RST is low
-XMNP7 N RST np1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeps N high once RST is low; 1.5 um, as XMNP4
+XMNP7 N RST np1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 *** RST = not(N or MRGB and SCHB): N drives it; SCH low (with MR on) also pulls it down directly
 * SCH inverter, light load: first of 2 stages SCH fall to RST fall
 XMSBP SCHB SCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -112,7 +116,15 @@ XMEVN EVT EVTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175
 * the starving device's source has settled, while XMDS still holds ISTV at
 * VDD. Started at once, ISTV was cut off from VDD while MST's channel filled
 * and took its drain's share from it: VDD + 0.7-0.8 V at ff (overstress bench)
-XRPD PDB PDBD VSS sky130_fd_pr__res_high_po w=0.35 l=60
+* RPD as six fingers of 9.165 um in series (the layout's): each finger past the first
+* adds a head (~0.69 kOhm) and 0.25 um of body, ~1 um of body in all, so six of
+* 9.165 um have the resistance of one body of 60 um
+XRPD1 PDB rpd1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.165
+XRPD2 rpd1 rpd2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.165
+XRPD3 rpd2 rpd3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.165
+XRPD4 rpd3 rpd4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.165
+XRPD5 rpd4 rpd5 VSS sky130_fd_pr__res_high_po w=0.35 l=9.165
+XRPD6 rpd5 PDBD VSS sky130_fd_pr__res_high_po w=0.35 l=9.165
 XCPD PDBD VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * NAND4 pull-up, parallel: fast clear of floor and ramp
 XMGP1 GOB SCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -122,29 +134,38 @@ XMGP2 GOB N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XMGP3 GOB MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NAND4 pull-up, held high in power-down
 XMGP4 GOB PDBD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAND4 stack of 4 (start edge, part of the floor)
-XMGN1 GOB SCH gn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* NAND4 stack
-XMGN2 gn1 N gn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NAND4 stack
-XMGN3 gn2 MRG_LOW gn3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* NAND4 stack
-XMGN4 gn3 PDBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND4 stack of 4 (start edge, part of the floor), 1.26 um each: GOB carries
+* about 8 fF of drawn wire to GO, the floor's switches and XMS4N
+XMGN1 GOB SCH gn1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* NAND4 stack, 1.26 um as the rest of the stack
+XMGN2 gn1 N gn2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* NAND4 stack, 1.26 um
+XMGN3 gn2 MRG_LOW gn3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* NAND4 stack, 1.26 um
+XMGN4 gn3 PDBD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 *** Floor: F held low, rises through RF into CF while GOB is low
-* charge switch, about 5 kOhm on, small beside RF
-XMPF fx GOB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRF fx F VSS sky130_fd_pr__res_high_po w=0.35 l=62
-* RF: about 60 kOhm narrowest high-po (l=62): with CF the RC is about 0.65 ns of the 1.06 ns floor, little VDD dependence
-XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-* CF: about 9 fF MIM (+3 fF parasitic), small because each event costs CF*VDD
+* charge switch, 2 um: about 2.5 kOhm on, small beside RF, fx (about 4.5 fF drawn) up at once
+XMPF fx GOB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RF: six fingers of 8 um in series, the resistance of one 53 um body (as RPD)
+XRF1 fx rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRF6 rf5 F VSS sky130_fd_pr__res_high_po w=0.35 l=8
+* RF: about 51 kOhm narrowest high-po (l=53): the floor's RC with F's ~11 fF, little VDD dependence
+XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+* CF: about 3 fF MIM, the smallest (capm.1): F's drawn wire (about 5 fF) and the
+* devices' 3-4 fF make the rest of the floor's ~11 fF; small because each event costs C*VDD
 * clears F straight to VSS (no resistor) in well under 0.1 ns
 XMNF F GOB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * floor detector, trips near VDD/2 (ratiometric with the RC); FDB low ends the
-* floor and lets the ramp's restore Schmitt drive DLY (its top PMOS XMS0P)
-XMF1P FDB F VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* floor detector NMOS, minimum width
-XMF1N FDB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* floor and lets the ramp's restore Schmitt drive DLY (its top PMOS XMS0P);
+* 1.68 / 0.84 um for XMS0P's 1.9 um and FDB's drawn wire, in about 0.1 ns
+XMF1P FDB F VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* floor detector NMOS, half XMF1P (the trip near VDD/2)
+XMF1N FDB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 *** GO = not GOB: starts the starved ramp with the floor, side by side (review C1:
 *** the hold-off is the longer of the two, not their sum)
@@ -158,9 +179,11 @@ XMGON GO GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 p
 XMPR RMP GO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch into ISTV, passes 200 uA with a small drop
 XMNR RMP GO ISTV VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XCR RMP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* CR: about 8 fF MIM (+3 fF devices); with ISTV's ~16 fF, both starting at
-* VDD, (CR + C_ISTV) x (VDD - trip) ~ 24 fC is removed by I_STV to the trip
+XCR RMP VSS sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+* CR: about 3 fF MIM, the smallest (capm.1), with RMP's drawn wire (about 6 fF)
+* and the devices' 3 fF about the 11 fF the ramp was sized for; with ISTV's
+* ~16 fF, both starting at VDD, (C_RMP + C_ISTV) x (VDD - trip) ~ 24 fC is
+* removed by I_STV to the trip
 * steering switch: while GO is low (idle, PD) MDS ties ISTV to VDD, so
 * the starving device in yamaq_bias carries its current all the time and stays
 * saturated; it never drops into triode between events, whose change of gate
@@ -170,16 +193,18 @@ XMDS ISTV GO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 *** Schmitt restore of RMP: falling trip near the inverter point (hysteresis on the rising side only),
 *** gated by GOB so DLY clears one stage after GOB rises (whatever RMP does)
-* gate: DLY can rise only once the floor is over (FDB low, only while the hold-off runs)
-XMS0P sp0 FDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* gate: DLY can rise only once the floor is over (FDB low, only while the hold-off runs);
+* 1.9 um as XMS1P and XMS2P
+XMS0P sp0 FDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 * keeper: ties sp0 to VDD while GO is low (idle, PD), where XMS0P (FDB high)
 * and XMS1P (RMP high) are both off: the node floated and their turn-off
 * edges left it at 2.2-2.3 V at ff (overstress bench)
 XMS0K sp0 GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS stack, with the NMOS stack sets V_L near 0.48 VDD
-XMS1P sp RMP sp0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* PMOS stack, 3 in series: wide for a prompt DLY rise
-XMS2P DLY RMP sp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* PMOS stack, with the NMOS stack sets V_L near VDD/2
+XMS1P sp RMP sp0 VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* PMOS stack, 3 in series, 1.9 um: a prompt DLY rise into its ~9 fF of drawn
+* wire (the latch below); V_L rises a little, the ramp ends a little sooner
+XMS2P DLY RMP sp VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 * NMOS stack
 XMS2N DLY RMP sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NMOS stack
@@ -197,7 +222,13 @@ XMS4N DLY GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMPT tx1 MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * charge switch in series, off while MR's gate is up: 1.68 um for the stack's on resistance
 XMPTG tx MRG tx1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XRT tx T VSS sky130_fd_pr__res_high_po w=0.35 l=70
+* RT: six fingers of 10.835 um in series, the resistance of one 70 um body (as RPD)
+XRT1 tx rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835
+XRT2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835
+XRT3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835
+XRT4 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835
+XRT5 rt4 rt5 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835
+XRT6 rt5 T VSS sky130_fd_pr__res_high_po w=0.35 l=10.835
 * RT: about 40 kOhm, with CT about 0.45 ns of the 0.7 ns timer
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 * CT: about 6 fF, small for low switching charge
@@ -224,13 +255,4 @@ XMHN2 hn1 N hn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * NAND3 stack
 XMHN3 hn2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-*** wire estimates
-CWEVT EVT VSS 1f
-* wire estimate: EVT to the divider
-CWRST RST VSS 1f
-* wire estimate: RST to the reset block
-CWIS ISTV VSS 1f
-* wire estimate: ISTV to the bias cell
-CWRMP RMP VSS 0.5f
-* wire estimate: ramp node over CR
 .ends yamaq_holdoff

@@ -228,38 +228,61 @@ def model_points(spec):
                         vals[m.group(1)] = float(m.group(2))
                     except ValueError:
                         pass
-        for k in ("tau_ns", "count_error_pct", "n_channel", "n_photons"):
+        for k in ("tau_ns", "tau_sigma_pct", "count_error_pct", "n_channel", "n_photons"):
             if k not in vals:
                 raise DatasheetError(f"{path}: no {k}")
         out[c] = vals
     return out
 
 
+def rate_band(n, tau_ns, tau_sigma_pct):
+    """The single-channel detected rate m = n/(1 + n tau) and the mean and
+    sigma of the detected rate over a population of channels whose dead time
+    spreads by tau_sigma_pct (the model bench's mismatch samples), in cps."""
+    import yamaq_model as ym
+    tau = tau_ns * 1e-9
+    mean, sigma = ym.detected_rate_population(n, tau, tau_sigma_pct / 100.0)
+    return ym.detected_rate(n, tau), mean, sigma
+
+
 def plot_rate(spec, out, run, channel_rate):
     """Detected rate against photon rate: the model's non-paralyzable curve
-    with each corner's simulated tau, and the transistor channel's detected
-    rate on the 100 Mcps Poisson list at each corner."""
+    with each corner's simulated tau, the band mean +- sigma of a population
+    of channels with the corner's dead-time spread, and the transistor
+    channel's detected rate on the 100 Mcps Poisson list at each corner. The
+    lower panel shows the band against the single-channel curve, in %."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    import yamaq_model as ym
     pts = model_points(spec)
     n = np.logspace(6, 9, 61)
-    fig, ax = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(5.0, 5.2), dpi=100, sharex=True,
+                                 gridspec_kw={"height_ratios": [2.2, 1]})
     ax.loglog(n / 1e6, n / 1e6, "k:", lw=0.8, label="no loss")
     for c in CORNERS:
-        tau = pts[c]["tau_ns"] * 1e-9
-        ln, = ax.loglog(n / 1e6, ym.detected_rate(n, tau) / 1e6, lw=1, label=f"model, {c} (tau {pts[c]['tau_ns']:.2f} ns)")
-        nr, mr = channel_rate(pts[c])
-        ax.loglog([nr / 1e6], [mr / 1e6], "o", ms=4, color=ln.get_color())
-    ax.set_xlabel("photon rate (Mcps)")
+        p = pts[c]
+        m1, mean, sigma = rate_band(n, p["tau_ns"], p["tau_sigma_pct"])
+        ln, = ax.loglog(n / 1e6, m1 / 1e6, lw=1,
+                        label=f"{c}: tau {p['tau_ns']:.2f} ns, sigma {p['tau_sigma_pct']:.2f} %")
+        col = ln.get_color()
+        ax.fill_between(n / 1e6, (mean - sigma) / 1e6, (mean + sigma) / 1e6, color=col, alpha=0.25, lw=0)
+        nr, mr = channel_rate(p)
+        ax.loglog([nr / 1e6], [mr / 1e6], "o", ms=4, color=col)
+        bx.fill_between(n / 1e6, 100 * ((mean - sigma) / m1 - 1), 100 * ((mean + sigma) / m1 - 1),
+                        color=col, alpha=0.25, lw=0)
+        bx.semilogx(n / 1e6, 100 * (mean / m1 - 1), lw=1, color=col)
     ax.set_ylabel("detected rate (Mcps)")
     ax.set_title("detected against photon rate, at the 10 ns setting (VREF10)", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=6)
-    fig.text(0.01, 0.01, f"{run}\nlines: model; dots: transistor channel on the 100 Mcps Poisson list",
+    bx.axhline(0.0, color="k", lw=0.6)
+    bx.set_xlabel("photon rate (Mcps)")
+    bx.set_ylabel("population\nagainst one channel (%)", fontsize=8)
+    bx.grid(True, which="both", alpha=0.3)
+    fig.text(0.01, 0.01, f"{run}\nlines: model, one channel; bands: mean +- sigma over channels with the "
+             "dead time's mismatch spread;\ndots: transistor channel on the 100 Mcps Poisson list",
              fontsize=6)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(out)
     plt.close(fig)
 

@@ -17,7 +17,13 @@ export SYNTH_HDL_FRONTEND = slang
 # (the slow end of the channel's 1.62 V supply, where the architecture states
 # the flops' pulse widths) and ff at -40 C and 1.95 V (the kit's Liberty
 # nearest the channel's fast end, ff_cold at 1.98 V; for hold). The timing
-# repair works on both at once.
+# repair works on both at once. Why -40 C at ss: the kit has ss Liberty at
+# 1.60 V for -40 C and 100 C, and at 1.60 V these cells are slower cold.
+# flow/corners.tcl run once on the routed divider with each (2026-12-24, the
+# slow corner's 3.4 ns EVT): setup slack 0.54 ns at -40 C against 0.67 ns at
+# 100 C, EVT to OUT 2.09 ns against 1.97 ns, hold slack 0.75 against 0.73 ns,
+# pulse-width slack 0.53 against 0.67 ns. The channel's ss_hot corner (105 C)
+# is therefore timed by the colder, slower file.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -14,7 +14,9 @@ open gets a net of its own. Every cell of the routed layout (6_final.def) that
 the Verilog leaves out must be empty in the kit's SPICE (taps and fill, with
 no device): one that holds a device stops it. Anything it cannot read (a construct other than
 ports, wires, assigns and named-pin instances, a cell the kit's SPICE lacks,
-a pin of neither, a missing port) stops it with a non-zero exit.
+a pin of neither, a missing port, a routed net that the SPEF does not hold,
+two nets whose names become one after renaming for SPICE) stops it with a
+non-zero exit.
 """
 import re
 import sys
@@ -155,6 +157,15 @@ def main():
 
     lines = []
     used = set()
+    # SPICE name -> the routed net it stands for: two nets whose names differ
+    # only in characters that SPICE names cannot hold would be shorted
+    origin = {}
+
+    def spice_net(n):
+        sn = spice_name(n)
+        if origin.setdefault(sn, n) != n:
+            fail("nets %s and %s are both %s after renaming" % (origin[sn], n, sn))
+        return sn
     for master, inst, conns in cells:
         if master not in kit:
             fail("cell %s (%s) is not in the kit's SPICE" % (master, inst))
@@ -163,7 +174,7 @@ def main():
             if pin in SUPPLY:
                 nodes.append(SUPPLY[pin])
             elif pin in conns and conns[pin]:
-                n = spice_name(net(conns[pin]))
+                n = spice_net(net(conns[pin]))
                 nodes.append(n)
                 used.add(n)
             else:
@@ -192,10 +203,19 @@ def main():
     out.append(".subckt yamaq_div3 CLK PD OUT RES1 RES0 VDD VSS")
     out.extend(lines)
     k = 0
+    in_spef = set()
     for n in sorted(caps):
         sn = spice_name(net(n))
         if sn not in used:
             fail("SPEF net %s is on no cell pin" % n)
+        in_spef.add(sn)
+    # every routed net has its wire: one that the SPEF lacks would simulate
+    # with no wire capacitance at all
+    missing = sorted(used - in_spef)
+    if missing:
+        fail("net %s is in no *D_NET of the SPEF" % ", ".join(missing))
+    for n in sorted(caps):
+        sn = spice_name(net(n))
         if caps[n] > 0:
             k += 1
             out.append("CW%d %s VSS %.4gf" % (k, sn, caps[n] * 1e3))

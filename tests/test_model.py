@@ -1,5 +1,6 @@
 """Known-answer tests of the channel model (model/yamaq_model.py) and of the
 agreement bench's parsing and figures (model/agreement.py). No simulation."""
+import math
 import pathlib
 import sys
 
@@ -40,6 +41,125 @@ def test_power_idle_plus_energy_times_rate():
     assert ym.power(34e-6, 1.7e-12, 0.0) == pytest.approx(34e-6, rel=1e-12)
     with pytest.raises(ValueError, match="e_event_j"):
         ym.power(34e-6, -1.7e-12, 5e7)
+
+
+# ---- a population of channels: the dead time's spread ------------------------------
+
+def series_mean_inverse_power(p, a, terms=10):
+    """E[(1 + a z)^-p] for z standard normal, by the binomial series
+    sum_k C(p+2k-1, 2k) a^2k (2k-1)!!: an independent check of the
+    quadrature (valid for small a; the cut at tau > 0 is 10 sigma away)."""
+    return sum(math.comb(p + 2 * k - 1, 2 * k) * a ** (2 * k) * math.prod(range(1, 2 * k, 2))
+               for k in range(terms))
+
+
+def test_population_with_no_spread_is_the_single_channel_exactly():
+    for n in (1e6, 1e8, 1e9):
+        m, sd = ym.detected_rate_population(n, 10e-9, 0.0)
+        assert m == n / (1.0 + n * 10e-9) and sd == 0.0
+    n, v = ym.count_variance_population(1e-6, 1e8, 10e-9, 0.0)
+    assert n == pytest.approx(50.0, rel=1e-15) and v == pytest.approx(12.5, rel=1e-15)
+
+
+@pytest.mark.parametrize("n,tau,s", [(1e8, 10e-9, 0.1), (3e8, 10e-9, 0.05), (1e9, 2e-9, 0.1)])
+def test_population_rate_against_the_series(n, tau, s):
+    # m(tau (1 + s z)) = m0 / (1 + a z), m0 = n/(1 + n tau), a = n tau s/(1 + n tau)
+    m0 = n / (1 + n * tau)
+    a = n * tau * s / (1 + n * tau)
+    e1, e2 = series_mean_inverse_power(1, a), series_mean_inverse_power(2, a)
+    m, sd = ym.detected_rate_population(n, tau, s)
+    assert m == pytest.approx(m0 * e1, rel=1e-9)
+    assert sd == pytest.approx(m0 * math.sqrt(e2 - e1 ** 2), rel=1e-6)
+    # at n tau = 1, s = 0.1: E[m] = n/2 (1 + s^2/4 + ...), sigma about n/2 * s/2
+    if n * tau == 1:
+        assert m == pytest.approx(5e7 * 1.0025189886, rel=1e-9)
+        assert sd == pytest.approx(5e7 * 0.0505085, rel=1e-5)
+
+
+def test_population_rate_small_spread_is_the_first_order_sigma():
+    # sigma_m = |dm/dtau| sigma_tau = n^2 tau s / (1 + n tau)^2 to first order in s
+    n, tau, s = np.array([1e6, 1e8, 1e9]), 10e-9, 0.02
+    m, sd = ym.detected_rate_population(n, tau, s)
+    assert sd == pytest.approx(n ** 2 * tau * s / (1 + n * tau) ** 2, rel=2e-3)
+    assert m == pytest.approx(n / (1 + n * tau), rel=5e-4)
+    assert np.all(m > n / (1 + n * tau))  # m is convex in tau: the spread lifts the mean
+
+
+def test_population_count_variance_law_of_total_variance():
+    # T = 1 us, lambda = 100 Mcps, tau = 10 ns (lambda tau = 1), s = 0.1: a = 0.05
+    # E[N] = 50 E[(1+az)^-1]; Var = 12.5 E[(1+az)^-3] + 2500 (E[(1+az)^-2] - E[(1+az)^-1]^2)
+    a = 0.05
+    e1, e2, e3 = (series_mean_inverse_power(p, a) for p in (1, 2, 3))
+    n, v = ym.count_variance_population(1e-6, 1e8, 10e-9, 0.1)
+    assert n == pytest.approx(50.0 * e1, rel=1e-9)
+    assert v == pytest.approx(12.5 * e3 + 2500.0 * (e2 - e1 ** 2), rel=1e-6)
+    assert v == pytest.approx(19.0689, rel=1e-4)  # more than the 12.5 of one channel
+
+
+@pytest.mark.parametrize("bad", [-0.01, -1.0])
+def test_negative_spread_fails(bad):
+    with pytest.raises(ValueError, match=">= 0"):
+        ym.detected_rate_population(1e8, 10e-9, bad)
+    with pytest.raises(ValueError, match=">= 0"):
+        ym.count_variance_population(1e-6, 1e8, 10e-9, bad)
+    with pytest.raises(ValueError, match=">= 0"):
+        ym.count_events_spread([0.0, 20.0], 10.0, bad, 1)
+
+
+@pytest.mark.parametrize("tau", [-10e-9, 0.0])
+def test_population_reversed_dead_time_fails(tau):
+    with pytest.raises(ValueError, match="positive"):
+        ym.detected_rate_population(1e8, tau, 0.02)
+    with pytest.raises(ValueError, match="positive"):
+        ym.count_variance_population(1e-6, 1e8, tau, 0.02)
+    with pytest.raises(ValueError, match="positive"):
+        ym.draw_dead_times(10, tau * 1e9, 0.02, 1)
+
+
+@pytest.mark.parametrize("bad", ["2%", None, [0.01, 0.02], float("nan"), float("inf")])
+def test_garbled_spread_fails(bad):
+    with pytest.raises(ValueError):
+        ym.detected_rate_population(1e8, 10e-9, bad)
+    with pytest.raises(ValueError):
+        ym.draw_dead_times(10, 10.0, bad, 1)
+
+
+def test_drawn_dead_times_are_seeded_and_have_the_spread():
+    a = ym.draw_dead_times(100_000, 10.0, 0.02, 7)
+    assert np.array_equal(a, ym.draw_dead_times(100_000, 10.0, 0.02, 7))
+    assert not np.array_equal(a, ym.draw_dead_times(100_000, 10.0, 0.02, 8))
+    assert a.mean() == pytest.approx(10.0, rel=1e-3)
+    assert a.std() == pytest.approx(0.2, rel=0.02)       # sigma = 2 % of 10, not 1 % or 4 %
+    assert ym.draw_dead_times(3, 10.0, 0.0, 7).tolist() == [10.0, 10.0, 10.0]
+    for bad in (0, -1, 2.5, True):
+        with pytest.raises(ValueError, match="size"):
+            ym.draw_dead_times(bad, 10.0, 0.02, 7)
+    with pytest.raises(ValueError, match="seed"):
+        ym.draw_dead_times(3, 10.0, 0.02, -1)
+
+
+def test_counter_with_a_dead_time_per_event():
+    # arrival 0 starts 12, so 11 is lost; 13 starts 5, so 17 is lost and 18.5 counted
+    t = [0.0, 11.0, 13.0, 17.0, 18.5]
+    got = ym.counted_arrivals(t, [12.0, 1.0, 5.0, 1.0, 1.0])
+    assert got.tolist() == [True, False, True, False, True]
+    # the same list with the dead times in the other order counts otherwise
+    got = ym.counted_arrivals(t, [5.0, 12.0, 1.0, 1.0, 1.0])
+    assert got.tolist() == [True, True, False, False, False]
+    with pytest.raises(ValueError, match="one per arrival"):
+        ym.counted_arrivals(t, [10.0, 10.0])
+    with pytest.raises(ValueError, match="positive"):
+        ym.counted_arrivals(t, [12.0, 1.0, -5.0, 1.0, 1.0])
+
+
+def test_counter_with_drawn_dead_times():
+    rng = np.random.default_rng(3)
+    t = np.cumsum(rng.exponential(10.0, 20_000))
+    assert ym.count_events_spread(t, 10.0, 0.0, 1) == ym.count_events(t, 10.0)
+    a, b = ym.count_events_spread(t, 10.0, 0.02, 1), ym.count_events_spread(t, 10.0, 0.02, 1)
+    assert a == b                                          # seeded
+    # a 2 % spread moves the count of a long list by well under 1 %
+    assert a == pytest.approx(ym.count_events(t, 10.0), rel=0.01)
 
 
 # ---- the host's count -------------------------------------------------------------
@@ -223,5 +343,93 @@ def test_energy_per_event_on_a_synthetic_run():
     d = {"t": t_ns * 1e-9, "lat": lat, "ivdd": ivdd, "ivddh": ivddh}
     e = agreement.energy_per_event(d, ph, 1.8, 5.0, p_idle)
     assert e == pytest.approx(1.8e-12, rel=0.01)
-    with pytest.raises(agreement.AgreementError):
+    with pytest.raises(agreement.MissedPhotons):
         agreement.energy_per_event(d, ph + [195.0], 1.8, 5.0, p_idle)
+
+
+# ---- the bench's mismatch samples -----------------------------------------------------
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param mismatch_factor=1
+.include /kit/continuous/models_fet.spice
+.option seed=1 klu
+.temp 27
+"""
+
+
+def test_mismatch_header_turns_the_kit_mismatch_on_with_the_seed():
+    h = agreement.mismatch_header(HEADER, 4)
+    assert ".param MC_MM_SWITCH=1\n" in h and "MC_MM_SWITCH=0" not in h
+    assert ".option seed=4 klu\n" in h and "seed=1" not in h   # the other options kept
+    # the process switch and every other line stay as they were
+    assert h.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=4", "seed=1") == HEADER
+    assert agreement.mismatch_header(HEADER, 5) != h
+
+
+@pytest.mark.parametrize("garble,why", [
+    ((".param MC_MM_SWITCH=0\n", ""), "MC_MM_SWITCH"),
+    ((".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n"), "MC_MM_SWITCH"),
+    ((".option seed=1 klu\n", ""), "seed"),
+    ((".option seed=1 klu\n", ".option seed=1\n.option seed=2\n"), "seed"),
+])
+def test_mismatch_header_fails_on_a_header_it_cannot_switch(garble, why):
+    old, new = garble
+    with pytest.raises(agreement.AgreementError, match=why):
+        agreement.mismatch_header(HEADER.replace(old, new), 3)
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.0, True, "3"])
+def test_mismatch_header_fails_on_a_bad_seed(seed):
+    with pytest.raises(agreement.AgreementError, match="seed"):
+        agreement.mismatch_header(HEADER, seed)
+
+
+def test_tau_spread_known_values():
+    # 9, 10, 11: mean 10, sigma (n - 1) 1, sigma/mean 0.1 (with n, 0.0816)
+    mean, rel = agreement.tau_spread([9.0, 10.0, 11.0])
+    assert mean == pytest.approx(10.0) and rel == pytest.approx(0.1, rel=1e-12)
+    mean, rel = agreement.tau_spread([11.0, 9.0, 10.0])
+    assert mean == pytest.approx(10.0) and rel == pytest.approx(0.1, rel=1e-12)
+    assert agreement.tau_spread([10.0, 10.0])[1] == 0.0
+
+
+@pytest.mark.parametrize("bad", [[10.0], [], [10.0, -10.0], [10.0, 0.0], [10.0, float("nan")], [[10.0, 11.0]]])
+def test_tau_spread_fails_on_bad_samples(bad):
+    with pytest.raises(agreement.AgreementError):
+        agreement.tau_spread(bad)
+
+
+def test_sample_deck_ends_after_the_re_arm_and_reads_the_sample_header():
+    d = agreement.sample_deck("/run/header_mm3.spice", "/run/cells.spice", 3)
+    assert ".include /run/header_mm3.spice" in d
+    assert f"tran 10p {agreement.SAMPLE_RUN_NS:g}n" in d
+    assert agreement.PHOTON_NS + 15 <= agreement.SAMPLE_RUN_NS <= agreement.PHOTON_NS + 40
+
+
+def test_read_list_checks_the_inc_against_the_txt(tmp_path, monkeypatch):
+    monkeypatch.setattr(agreement, "CASES", tmp_path)
+    (tmp_path / "x.txt").write_text("# x\n10.0\n25.5\n")
+    (tmp_path / "x.inc").write_text(agreement.photons.render_inc("x", [10.0, 25.5]))
+    assert agreement.read_list("x").tolist() == [10.0, 25.5]
+    (tmp_path / "x.inc").write_text(agreement.photons.render_inc("x", [10.0, 26.5]))
+    with pytest.raises(agreement.AgreementError, match="not the list"):
+        agreement.read_list("x")
+    (tmp_path / "x.txt").write_text("# x\n10.0\n2S.5\n")
+    with pytest.raises(agreement.AgreementError, match="not a time"):
+        agreement.read_list("x")
+    with pytest.raises(agreement.AgreementError, match="missing"):
+        agreement.read_list("nothing")
+
+
+def test_committed_lists_read():
+    assert len(agreement.read_list(agreement.LIST_NAME)) == 189
+    assert len(agreement.read_list(agreement.RATE2_NAME)) == 193
+
+
+def test_rate2_from_the_option_or_the_environment():
+    assert not agreement.parse_args([], {}).rate2
+    assert agreement.parse_args(["--rate2"], {}).rate2
+    assert agreement.parse_args([], {agreement.RATE2_ENV: "1"}).rate2
+    assert not agreement.parse_args([], {agreement.RATE2_ENV: "0"}).rate2

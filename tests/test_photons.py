@@ -23,6 +23,15 @@ def test_poisson_rate_and_seed():
     assert a != p.poisson_list(seed=1)
 
 
+def test_poisson_rate2_list():
+    a = p.poisson_rate2_list()
+    assert a == p.poisson_rate2_list()      # fixed seed
+    rate = len(a) / 1000.0 * 1e3            # Mcps over 1 us
+    assert 160.0 < rate < 240.0             # 200 Mcps, not 100 or 400
+    assert a[0] > 30.0 and a[-1] < 1030.0
+    assert a != p.poisson_list(rate_mcps=200.0, duration_ns=1000.0)   # its own seed
+
+
 def test_pwl_pulse_shape():
     pts = p.pwl_points([10.0])
     assert pts[1] == (10.0, 0.0)

@@ -72,78 +72,80 @@ PD (raising PD resets the divider).
 
 ## Results
 
-The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml` and of
-`signoff/yamaq_fe.toml`, copied unchanged from the CI run `bash .ci/run` on a
-clean clone of commit 93236d9 with an empty HOME (2026-12-24, 33 minutes on
-8 cores; verdicts SIGNOFF OPEN and SIGNOFF PASS). In that run every channel
-bench simulates the front end `yamaq_fe` **extracted** from its layout (C
-only), the hold-off and bias blocks as **schematic** (estimated wire loads)
-and the divider as the **routed** netlist of the stock OpenROAD flow (kit
-cells as transistors, the flow's wire capacitance); signoff marks a row
-"on the schematic" while any block of the run is not drawn, so read every
-channel row below as "front end extracted, the rest schematic". The model
-row compares the model with that channel; the divider rows are the RTL in
-Icarus and the routed divider's own timing. Rows not met stand in
-`signoff/pending`, each with its reason; the stretch row gates nothing. The
-datasheet ([docs/datasheet.md](docs/datasheet.md)) gives every row at each
-corner from the same run.
+The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml`,
+`signoff/yamaq_fe.toml`, `signoff/yamaq_bias.toml` and
+`signoff/yamaq_holdoff.toml`, copied unchanged from the CI run `bash .ci/run`
+on a clean clone of commit 79ab60f with an empty HOME (2026-12-24, 35 minutes
+on 8 cores, 144 CPU-minutes, with `make crossings` running beside it on one
+core; the channel's rows took 16.5 minutes and the planted faults 14.5; the
+slowest benches are function, burst and the model bench, which the two model
+faults rerun corner after corner; verdicts SIGNOFF OPEN, PASS, PASS and PASS).
+In that run every channel bench simulates the front end, the hold-off and the
+bias **extracted** from their layouts (C only) and the divider as the
+**routed** netlist of the stock OpenROAD flow (kit cells as transistors, the
+flow's wire capacitance); signoff writes "on the schematic" because the
+divider's kit cells and the bench's kit buffer are simulated from their
+SPICE netlists, not from a layout of their own. The model row compares the
+model with that channel; the divider rows are the RTL in Icarus and the
+routed divider's own timing. Rows not met stand in `signoff/pending`, each
+with its reason; the stretch row gates nothing. The datasheet
+([docs/datasheet.md](docs/datasheet.md)) gives every row at each corner from
+the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole channel with the divider: missed, extra or misplaced edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same whole-channel run at every corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 3.7001 | ns | ss_cold | 1.8627 | 3.7001 | met on the schematic |
-| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.5135 | ns | tt | 2.5135 | 2.5135 | missed on the schematic (stretch) |
-| dead time at the longest VREF setting of the declared range | at least 20 | 55.126 | ns | ff_hot | 55.126 | 2138 | met on the schematic |
+| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 4.4408 | ns | ss_cold | 2.249 | 4.4408 | missed on the schematic |
+| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.9919 | ns | tt | 2.9919 | 2.9919 | missed on the schematic (stretch) |
+| dead time at the longest VREF setting of the declared range | at least 20 | 58.961 | ns | ff_hot | 58.961 | 2214.1 | met on the schematic |
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.0093727 |  | tt, sigma/mean of 30 samples | 0.0093727 | 0.0093727 | met on the schematic |
-| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.96737 | pC | ss_cold | 0.95132 | 0.96737 | met on the schematic |
-| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 50.741 | ns | ss_cold | 30.765 | 50.741 | met on the schematic |
-| power-down current from both rails together, taken from a transient | at most 2 | 1.6196 | uA | ff_hot temp=105 | 0.043274 | 1.6196 | met on the schematic |
-| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.29698 | mW | tt | 0.29698 | 0.29698 | met on the schematic |
-| detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 | 0.8621 | % | ff_hot | 0 | 0.8621 | met on the schematic |
+| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.0057884 |  | tt, sigma/mean of 30 samples | 0.0057884 | 0.0057884 | met on the schematic |
+| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.96838 | pC | ss_cold | 0.94726 | 0.96838 | met on the schematic |
+| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 66 |  | ss_cold | 0 | 66 | missed on the schematic |
+| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 71.317 | ns | ss_cold | 26.525 | 71.317 | met on the schematic |
+| power-down current from both rails together, taken from a transient | at most 2 | 1.7373 | uA | ff_hot temp=105 | 0.045033 | 1.7373 | met on the schematic |
+| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.34564 | mW | tt | 0.34564 | 0.34564 | met on the schematic |
+| detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 | 2.817 | % | ss_cold | 0 | 2.817 | met on the schematic |
 | self-checking divider bench around the model, with the reset test that fails on any unknown output | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC, antenna and open or short violations of the routed divider | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack over the slow and fast corners | at least 0 | 0.4122 | ns | tt | 0.4122 | 0.4122 | met |
 | worst hold slack over the slow and fast corners | at least 0 | 0.226 | ns | tt | 0.226 | 0.226 | met |
-| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.4526 | ns | ff_cold | 0.4526 | 1.9027 | met on the schematic |
-| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1176 | ns | ss_hot | 0.0514 | 0.1176 | met on the schematic |
+| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.8847 | ns | ff_cold | 0.8847 | 2.6679 | met on the schematic |
+| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1188 | ns | ss_hot | 0.0519 | 0.1188 | met on the schematic |
 | the whole-channel function run at ss_cold with VDDH raised to 5.5 V | at least 0, at most 0 | 0 |  | ss_cold vddh=5.5 | 0 | 0 | met on the schematic |
-| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 3.7187 | ns | ss_cold vddh=5.5 | 3.7187 | 3.7187 | met on the schematic |
-| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5658 | V | ff_hot | 5.5636 | 5.5658 | missed on the schematic |
-| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5639 | V | ff_hot | 5.5628 | 5.5639 | missed on the schematic |
-| highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.583 | V | ff_cold | 5.5663 | 5.583 | missed on the schematic |
-| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2477 | V | ff_cold | 2.2263 | 2.2477 | missed on the schematic |
-| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2813 | V | ff_cold | 2.2395 | 2.2813 | missed on the schematic |
-| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2581 | V | ff_cold | 2.2101 | 2.2581 | missed on the schematic |
-| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1277 | V | ff_cold | 2.1086 | 2.1277 | missed on the schematic |
+| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 4.4249 | ns | ss_cold vddh=5.5 | 4.4249 | 4.4249 | missed on the schematic |
+| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5656 | V | ff_hot | 5.5643 | 5.5656 | missed on the schematic |
+| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5637 | V | ff_hot | 5.5631 | 5.5637 | missed on the schematic |
+| highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5824 | V | ff_cold | 5.5656 | 5.5824 | missed on the schematic |
+| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2343 | V | ff_cold | 2.2092 | 2.2343 | missed on the schematic |
+| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2343 | V | ff_cold | 2.2092 | 2.2343 | missed on the schematic |
+| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2478 | V | ff_cold | 2.1844 | 2.2478 | missed on the schematic |
+| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1103 | V | ff_hot | 2.11 | 2.1103 | missed on the schematic |
 | nodes between two stacked g5v0d10v5 MOS in the netlist as simulated (their voltage row is left out while there are none) | at least 0, at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
-| the lesser of MR's Vgs and P5's Vsg at its highest over a run that enters power-down while MR is on and releases it three times | at most 0.5 | 0.0674 | V | ff_cold | 0.0499 | 0.0674 | met on the schematic |
+| the lesser of MR's Vgs and P5's Vsg at its highest over a run that enters power-down while MR is on and releases it three times | at most 0.5 | 0.0669 | V | ff_cold | 0.0496 | 0.0669 | met on the schematic |
 | the whole-channel function run at ff_hot with VDD lowered to 1.62 V (VDDH 5.5 V) | at least 0, at most 0 | 0 |  | ff_hot vdd=1.62 | 0 | 0 | met on the schematic |
 
-The drawn front end alone (`signoff/yamaq_fe.toml`, extracted; area
-808 um2):
+The drawn blocks alone, each extracted: the front end (`signoff/yamaq_fe.toml`,
+area 808 um2), the bias (`signoff/yamaq_bias.toml`, 24.9 x 54.7 um) and the
+hold-off (`signoff/yamaq_holdoff.toml`, 27.7 x 42.6 um):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.272 | fF | ff_hot | 30.355 | 31.272 | met |
+| starving current into ISTV (held at 1.2 V) at VREF_MAX, VREF through 10 kOhm, extracted | at most 50 | 35.535 | uA | tt | 35.535 | 35.535 | met |
+| the hold-off's fixed floor alone, EVT rising to DLY rising with the ramp ended inside it (architecture budget: about 1.5 ns at ss), extracted | at most 1.6 | 1.2288 | ns | ss_cold | 0.74379 | 1.2288 | met |
 
-Key figures at tt from the same run (front end extracted): dead time 2.51 ns
-at VREF_MAX (1.40 V) and 220 ns at VREF_MIN (0.50 V); spread 0.94 % sigma/mean
-at VREF10 (0.71 V, mean 10.38 ns, 30 mismatch samples); charge 0.94 pC for an
-isolated avalanche and 0.95 pC at most with a second photon 0 to 0.5 ns after
-re-arm; MR's gate below 0.5 V 0.08 ns after re-arm (0.05-0.12 ns over the
-corners); quench margin 0.94 ns (0.45 ns at ff_cold); wake-up 30.8 ns (50.7 ns
-at ss_cold); power 0.297 mW at 100 Mcps; power-down current 0.24 uA at 105 C
-(1.62 uA at ff_hot, 105 C); break-before-make of MR and P5 0.06 V (0.07 V at
-most); the model's count on the 100 Mcps Poisson list within 0.86 % of the
-channel's at every corner (tau 10.4 ns and 2.05 pJ an event at tt); the routed
-divider's setup slack 0.41 ns and hold slack 0.23 ns. Over the five corners the
-dead time at VREF_MAX is 1.86-3.70 ns and the longest setting 55 ns (ff_hot)
-to 2.1 us (ss_cold).
+Key figures from the same run, all three analog blocks extracted: dead time
+at VREF_MAX 2.99 ns at tt, 2.25-4.44 ns over the corners (4.44 ns at ss_cold
+and 4.16 ns at ss_hot miss the 4.0 ns limit); the longest setting 59 ns
+(ff_hot) to 2.2 us (ss_cold); spread 0.58 % sigma/mean at VREF10 (0.73 V, 30
+mismatch samples); charge 0.95-0.97 pC; the burst loses 66 and 50 of its 200
+photons at ss_cold and ss_hot and none elsewhere; wake-up 71 ns at ss_cold;
+power 0.346 mW at 100 Mcps; power-down current 1.74 uA at ff_hot, 105 C; the
+model's count within 2.8 % of the channel's at every corner.
 
-Dead time against VREF at tt, front end extracted, from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`):
+Dead time against VREF at tt (from an earlier run, front end extracted, hold-off and bias schematic), from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`):
 
 ![dead time against VREF](docs/deadtime_vs_vref.png)
 
@@ -201,39 +203,108 @@ wiring. Picture from `make layout-png`:
 
 ![yamaq_fe layout](docs/yamaq_fe_layout.png)
 
+The bias `yamaq_bias` is drawn too (`layout/bias.tcl`, 24.9 x 54.7 um) and
+signed off alone by `signoff/yamaq_bias.toml` (DRC, LVS, C extraction and the
+row istv_max on `benches/bias.sp`); `signoff/yamaq.toml` lists it with its
+layout, so every channel run simulates it extracted. Its floor plan is in
+docs/datasheet.md.
+
+![yamaq_bias layout](docs/yamaq_bias_layout.png)
+
+## Hold-off layout
+
+`make layout` also draws the hold-off `yamaq_holdoff` from `layout/holdoff.tcl`
+with the same primitives (`layout/draw.tcl`), folded into two 1.8 V stripes
+about 25 um long with a track channel between them: stripe A (bottom) holds
+the logic in signal order (PD inverter, HOLD and EVT gates, the SCH and
+MRG_LOW inverters, the RST gate, the latch at its right end); stripe B,
+mirrored (PMOS next to the channel, NMOS on top), holds the timer, the GOB
+gate, GO, the floor's switches and detector, the ramp and the restore
+Schmitt, which stands over the latch. The nets shared by the two stripes run
+on eight m2 tracks in the channel. On top stand the passives, right over the
+devices they serve: RPD, RT and RF as kit res_high_po_0p35 cells of eight
+fingers (six in series, the two outer ones dummies tied to the guard ring),
+CT, CPD, CF and CR as kit MIMs just above the resistors' ends, each right of
+its node's column. The schematic gives each resistor as its six drawn
+fingers in series, of the resistance of its former single body (each more
+finger adds a head and 0.25 um of body, about 1 um of body in all).
+`signoff/yamaq_holdoff.toml` judges it: DRC clean (the kit's KLayout deck and
+Magic), LVS match, C-only extraction; drawn area 1181 um2 (27.7 x 42.6 um;
+the first single stripe was 45.2 x 34.2 um).
+
+Folding shortened the long nets (DLY 12.7 to 9.3 fF of wire, F 6.6 to 5.3,
+GOB 9.8 to 8.0, MRG_LOW 16.9 to 14.7, T 6.5 to 5.1, RMP 6.6 to 5.7), but
+most of what is left is local (stubs, gate tracks, columns through a
+stripe, each MIM's own strap), so the sizes now count the drawn wiring: CF
+and CR are the smallest MIMs (1 x 1 um, about 3 fF each; F and RMP carry
+about 5-6 fF of wire besides), RF is six fingers of 8 um (about 51 kOhm),
+and the drivers of the drawn loads are wider (the GOB stack 1.26 um, the
+charge switch XMPF 2 um, the floor detector 0.84 / 1.68 um, the Schmitt's
+PMOS stack 1.9 um, the latch's set stack 3 um). The schematic alone is
+therefore faster than the drawing; the block's row is judged extracted
+(bench `benches/holdoff.sp`: EVT to DLY with a strong sink on ISTV, limit
+1.6 ns):
+
+| corner | floor_ns extracted | schematic | ramp_ns extracted (sink at 0.65 V) | schematic |
+|---|---|---|---|---|
+| tt | 0.901 | 0.521 | 11.93 | 7.93 |
+| ss_cold | 1.229 | 0.706 | 35.32 | 23.58 |
+| ff_hot | 0.744 | 0.411 | 6.44 | 4.30 |
+
+`signoff/yamaq.toml` lists the hold-off with its layout, so every channel
+run simulates it extracted. With the front end, the hold-off and the bias
+extracted the channel's dead time at VREF_MAX is 2.99 ns at tt and 4.44 ns at
+ss_cold against 4.0 ns (4.16 ns at ss_hot; the first stripe gave 5.67 ns at
+ss_cold, the schematic hold-off 3.70 ns): `signoff sim signoff/yamaq.toml
+deadtime` at each corner, before the CI run. At VREF_MAX, ss, the floor is
+no longer what ends the hold-off (the quench margin is 2.7 ns there): the
+starved ramp creeps below the restore Schmitt's falling trip, and DLY's rise
+through its PMOS stack, into its drawn wire, takes about 1 ns. The row stands
+in `signoff/pending` (docs/failures.md 75, 76). The drawn wire on the ramp
+also lengthens the 10 ns setting: VREF10 moved from 0.71 to 0.73 V
+(benches/vref.inc).
+Picture from `make layout-png`:
+
+![yamaq_holdoff layout](docs/yamaq_holdoff_layout.png)
+
 ## Crossings and mismatch (run once, outside CI)
 
 `make crossings` runs the benches function, deadtime and avalanche, one sim at
-a time, at the five crossings that the specification's ranges allow and the
+a time, at the six crossings that the specification's ranges allow and the
 locked corners do not reach (`benches/crossings.toml`, which includes
 `signoff/yamaq.toml` and adds the corners), and `benches/crossings_table.py`
-writes [docs/crossings.md](docs/crossings.md). The run of 2026-12-24 07:12
-UTC on commit 93236d9 (front end extracted, divider routed, other blocks
-schematic): every figure meets its row at the five crossings (dead time at
-VREF_MAX 2.37-3.29 ns, charge 0.94-0.97 pC), and with VDDH raised to 5.5 V too;
-the phantom event that an earlier run found at ff, 105 C, VDD 1.62 V, VDDH
-5.5 V (docs/failures.md 58) is fixed and kept as the project row
-function_arm_cross. `make mismatch`
-takes 30 fixed-seed mismatch samples of the breakdown bench at ss_cold and of
-the Schmitt's DC thresholds at the five corners, and
-`benches/mismatch_table.py` writes [docs/mismatch.md](docs/mismatch.md):
-at ss_cold the dead time at VREF_MAX is at most 3.80 ns, the quench margin at
-least 1.85 ns and the reset path opens at most 0.10 ns after re-arm in all 30
-samples; VT+ goes past its 0.9 V budget in 2 of 30 samples at ss_cold (0.911 V,
-docs/failures.md 46). Neither target is part of `make test` or CI; `make tables-test` runs the
+writes [docs/crossings.md](docs/crossings.md). The run of 2026-12-24 18:29
+UTC on commit a53c4c1 (the front end, the hold-off and the bias extracted,
+divider routed): every figure meets its row except the dead time at VREF_MAX
+at x_ss_cold_rlow, 4.07 ns against 4.0 (with VDDH 4.5 and 5.5 V), the cause
+of dead_time_min (docs/failures.md 76); charge 0.92-0.97 pC. The crossing
+x_ff_cold_lowv (ff, -40 C, VDD 1.62 V) was added for a find of an earlier
+run with the hold-off and bias schematic, four SENSE excursions 4-10 mV past
+VDD + 0.1 V in the function bench; with the blocks drawn it gives no error.
+The phantom event found once at ff, 105 C, VDD 1.62 V, VDDH 5.5 V
+(docs/failures.md 58) stays fixed and is kept as the project row
+function_arm_cross. `make mismatch` (2026-12-24 18:22 UTC on a53c4c1) takes
+30 fixed-seed mismatch samples of the breakdown bench at ss_cold and of the
+Schmitt's DC thresholds at the five corners, and `benches/mismatch_table.py`
+writes [docs/mismatch.md](docs/mismatch.md): at ss_cold the dead time at
+VREF_MAX is past 4.0 ns in all 30 samples (mean 4.43 ns, the open row
+dead_time_min), the quench margin at least 2.60 ns and the reset path opens
+at most 0.105 ns after re-arm; VT+ goes past its 0.9 V budget in 2 of 30
+samples at ss_cold (0.911 V, docs/failures.md 46). Neither target is part of `make test` or CI; `make tables-test` runs the
 table scripts' own tests (`benches/test_once_tables.py`), first of both.
 
 ## Commands
 
     make sim      # the whole channel at typical: dead time against VREF, docs/deadtime_vs_vref.png
     make blocks   # the block bench of yamaq_sense (Schmitt DC thresholds) at typical (outside CI)
-    make layout   # the front end's GDS, build/layout/yamaq_fe.gds (Magic, layout/fe.tcl)
-    make layout-png  # docs/yamaq_fe_layout.png from that GDS (KLayout, layout/png.py)
+    make layout   # the drawn blocks' GDS, build/layout/yamaq_fe.gds, yamaq_bias.gds and yamaq_holdoff.gds (Magic, layout/fe.tcl, bias.tcl, holdoff.tcl)
+    make layout-png  # docs/yamaq_fe_layout.png, yamaq_bias_layout.png and yamaq_holdoff_layout.png from those GDS (KLayout, layout/png.py)
     make flow     # the divider through the stock OpenROAD flow, its routed netlist as SPICE (build/flow/)
     make datasheet RUN="..."  # docs/datasheet.md's tables and plots from the sign-off run in build/
     make test     # photon lists checked, pytest, signoff run on every configuration, signoff/pending
     make crossings  # once, outside CI: function, deadtime, avalanche at the five crossings, docs/crossings.md
     make mismatch   # once, outside CI: 30 mismatch samples (breakdown at ss_cold, Schmitt thresholds), docs/mismatch.md
+    make model-rate2  # once, outside CI: the model bench at tt with its second list (200 Mcps, lambda tau about 2)
     bash .ci/run  # what CI runs: checks the tools, then make test
 
 The first of `make sim` and `make test` makes `build/venv` (python3 -m venv;
@@ -241,8 +312,11 @@ pip installs numpy, scipy, matplotlib and pytest) and leaves a stamp,
 `build/venv/made`, so that it is made once; `make clean` removes it with the
 rest of `build/`. Every recipe runs with `build/venv/bin` first on PATH, so
 the benches' `post` scripts run from the venv too, and with pip's and
-matplotlib's caches under `build/`, so nothing is written under HOME. To run
-one bench by hand once the venv is made:
+matplotlib's caches under `build/`, so the project's own recipes write
+nothing under HOME; the tools they call do (a CI run with an empty HOME left
+KLayout's empty configuration folders in .klayout, Yosys's command history
+in .local/state/yosys and a .rustup/settings.toml), and CI needs none of it
+beforehand. To run one bench by hand once the venv is made:
 
     PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/yamaq.toml burst --corner tt
 
@@ -266,7 +340,7 @@ klayout module (`$PYTHON_EXE`). Only a last line of `SIGNOFF PASS` from
 | benches/blocks/ | the block bench of yamaq_sense and its runner run.sh |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | docs/ | datasheet (its tables and plots written by datasheet.py), failures, review record, crossings and mismatch tables, plots |
-| layout/ | the front end's Magic script and its picture script |
+| layout/ | the Magic scripts of the front end and the hold-off, their primitives and the picture script |
 | tests/ | pytest of the measurement, photon, overstress and model scripts and of the divider bench's runner; the photon lists (cases/); the planted faults (faults/) |
 
 Not simulated and not claimed: afterpulsing, timing jitter, device noise

@@ -1,10 +1,11 @@
-# Crossings, run once (front end extracted, other blocks schematic)
+# Crossings, run once (front end, hold-off and bias extracted)
 
-Run `make crossings` of 2026-12-24 07:12 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
+Run `make crossings` of 2026-12-24 18:29 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
 for the benches function, deadtime and avalanche at each crossing corner, one sim
 at a time, outside CI; this page was written by `benches/crossings_table.py` from
-the benches' own logs. The front end yamaq_fe is simulated **extracted** from its
-layout (C only, as signoff/yamaq.toml lists it) and the other blocks as **schematic**.
+the benches' own logs. The front end, the hold-off and the bias are simulated
+**extracted** from their layouts (C only, as signoff/yamaq.toml lists them), the
+divider as its routed netlist.
 Each cell is the figure and its verdict against the
 specification's row named in its column; MISSED is a crossing that fails its row,
 and a missing figure is a run that failed.
@@ -12,11 +13,12 @@ and a missing figure is a run that failed.
 | corner | function errors | dead time min_ns | longest max_ns | nonmonotonic | quench_margin_ns | charge_pc | charge_isolated_pc |
 |---|---|---|---|---|---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns | longest_setting: >= 20 ns | monotonic: 0 | quench_margin: >= 0.2 ns | charge: <= 1.125 pC | charge: <= 1.125 pC (the isolated avalanche alone) |
-| x_ss_cold_rlow | 0 met | 3.291 met | 1858 met | 0 met | 1.481 met | 0.9695 met | 0.9216 met |
-| x_ff_hot_lowv | 0 met | 2.459 met | 45.23 met | 0 met | 0.7875 met | 0.9377 met | 0.9292 met |
-| x_tt_rhigh | 0 met | 2.683 met | 236.7 met | 0 met | 1.107 met | 0.9525 met | 0.9345 met |
-| x_tt_rlow | 0 met | 2.37 met | 205 met | 0 met | 0.801 met | 0.9517 met | 0.9403 met |
-| x_ss_cold_hivdd | 0 met | 2.635 met | 2373 met | 0 met | 1.119 met | 0.9725 met | 0.9415 met |
+| x_ss_cold_rlow | 0 met | **4.07 MISSED** | 2093 met | 0 met | 2.304 met | 0.9624 met | 0.9198 met |
+| x_ff_cold_lowv | 0 met | 3.03 met | 738.9 met | 0 met | 1.459 met | 0.9316 met | 0.9283 met |
+| x_ff_hot_lowv | 0 met | 2.974 met | 49.98 met | 0 met | 1.351 met | 0.9363 met | 0.9294 met |
+| x_tt_rhigh | 0 met | 3.117 met | 241.5 met | 0 met | 1.584 met | 0.9537 met | 0.936 met |
+| x_tt_rlow | 0 met | 2.883 met | 227.4 met | 0 met | 1.358 met | 0.9479 met | 0.9378 met |
+| x_ss_cold_hivdd | 0 met | 3.069 met | 2392 met | 0 met | 1.615 met | 0.9673 met | 0.9412 met |
 
 ## The same corners with VDDH 5.5 V
 
@@ -27,17 +29,19 @@ also give these figures.
 | corner | function errors | dead time min_ns |
 |---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns |
-| x_ss_cold_rlow | 0 met | 3.299 met |
-| x_ff_hot_lowv | 0 met | 2.457 met |
-| x_tt_rhigh | 0 met | 2.683 met |
-| x_tt_rlow | 0 met | 2.373 met |
-| x_ss_cold_hivdd | 0 met | 2.639 met |
+| x_ss_cold_rlow | 0 met | **4.07 MISSED** |
+| x_ff_cold_lowv | 0 met | 3.027 met |
+| x_ff_hot_lowv | 0 met | 2.973 met |
+| x_tt_rhigh | 0 met | 3.117 met |
+| x_tt_rlow | 0 met | 2.882 met |
+| x_ss_cold_hivdd | 0 met | 3.07 met |
 
 ## Corners
 
 | corner | process, supplies, temperature, res and cap |
 |---|---|
 | x_ss_cold_rlow | ss, VDD 1.62 V, VDDH 4.5 V, -40 C, res low, cap low |
+| x_ff_cold_lowv | ff, VDD 1.62 V, VDDH 4.5 V, -40 C, res low, cap low |
 | x_ff_hot_lowv | ff, VDD 1.62 V, VDDH 4.5 V, 105 C, res low, cap low |
 | x_tt_rhigh | tt, VDD 1.8 V, VDDH 5.0 V, 27 C, res high, cap high |
 | x_tt_rlow | tt, VDD 1.8 V, VDDH 5.0 V, 27 C, res low, cap low |
@@ -52,8 +56,11 @@ excepted) or a run fails.
 | corner | bench | exit status |
 |---|---|---|
 | x_ss_cold_rlow | function | 0 |
-| x_ss_cold_rlow | deadtime | 0 |
+| x_ss_cold_rlow | deadtime | 1 |
 | x_ss_cold_rlow | avalanche | 0 |
+| x_ff_cold_lowv | function | 0 |
+| x_ff_cold_lowv | deadtime | 0 |
+| x_ff_cold_lowv | avalanche | 0 |
 | x_ff_hot_lowv | function | 0 |
 | x_ff_hot_lowv | deadtime | 0 |
 | x_ff_hot_lowv | avalanche | 0 |
@@ -69,4 +76,6 @@ excepted) or a run fails.
 
 ## Verdict
 
-Every figure meets its row at every crossing.
+Crossings that miss their row:
+- x_ss_cold_rlow deadtime.min_ns = 4.07
+- x_ss_cold_rlow VDDH 5.5 V deadtime.min_ns = 4.07

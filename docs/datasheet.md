@@ -27,7 +27,7 @@ its own bias, breakdown plus 3 V; the macro works on its anode.
 | pin | dir | domain | function |
 |---|---|---|---|
 | ANODE | inout | 0..VDDH | SPAD anode |
-| VREF | in | 0..VDD | hold-off setting, declared range 0.50-1.40 V; higher VREF, shorter hold-off (VREF10 = 0.71 V gives about 10 ns at tt) |
+| VREF | in | 0..VDD | hold-off setting, declared range 0.50-1.40 V; higher VREF, shorter hold-off (VREF10 = 0.73 V gives about 10 ns at tt) |
 | PD | in | VDD | 1 = power-down |
 | OUT | out | VDD | pad output (200 fF route): changes level once every three events |
 | RES1, RES0 | out | VDD | divider state {Q2, Q1} for the on-chip readout (OUT = Q3) |
@@ -86,16 +86,45 @@ at each corner's 20 ns setting (wakeup bench):
 
 Detected against photon rate at the 10 ns setting: the model's
 non-paralyzable curve, m = n / (1 + n tau), with each corner's simulated dead
-time, and the transistor channel's detected rate on the 100 Mcps Poisson
-arrival list at each corner (model bench):
+time; the band mean +- sigma of the detected rate over a population of
+channels whose dead time spreads as the model bench's five fixed-seed
+mismatch samples give (tau_sigma_pct: 0.40 % at tt, 0.56 to 1.45 % at the
+other corners; five samples estimate it roughly, and the spread row's 30
+give 0.94 % at tt), also in % of the single-channel curve in the lower
+panel; and the transistor channel's detected rate on the 100 Mcps Poisson
+arrival list at each corner (model bench, run at the five corners on
+2026-12-24: count error 0 % at four corners, 0.86 % at ff_hot):
 
 ![detected rate](datasheet_rate.png)
+
+The model bench compares again at lambda tau of about 2 on a 200 Mcps list
+(tests/cases/poisson_200mcps), once, outside CI (`make model-rate2`: its
+channel run takes about 2 minutes more at tt). Run of 2026-12-24 at tt: 193
+photons at 196 Mcps, lambda tau 2.04; the channel counted 65, the model 65
+(each event's dead time drawn from the samples' spread), count error 0 %.
 
 The drawn front end (yamaq_fe: the quench load, the Schmitt and the reset
 switch with its logic; 35.2 x 22.9 um, `layout/fe.tcl`; the GDS is built, not
 kept):
 
 ![yamaq_fe layout](yamaq_fe_layout.png)
+
+The drawn bias (yamaq_bias; 24.9 x 54.7 um, `layout/bias.tcl`; the GDS is
+built, not kept): at the bottom the resistor field, RRP as two series halves
+of 22.5 um at the left, the MIMs CPDD, CPDB and CVC stacked in the middle, and
+RDEG right under the source of the starving device MST (6 x 5 um, one
+finger) at the 1.8 V stripe's right end; the VBQ copies MQD, MCM and MRS in
+a row of their own under the VSS tap, gates down as ML in yamaq_fe; the 5 V
+replica MRP, the cascode MCC, the PD shifter, the PMOS mirror, MPU and MVC
+in guard rings (p+ on VSS, n-well on VDDH) at the top. Signed off alone by
+`signoff/yamaq_bias.toml` (DRC, LVS, C extraction) with `benches/bias.sp`
+(VREF through 10 kOhm, PD through a kit buffer, ISTV held at 1.2 V, VCAS and
+VBQ on an MC-sized and an ML-sized gate), extracted, at tt: 3.22 uA into
+ISTV at VREF10 and 35.5 uA at VREF_MAX (budget 50 uA at typical), VCAS
+2.73 V, VBQ 0.84 V. The channel rows below still simulate the bias as its
+schematic.
+
+![yamaq_bias layout](yamaq_bias_layout.png)
 
 ## Characteristics
 
@@ -111,7 +140,7 @@ sign-off run, named in their first line.
 
 <!-- generated: docs/datasheet.py -->
 
-Figures from the CI run of 2026-12-24 on commit 93236d9 (bash .ci/run, clean clone). Each cell is the worst figure that signoff printed for the row at that corner (a second figure in brackets where the row also runs a variant of the corner); "(missed)" marks a figure outside its limit. The column "from" says what was simulated.
+Figures from the CI run of 79ab60f (bash .ci/run on a clean clone, empty HOME, 2026-12-24). Each cell is the worst figure that signoff printed for the row at that corner (a second figure in brackets where the row also runs a variant of the corner); "(missed)" marks a figure outside its limit. The column "from" says what was simulated.
 
 ### The specification's rows (locked)
 
@@ -119,17 +148,17 @@ Figures from the CI run of 2026-12-24 on commit 93236d9 (bash .ci/run, clean clo
 |---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
 | function | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| dead_time_min | <= 4 ns | 2.51 | 3.59 | 3.70 | 2.06 | 1.86 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| dead_time_min_stretch | <= 2.5 ns | 2.51 (missed) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | stretch, missed |
-| longest_setting | >= 20 ns | 220 | 88.6 | 2138 | 55.1 | 756 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| dead_time_min | <= 4 ns | 2.99 | 4.16 (missed) | 4.44 (missed) | 2.42 | 2.25 | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| dead_time_min_stretch | <= 2.5 ns | 2.99 (missed) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | stretch, missed |
+| longest_setting | >= 20 ns | 234 | 92.0 | 2214 | 59.0 | 837 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
 | monotonic | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| spread | <= 0.06 | 0.00937 (sigma/mean of 30 samples) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| charge | <= 1.125 pC | 0.951 | 0.959 | 0.967 | 0.953 | 0.953 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| burst | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| wakeup | <= 200 ns | 30.8 | 30.8 | 50.7 | 30.9 | 30.9 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| pd_current | <= 2 uA | 0.238 (temp=105) | 0.0433 (temp=105) | 0.0433 (temp=105) | 1.62 (temp=105) | 1.62 (temp=105) | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| power | <= 0.6 mW | 0.297 |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| model_agreement | <= 3 % | 0 | 0 | 0 | 0.862 | 0 | model against the channel (front end extracted) | met |
+| spread | <= 0.06 | 0.00579 (sigma/mean of 30 samples) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| charge | <= 1.125 pC | 0.947 | 0.961 | 0.968 | 0.954 | 0.953 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| burst | 0 | 0 | 50.0 (missed) | 66.0 (missed) | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| wakeup | <= 200 ns | 26.6 | 26.8 | 71.3 | 26.5 | 26.6 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| pd_current | <= 2 uA | 0.253 (temp=105) | 0.045 (temp=105) | 0.045 (temp=105) | 1.74 (temp=105) | 1.74 (temp=105) | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| power | <= 0.6 mW | 0.346 |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| model_agreement | <= 3 % | 2.02 | 0 | 2.82 | 0 | 0 | model against the channel (front end extracted) | met |
 | divider_bench | 0 | 0 |  |  |  |  | RTL (Icarus) | met |
 | divider_routed | 0 | 0 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
 | divider_setup | >= 0 ns | 0.412 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
@@ -139,19 +168,19 @@ Figures from the CI run of 2026-12-24 on commit 93236d9 (bash .ci/run, clean clo
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|---|
-| quench_margin | >= 0.2 ns | 0.94 | 1.69 | 1.90 | 0.609 | 0.453 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| reset_off | <= 0.15 ns | 0.077 | 0.118 | 0.101 | 0.0646 | 0.0514 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| quench_margin | >= 0.2 ns | 1.46 | 2.33 | 2.67 | 0.988 | 0.885 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| reset_off | <= 0.15 ns | 0.0787 | 0.119 | 0.102 | 0.0654 | 0.0519 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
 | function_cross_ls | 0 |  |  | 0 (vddh=5.5) |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| dead_time_cross_ls | <= 4 ns |  |  | 3.72 (vddh=5.5) |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| dead_time_cross_ls | <= 4 ns |  |  | 4.42 (missed) (vddh=5.5) |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
 | overstress_hv_vgs | <= 5.5 V |  |  |  | 5.57 (missed) | 5.56 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
 | overstress_hv_vgd | <= 5.5 V |  |  |  | 5.56 (missed) | 5.56 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
 | overstress_hv_vds | <= 5.5 V |  |  |  | 5.57 (missed) | 5.58 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_lv_vgs | <= 1.98 V |  |  |  | 2.23 (missed) | 2.25 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_lv_vgd | <= 1.98 V |  |  |  | 2.24 (missed) | 2.28 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_lv_vds | <= 1.98 V |  |  |  | 2.21 (missed) | 2.26 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_stack_node | <= 1.98 V |  |  |  | 2.11 (missed) | 2.13 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_lv_vgs | <= 1.98 V |  |  |  | 2.21 (missed) | 2.23 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_lv_vgd | <= 1.98 V |  |  |  | 2.21 (missed) | 2.23 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_lv_vds | <= 1.98 V |  |  |  | 2.18 (missed) | 2.25 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
+| overstress_stack_node | <= 1.98 V |  |  |  | 2.11 (missed) | 2.11 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
 | overstress_stack_nodes_hv | 0 |  |  |  | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| break_before_make | <= 0.5 V | 0.0593 | 0.0503 | 0.0499 | 0.0665 | 0.0674 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| break_before_make | <= 0.5 V | 0.0591 | 0.0499 | 0.0496 | 0.0662 | 0.0669 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
 | function_arm_cross | 0 |  |  |  | 0 (vdd=1.62) |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
 
 ### The drawn front end alone
@@ -168,6 +197,15 @@ Figures from the CI run of 2026-12-24 on commit 93236d9 (bash .ci/run, clean clo
   breakdown-plus-excess-bias model with a junction and a stray capacitance and
   a series resistance, triggered by listed photon arrivals.
 - Rows not met are listed in `signoff/pending` with their best figures: the
-  device-rating rows of the overstress bench (edges 2-6 % above the ratings at
-  the 5.5 V and 1.98 V corners).
+  dead_time_min (4.44 ns at ss_cold, 4.16 ns at ss_hot against 4.0),
+  dead_time_cross_ls and burst at ss (66 and 50 photons lost), all from the
+  drawn hold-off's slow end of hold-off at VREF_MAX (docs/failures.md 76),
+  and the overstress rows. The overstress rows' limits are the project's own, the supply maxima
+  (5.5 V across a g5v0d10v5 device's terminals, 1.98 V across a 1.8 V
+  device's): the kit declares a voltage rating only for its 20 V devices.
+  In the overstress bench (CI run of 79ab60f, the three analog blocks
+  extracted) the 5 V devices peak 1.2-1.5 % above 5.5 V on edges, the 1.8 V
+  devices 10.3-13.5 % above 1.98 V, and the bias's stacked node 6.6 % above
+  1.98 V, held; the kit's own flip-flops in the
+  divider show 1.8 V peaks of 2.19-2.40 V in the same run.
 - A four-by-four pixel cluster sharing one bias cell is later work.

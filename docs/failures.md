@@ -75,3 +75,11 @@ the first cut) or channel decks with schematic netlists.
 | 66 | flow/run.sh | an antenna report that is empty when clean cannot count as a parsed zero, and the final report's worst-slack section has no hold line | the flow's report formats | the antenna count from the routing log's check line; the slacks from per-corner timing runs (flow/corners.tcl) |
 | 67 | flow/constraint.sdc | divider_setup -1.50 ns (first flow run): EVT to OUT held to the architecture's 0.6 ns at ss, and the slow Liberty corner timed at the fast corner's 1.8 ns EVT with a 0.6 ns low phase | no kit flop and buffer reach 0.6 ns into 200 fF at ss (2.10 ns routed, 1.23 ns the best pair in Liberty, 1.12 ns the hand-made divider in SPICE); and the channel cannot make a 1.8 ns EVT at ss, where its shortest dead time is 3.55 ns and EVT's low time at least 2.0 ns (function runs) | each Liberty corner timed alone at the shortest EVT the channel makes there (1.8 ns with 0.6 ns low at the fast corner, 3.4 ns with 1.2 ns low at the slow one); OUT held to one EVT period, as the host counts its transitions with no clock; the 0.6 ns budget listed as unmet in signoff/pending. Setup slack 0.41 ns, hold 0.23 ns (make flow) |
 | 68 | CI | `.ci/run` took 53 minutes on 8 cores (226 CPU-minutes), of which the planted fault reset_switch_tenth's deadtime runs took 55 CPU-minutes | with MR at a tenth of its width the channel never re-arms (MR lets go at SENSE's 1 V trip with the anode still near 1 V), and the deadtime bench simulated all eight points, the first 4.24 us long, each with the channel firing again and again | the deadtime bench runs from VREF_MAX (the shortest transient) down and stops at the first point that fails (its run is void in any case): about 2 minutes a corner under that fault; the avalanche bench's breakpoints cover 1 ns instead of 2 (the same charges to 1 fC at tt) |
+| 69 | CI | a clean-clone `.ci/run` took 80 minutes on 8 cores of a slower machine (rows 53, faults 24; design review D4); here the avalanche bench took 5.3 minutes a corner (tt) | the avalanche bench ran twelve transients of 300 ns, one per second-photon delay, each with its own operating point and 240 ns of settling; the deadtime bench ran 740 ns (4.24 us at VREF_MIN) after dead times of 2-2200 ns; the spread bench's 30 samples ran 740 ns for a 10 ns dead time; ngspice's default sparse solver | the avalanche bench runs the isolated photon, then one 535 ns transient with eleven pairs 25 ns apart and breakpoints every 5 ps over 1 ns at each pair's re-arm only (2.0 minutes at tt; charges the same to 0.1 fC at tt, 0.6 fC at ss_cold); each deadtime run stops once the anode is back below 0.2 V (`stop when`), so a channel that never re-arms still runs to the end; spread ends at 280 ns; KLU in every run ([spice] options, a burst deck at tt 348 s against 435 s, the same census); the model bench runs its Poisson list beside its other decks (1.8 against 4.5 minutes at tt). Tried and dropped: the burst and the model's Poisson runs at ngspice's default trtol (7), 3.2 and 1.7 times faster with the same census at tt and at all five corners with the bias extracted, but with the hold-off extracted too the bench SPAD's latch chattered at a quench at ff_hot (lat 1 to 0.34 to 0.54 to 0 within 0.1 ns: a second onset with no photon and no EVT, four times in the burst); both are back at trtol 1. While rewriting the avalanche deck its first run voided itself: a vector made after the first transient was gone after the second; the accumulators are made before the first transient |
+| 70 | yamaq_bias | first drawings (layout/bias.tcl) failed Magic's DRC: MQL over MNCZ overlapped MQS (licon, poly, li, mcon spacing); a 0.055 um met1 notch at the 5 V PMOS gates (met1.2, 183 boxes); MPC's gate stub 0.09 um from MRP's via pads; MSW's two fingers at the default pitch; MQD's drain stub 0.05 um from its gate contact | a device placed over another left room only for the one under it; the top gate track at ym+7.1; placement pitches | MQL in its own column, MNCZ under its left contact; four gate tracks from ym+5.5 to ym+6.85 (VCAS shares one with PH, PB with PHB); MPC 0.45 um right of MRP's last gate; MSW with min_effl 0.25; MQD's drain on the upper track, VBQ's column joining it |
+| 71 | yamaq_bias | LVS: MVC's source (VDD) unconnected | the VDD tap ended left of MVC's column | the tap runs on under the 5 V stripe's right end |
+| 72 | channel | wakeup at ss_cold with the bias extracted gave no figure ("the dead time has not settled by the end of the run"), then 190.7 ns (schematic 50.7) | two causes: (a) after the PD release VCAS starts late: PB falls 1.6 V from VDDH on about 1 uA of mirror current, and with 5.1 fF of drawn wire on PB VCAS rose ~15 ns later than on the schematic, so the first event's dead time was 44.6 ns against 23.3; (b) the bench: photons every 5 ns against a 20 ns setting that the bisection lands just under 20 ns (20.01-20.03 at ss_cold extracted) put a photon right at each re-arm, and every other dead time came out 22.0 ns, at the 10 % bound | (a) MPU next to MPB, VCAS's column off MPC's gate, PDD and PDB across the VBQ row in m4: PB 3.55 fF, first event 39-43 ns; (b) the wakeup bench fires a photon 1 ns after each re-arm (benches/rearm.inc) instead of a 5 ns grid: dead times 43.1, 20.35, then 20.00-20.08 ns, wakeup 71.2 ns at ss_cold with the bias extracted (`signoff sim signoff/yamaq.toml wakeup --corner ss_cold`) |
+| 73 | model bench | with the planted fault mrg_low_wire_3p the model bench exited 1 at ss_cold, so the row was an error there, not a catch | its energy run (12 photons) lost two photons, and that check was fatal | a photon lost in the energy run now leaves out energy_pj only (no row uses it) and the count comparison goes on; every other error still ends the bench with status 1 |
+| 74 | yamaq_holdoff | review D7 (one more attempt at the overstress_lv rows): in the re-arm race at ff_cold the latch node N went about 0.2-0.3 V above VDD (XMHN2 Vgs 2.2477 V, XMHP2 Vgd 2.2813 V; overstress bench, schematic hold-off) | at re-arm, with MRG_LOW high, N and np1 are held only by the minimum keeper XMNP3-XMNP4 (with XMNP7 between them); a photon right at re-arm raises SCH, and XMNP5's turn-off couples its channel charge into N and np1 (about 2.22 V) | XMNP4 and XMNP7 widened from 0.42 to 1.5 um: the hold-off's peaks 60-65 mV lower (Vgs 2.1837 V, Vgd 2.2184 V at ff_cold) for 47 ps more dead time at ss_cold; XMNP3 (gate on DLY) at 0.84 and 1.5 um as well took 15-30 mV more for 96-153 ps more and was not kept. The rows stay open, now set by the front end's SENSE-pin gate and the kit's flip-flops |
+| 75 | yamaq_holdoff | the first drawn hold-off (layout/holdoff.tcl, one 45 um stripe) had its floor at 1.66, 2.52 and 1.28 ns at tt, ss_cold and ff_hot extracted (schematic 0.89, 1.37, 0.66) against 1.6 ns, and the channel's dead time at VREF_MAX, ss_cold, at 5.67 ns against 4.0 with it extracted | the drawn wire on the timing nodes (F 6.6 fF beside CF's 9.5 fF, DLY 13, GOB 10, RMP 6.6, N 20, SCH 14, MRG_LOW 17), mostly local: stubs, gate tracks, columns through the stripe, MIM straps; spreading the tracks did nothing, and a resizing alone took the channel to 5.10 ns; LVS compared a finger-split res_high_po with one long body (57 against 62 um), and capm.11 keeps other m3 1.34 um from a MIM | two stripes with a channel of eight m2 tracks (27.7 x 42.6 um), the resistors over their devices and the MIMs just above the resistors' ends; sizes that count the drawn wire, in the schematic and the layout alike: CF and CR 1 x 1 um, RF six fingers of 8 um, the GOB stack 1.26 um, XMPF 2 um, the floor's detector 0.84/1.68 um, the Schmitt's PMOS stack 1.9 um, the latch's set stack 3 um; the schematic writes each resistor as its six drawn fingers in series; the block's floor 0.90, 1.23 and 0.74 ns (SIGNOFF PASS of signoff/yamaq_holdoff.toml). The channel's dead time at VREF_MAX stays over the limit at ss (row 76) |
+| 76 | channel | with the front end, the hold-off and the bias all extracted, dead_time_min is 4.44 ns at ss_cold and 4.16 ns at ss_hot against 4.0 (2.99 ns at tt; `signoff sim signoff/yamaq.toml deadtime --corner ss_cold`); VREF10 = 0.71 V gave 11.67 ns at tt | at VREF_MAX, ss, the hold-off now ends on the starved ramp, not on the floor: RMP creeps down near 0.4 V and DLY takes about 1 ns to rise through the restore Schmitt's PMOS stack into its 9 fF of wire; the quench margin is 2.7 ns there, so the floor is not what limits it | open (signoff/pending): the three recorded attempts on the drawn hold-off (rows 75 and this one: 5.67, 5.37 folded, 4.38-4.44 folded and resized); next, DLY's PMOS stack as a mirrored six-finger diffusion with DLY on the shared contact (-0.28 ns on the extracted netlist), the Schmitt over the latch, N's 20 fF cut. VREF10 moved to 0.73 V (10.24 ns at tt, benches/vref.inc) |

@@ -1,6 +1,6 @@
-# Mismatch, run once (front end extracted, other blocks schematic)
+# Mismatch, run once (front end, hold-off and bias extracted)
 
-Run `make mismatch` of 2026-12-24 05:16 UTC, outside CI, one ngspice at a time:
+Run `make mismatch` of 2026-12-24 18:22 UTC, outside CI, one ngspice at a time:
 
 - `signoff sim signoff/yamaq.toml breakdown --corner ss_cold --samples 30 -j 1`:
   the breakdown bench (one avalanche at VREF_MAX, the dead time's steps) with
@@ -13,18 +13,19 @@ Run `make mismatch` of 2026-12-24 05:16 UTC, outside CI, one ngspice at a time:
   the mismatch), at each of these corners.
 
 This page was written by `benches/mismatch_table.py` from each sample's own log.
-The breakdown bench simulates the front end **extracted** (C only) and the other
-blocks as **schematic**; the Schmitt's bench simulates yamaq_sense's **schematic**.
+The breakdown bench simulates the front end, the hold-off and the bias **extracted**
+(C only, as signoff/yamaq.toml lists them) and the routed divider; the Schmitt's
+bench simulates yamaq_sense's **schematic**.
 Worst is the sample with the least
 room to its bound; sigma is the samples' standard deviation (n - 1); the
 3-sigma edge is the mean plus or minus three sigma toward the nearer bound.
 
 | figure | corner | limit or budget | worst (sample) | mean | sigma | 3-sigma edge | samples |
 |---|---|---|---|---|---|---|---|
-| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row dead_time_min) | 3.802 (sample 25) | 3.719 | 0.0483 | 3.864 | all 30 within |
-| breakdown.off_ns | ss_cold | budget: about 0.15 ns, anode back at 0.3 V to the reset path open (cells/yamaq_reset.spice; docs/failures.md 17) | 0.1033 (sample 30) | 0.1011 | 0.00152 | 0.1056 | all 30 within |
-| breakdown.rst_mr_ns | ss_cold | none: RST to MR's gate past threshold has no budget of its own; reported | 0.205 (sample 9) | 0.1864 | 0.0105 | 0.218 | no bound |
-| breakdown.margin_ns | ss_cold | limit: >= 0.2 ns (row quench_margin, review R1) | 1.854 (sample 2) | 1.919 | 0.0407 | 1.797 | all 30 within |
+| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row dead_time_min) | 4.533 (sample 16) | 4.433 | 0.0391 | 4.55 | **30 of 30 past it** |
+| breakdown.off_ns | ss_cold | budget: about 0.15 ns, anode back at 0.3 V to the reset path open (cells/yamaq_reset.spice; docs/failures.md 17) | 0.1047 (sample 22) | 0.1018 | 0.00155 | 0.1064 | all 30 within |
+| breakdown.rst_mr_ns | ss_cold | none: RST to MR's gate past threshold has no budget of its own; reported | 0.2965 (sample 9) | 0.2675 | 0.015 | 0.3125 | no bound |
+| breakdown.margin_ns | ss_cold | limit: >= 0.2 ns (row quench_margin, review R1) | 2.599 (sample 17) | 2.694 | 0.0435 | 2.564 | all 30 within |
 | sense.vtp | tt | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.8527 (sample 15) | 0.8328 | 0.0068 | 0.8532 | all 30 within |
 | sense.vtp | ss_hot | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.8468 (sample 15) | 0.8281 | 0.00657 | 0.8478 | all 30 within |
 | sense.vtp | ss_cold | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.9106 (sample 15) | 0.8896 | 0.00712 | 0.911 | **2 of 30 past it** |
@@ -46,4 +47,5 @@ room to its bound; sigma is the samples' standard deviation (n - 1); the
 ## Verdict
 
 Samples past their limit or budget:
+- breakdown.dead_ns at ss_cold: samples 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30 (worst 4.533, sample 16)
 - sense.vtp at ss_cold: samples 15, 24 (worst 0.9106, sample 15)
