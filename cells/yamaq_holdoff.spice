@@ -9,7 +9,7 @@
 *   PD       in   1 = power-down
 *   ISTV     io   starved-ramp current sink (bias cell NMOS drain, I_STV to VSS)
 *   EVT      out  SCH and ARMED, ARMED = not RST and MRG_LOW (divider clock)
-*   DLY      out  end of hold-off (Schmitt restore of the ramp)
+*   DLY      out  end of hold-off (floor and ramp both over)
 *   RST      out  reset request to the reset block (SR latch)
 *   HOLD     out  EVT or RST or PD, turns the sense node's sink off
 *
@@ -21,8 +21,9 @@
 *   PMOS precharges RMP (CR) to VDD, an NMOS switch discharges it into ISTV, so
 *   the ramp lasts C*dV/I_STV; while GO is low a PMOS steers I_STV from VDD, so
 *   ISTV starts every ramp at VDD and the starving device never leaves
-*   saturation. A Schmitt on RMP, whose top PMOS is FDB, gives DLY once both
-*   are over. Latch node N (N = not RST):
+*   saturation. A Schmitt trigger on RMP (dlyi) and FD = not FDB meet in a
+*   NAND2 with a driver: DLY = dlyi and FD, once both are over. Latch node N
+*   (N = not RST):
 *     N = not( PDB and ( MRG_LOW and (DLY or RST)  or  RST and SCH and TB ) )
 *   DLY sets it while MRG_LOW (ARMED); once MRG_LOW is low it holds only while
 *   SCH is high and the timer (RT/CT from MRG_LOW's fall, i.e. RST's rise; TB low = expired) runs.
@@ -161,8 +162,8 @@ XCF F VSS sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 * clears F straight to VSS (no resistor) in well under 0.1 ns
 XMNF F GOB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * floor detector, trips near VDD/2 (ratiometric with the RC); FDB low ends the
-* floor and lets the ramp's restore Schmitt drive DLY (its top PMOS XMS0P);
-* 1.68 / 0.84 um for XMS0P's 1.9 um and FDB's drawn wire, in about 0.1 ns
+* floor (FD high, an input of DLY's NAND2); 1.68 / 0.84 um: its gates are part
+* of F's ~11 fF, which sets the floor
 XMF1P FDB F VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * floor detector NMOS, half XMF1P (the trip near VDD/2)
 XMF1N FDB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -191,30 +192,45 @@ XCR RMP VSS sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 * dead time depend on the previous events (wakeup bench, docs/failures.md)
 XMDS ISTV GO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-*** Schmitt restore of RMP: falling trip near the inverter point (hysteresis on the rising side only),
-*** gated by GOB so DLY clears one stage after GOB rises (whatever RMP does)
-* gate: DLY can rise only once the floor is over (FDB low, only while the hold-off runs);
-* 1.9 um as XMS1P and XMS2P
-XMS0P sp0 FDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-* keeper: ties sp0 to VDD while GO is low (idle, PD), where XMS0P (FDB high)
-* and XMS1P (RMP high) are both off: the node floated and their turn-off
-* edges left it at 2.2-2.3 V at ff (overstress bench)
-XMS0K sp0 GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* PMOS stack, with the NMOS stack sets V_L near VDD/2
-XMS1P sp RMP sp0 VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-* PMOS stack, 3 in series, 1.9 um: a prompt DLY rise into its ~9 fF of drawn
-* wire (the latch below); V_L rises a little, the ramp ends a little sooner
-XMS2P DLY RMP sp VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-* NMOS stack
-XMS2N DLY RMP sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+*** Restore of RMP: a Schmitt trigger on RMP (dlyi, high once the ramp is
+*** over), gated by GOB so dlyi clears one stage after GOB rises (whatever RMP
+*** does); DLY = dlyi and FD (floor over) through a NAND2 and a driver
+* header, on (full gate drive) only while the hold-off runs: it cuts the
+* low-Vt pull-up's off-state leakage, about 1 uA at ff_hot, in idle and in PD
+XMS5P sp GOB VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* pull-up, one low-Vt PMOS: the falling trip sits near VDD - |Vtp,lvt|
+* (0.7-1 V), where the starving device in yamaq_bias is still saturated, not on
+* the ramp's slow tail near 0.4 V
+XMS2P dlyi RMP sp VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=0.35 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* NMOS stack, minimum: holds dlyi low while RMP is high
+XMS2N dlyi RMP sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NMOS stack
 XMS1N sn RMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* feedback: raises V_H (no chatter on a 24 ns ramp)
-XMS3N sn DLY VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak feedback (long): snaps DLY high, lowers V_L only about 0.07 V
-XMS3P sp DLY VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clears DLY when GOB rises: DLY low within 0.4 ns of RST rising, and in PD
-XMS4N DLY GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* feedback: lifts sn as dlyi rises, so dlyi snaps (no chatter on a 2 us ramp at VREF_MIN)
+XMS3N sn dlyi VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clears dlyi when GOB rises: DLY low within 0.4 ns of RST rising, and in PD
+XMS4N dlyi GOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* FD = not FDB: 1 once the floor is over; drives the NAND2's two 1 um gates;
+* high-Vt, as it is off in idle and PD (leakage)
+XMFDP FD FDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* FD inverter NMOS
+XMFDN FD FDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DLYB = not(dlyi and FD): the stack, 1 um each, pulls DLYB down (DLY's rise,
+* the timed edge) into the driver's 4.5 um of gate; dlyi, the later input at
+* VREF_MAX, on the device at the output
+XMDN1 DLYB dlyi dn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NAND2 stack, on FD
+XMDN2 dn1 FD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NAND2 pull-up on dlyi
+XMDP1 DLYB dlyi VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NAND2 pull-up on FD
+XMDP2 DLYB FD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DLY driver: the latch's 3 um set gate, its keeper and about 10 fF of drawn
+* wire down to the latch, in about 0.1 ns; high-Vt, as it is off in idle and
+* PD (3 um of regular-Vt PMOS leaked about 0.3 uA at ff_hot)
+XMDDP DLY DLYB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* DLY driver NMOS, half the PMOS
+XMDDN DLY DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 *** Timer: T held low, rises through RT into CT while MRG_LOW and MRG are both
 *** low (RST high, MR off: from RST's rise until MR is on, then from MR's turn-off)

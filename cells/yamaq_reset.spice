@@ -64,8 +64,8 @@ XMR ANODE G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=5.8 as=6.96 pd=42
 *** MRG_LOW = not(RST or G above ~0.5 V) ***
 XMLN1 MRG_LOW G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ strong against the series PMOS: trips with G near 0.5 V
 XMLN2 MRG_LOW RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ RST high holds MRG_LOW low (the latch clears first)
-XMLP1 ml1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ series pull-up
-XMLP2 MRG_LOW G ml1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.34 as=0.195 pd=2.68 ps=1.39 $ series pull-up; drives ~10 fF of hold-off gates
+XMLP1 ml1 RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.39 as=0.68 pd=2.39 ps=4.68 $ series pull-up, 2 um: MRG_LOW carries ~35 fF (the hold-off's gates and drawn wire) and must be up well within a 5 ns burst period at ss
+XMLP2 MRG_LOW G ml1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.68 as=0.39 pd=4.68 ps=2.39 $ series pull-up, 2 um as XMLP1
 
 *** P5 enable: P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB ***
 XMG2A g2m PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.195 as=0.34 pd=1.39 ps=2.68 $ P5 turn-on is not timing critical; at the bottom: off while running, it leaves g2m under XMG2B near VDD (on top it left g2m between two off devices, where MRG_LOW's falls took it to -0.2 V and held it: 2.17 V across XMG2A at ff)

@@ -43,11 +43,11 @@ END = "<!-- end generated -->"
 # what each bench simulates, for the table's "from" column
 SOURCE = {
     "yamaq_fe": "extracted (yamaq_fe alone)",
-    "model": "model against the channel (front end extracted)",
+    "model": "model against the channel (front end, hold-off and bias extracted)",
     "divider_rtl": "RTL (Icarus)",
     "divider_flow": "routed (OpenROAD, slow and fast Liberty)",
 }
-CHANNEL = "channel: front end extracted, divider routed, hold-off and bias schematic"
+CHANNEL = "channel: front end, hold-off and bias extracted, divider routed"
 
 
 class DatasheetError(Exception):
@@ -173,7 +173,7 @@ def plot_deadtime(spec, out, run):
     ax.set_title("dead time against VREF, five corners", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"{run}\nfront end extracted, divider routed, hold-off and bias schematic", fontsize=6)
+    fig.text(0.01, 0.01, f"{run}\nfront end, hold-off and bias extracted, divider routed", fontsize=6)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)
@@ -205,7 +205,7 @@ def plot_wakeup(spec, out, run):
     ax.set_title("wake-up at each corner's 20 ns setting, photons every 5 ns", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"{run}\nfront end extracted, divider routed, hold-off and bias schematic", fontsize=6)
+    fig.text(0.01, 0.01, f"{run}\nfront end, hold-off and bias extracted, divider routed", fontsize=6)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)

@@ -92,7 +92,7 @@ M XR.XMGP    pfet_01v8 lp [expr {$DEVX(XR.XMGN) + 0.27}] 2 0.2 5 $STACK
 # MRG_LOW = NOR(G, RST): XMLN1 (finger 0) and XMLN2 (finger 1) on one drain;
 # the series pull-up XMLP2 (finger 0, G) and XMLP1 (finger 1, RST)
 M XR.XMLN12  nfet_01v8 ln +0.2 1 0.15 2 $STACK
-M XR.XMLP12  pfet_01v8 lp ^XR.XMLN12 1 0.15 2 $STACK
+M XR.XMLP12  pfet_01v8 lp ^XR.XMLN12 2 0.15 2 $STACK
 # RSTD: the slow inverter (L 0.5 um) and the fast one, between the NOR and
 # the K latch, where RST ends and RSTD starts on one track (the slow one's
 # load XMDC is in the row under the VSS tap)

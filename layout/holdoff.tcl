@@ -10,7 +10,7 @@ set OUT build/layout
 source layout/draw.tcl
 START
 # ================================================================================
-# Floor plan (y up), 27.7 x 42.6 um: two 1.8 V stripes about 25 um long
+# Floor plan (y up), 32.0 x 42.6 um: two 1.8 V stripes about 32 and 26 um long
 # with a track channel between them, and the resistors and MIMs on top.
 #   Stripe A (bottom: VSS tap, NMOS row, gate channel, PMOS row, VDD tap), the
 #   logic in signal order: the PD inverter, the HOLD and EVT gates, the SCH
@@ -20,8 +20,9 @@ START
 #   gate reaches its track on an m3 column.
 #   Stripe B, mirrored (VDD tap and PMOS row next to the channel, its NMOS row
 #   and VSS tap on top, next to the resistors): the timer, the GOB gate, GO,
-#   the floor's switches and detector, the ramp, the restore Schmitt, which
-#   stands right over the latch, so DLY drops on one column to its gates.
+#   the floor's switches and detector, the ramp, the restore Schmitt, FD's
+#   inverter, DLY's NAND2 and driver, whose DLY drops on one column to the
+#   channel and the latch.
 #   On top: RPD at the left end (PDB rises left of stripe B from the PD
 #   inverter), RT over the timer and the GOB gate, RF right over the floor's
 #   devices (F on its near end); the MIMs over them (CT and CPD over RPD and
@@ -115,17 +116,27 @@ M XMF1P   pfet_01v8 lpB ^XMF1N 1.68 0.15
 M XMNR    nfet_01v8 lnB +0.3 1.5 0.15
 M XMPR    pfet_01v8 lpB ^XMNR 1 0.15
 M XMDS    pfet_01v8 lpB >    1 0.15
-# the restore Schmitt: the NMOS stack XMS2N (finger 0) and XMS1N (finger 1),
-# DLY on contact 0, sn, VSS on 2; the feedback XMS3N (sn to VDD) and the
-# clear XMS4N (GOB); the PMOS stack XMS0P (finger 0, FDB), XMS1P and XMS2P
-# (fingers 1 and 2, RMP), VDD on contact 0, sp0, sp, DLY on 3; the keeper
-# XMS0K (GO) on sp0 and the weak feedback XMS3P (sp to VSS)
-M XMS012P pfet_01v8 lpB +0.6 1.9 0.15 3 $STACK
-M XMS21N  nfet_01v8 lnB ^XMS012P 0.42 0.15 2 $STACK
+# the restore Schmitt: the low-Vt pull-up XMS2P (sp on contact 0, dlyi on
+# 1) and its header XMS5P (GOB; sp on 0, VDD on 1) over the NMOS stack XMS2N
+# (finger 0) and XMS1N (finger 1), dlyi on contact 0, sn, VSS on 2; the
+# feedback XMS3N (sn to VDD) and the clear XMS4N (GOB, dlyi on 0)
+M XMS2P   pfet_01v8_lvt lpB +0.6 1.9 0.35
+M XMS5P   pfet_01v8 lpB >    1.9 0.15
+M XMS21N  nfet_01v8 lnB ^XMS2P 0.42 0.15 2 $STACK
 M XMS3N   nfet_01v8 lnB >    0.42 0.15
 M XMS4N   nfet_01v8 lnB >    0.84 0.15
-M XMS0K   pfet_01v8 lpB >    0.42 0.15
-M XMS3P   pfet_01v8 lpB >    0.42 1
+# FD = not FDB (VSS and VDD on contact 0, FD on 1; its PMOS high-Vt, as is
+# the driver's); DLYB = NAND2(FD, dlyi):
+# the stack XMDN2 (finger 0, FD) and XMDN1 (finger 1, dlyi), VSS on contact 0,
+# DLYB on 2, under the pull-ups XMDP2 (finger 0, FD) and XMDP1 (finger 1,
+# dlyi), VDD on 0 and 2, DLYB on 1; the DLY driver XMDDN (DLY on 0) under
+# XMDDP (two fingers of 1.5 um, DLY on the middle contact)
+M XMFDN   nfet_01v8 lnB +0.7 0.42 0.15
+M XMFDP   pfet_01v8_hvt lpB ^XMFDN 0.84 0.15
+M XMDN    nfet_01v8 lnB +0.6 1 0.15 2 $STACK
+M XMDP    pfet_01v8 lpB ^XMDN 1 0.15 2 $STACK
+M XMDDN   nfet_01v8 lnB +0.5 1.5 0.15
+M XMDDP   pfet_01v8_hvt lpB ^XMDDN 1.5 0.15 2 $STACK
 
 # ---- taps, wells -------------------------------------------------------------------------
 set xr [expr {max($ROWX(ln), $ROWX(lp), $ROWX(lnB), $ROWX(lpB)) + 1.9}]
@@ -154,11 +165,13 @@ set p1 [expr {$YM - 1.55 + 0.55}]; set p2 [expr {$p1 + 0.45}]; set p3 [expr {$p1
 
 # ---- supplies ------------------------------------------------------------------------------
 N VSS [list vssl XMPDBN.1 XMHN.3 XMEN.3 XMEVN.1 XMSBN.0 XMMBN.0 XMRSN1.1 XMRSN23.2 XMNNA.3]
-N VSS [list vssu XMNT.1 XMNTG.1 XMTBN.0 XMGN34.2 XMGON.1 XMNF.1 XMF1N.0 XMS21N.2 XMS4N.1]
+N VSS [list vssu XMNT.1 XMNTG.1 XMTBN.0 XMGN34.2 XMGON.1 XMNF.1 XMF1N.0 XMS21N.2 XMS4N.1 \
+           XMFDN.0 XMDN.0 XMDDN.1]
 N VDD [list vddl XMPDBP.1 XMHP.0 XMHP.2 XMEP1.1 XMEP2.1 XMEP3.1 XMEVP.1 XMSBP.0 XMMBP.0 \
            XMRSP1.1 XMRSP2.1 XMNP2.1 XMNP3.1 XMNP1.1]
 N VDD [list vddu XMPT.1 XMTBP.0 XMGP134.0 XMGP134.2 XMGP2.1 \
-           XMGOP.1 XMPF.1 XMF1P.0 XMPR.1 XMDS.1 XMS012P.0 XMS0K.1]
+           XMGOP.1 XMPF.1 XMF1P.0 XMPR.1 XMDS.1 XMS5P.1 \
+           XMFDP.0 XMDP.0 XMDP.2 XMDDP.0 XMDDP.2]
 
 # ---- signal nets -----------------------------------------------------------------------------
 # Gates: where an NMOS and a PMOS of one net stand in one column, one m1 line
@@ -204,10 +217,10 @@ N na1  [list $ns1 XMNNA.1 XMNN2.1]
 N nc   [list $ns2 XMNNA.2 XMNNB.3]
 N np1  [list $ps2 XMNP2.0 XMNP2.2 XMNP5.1 XMNP6.1 XMNP7.1 XMNP4.0]
 N np0  [list $ps3 XMNP4.1 XMNP3.0]
-# DLY (a5): the Schmitt's output, right above, down to the latch
+# DLY (a5): from its driver at the right end of stripe B down to the latch
 N DLY  [list $a5] [list $g2 XMNNA.g0] [list $g5 XMNP3.g] \
-       [list $nssu XMS21N.0 XMS4N.0] [list $pssu XMS012P.3] [list $g2u XMS3N.g] [list $g5u XMS3P.g] \
-       -x @XMNNA.g0-0.66/0,1 -x @XMNP3.g-0.57/0,2 -x @XMS4N.g-0.07/0,3,4,5,6
+       [list $nssu XMDDN.0] [list $pssu XMDDP.1] \
+       -x @XMNNA.g0-0.66/0,1 -x @XMNP3.g-0.57/0,2 -x @XMDDN.0/0,3,4
 # TB (a9, right of EVTB's)
 N TB   [list $a9] [list $g1 XMNNB.g2] [list $g5 XMNP6.g] [list $nssu XMTBN.1] [list $pssu XMTBP.1] \
        -x @XMNNB.g2-0.39/0,1,2 -x @XMTBN.1+0.12/0,3,4
@@ -221,24 +234,28 @@ N gn1  [list $ns1u XMGN1.1 XMGN2.0]
 N gn2  [list $ns2u XMGN2.1 XMGN34.0]
 N PDBD [list $g5u XMGP134.g2] [list $g1u XMGN34.g1] -x @XMGP134.g2+0.45
 N GOB  [list $nssu XMGN1.0] [list $pssu XMGP134.1 XMGP134.3 XMGP2.0] [list $ns5u] \
-       [list $g3u XMGON.g XMGOP.g XMNF.g XMPF.g] [list $g1u XMS4N.g] \
-       -x @XMGN34.1/0,1,2,3 -x @XMS4N.g+0.58/2,4
+       [list $g3u XMGON.g XMGOP.g XMNF.g XMPF.g] [list $g1u XMS4N.g] [list $g4u XMS5P.g] \
+       -x @XMGN34.1/0,1,2,3 -x @XMS4N.g-0.1/2,4,5
 # GO (ns4u)
 N GO   [list $nssu XMGON.0] [list $pssu XMGOP.0] [list $ns4u] [list $g3u XMNR.g XMPR.g] [list $g4u XMDS.g] \
-       [list $g5u XMS0K.g] \
-       -x @XMGON.0-0.52/0,1,2 -x @XMNR.g+0.48/2,3,4 -x @XMS0K.g-0.68/2,5
+       -x @XMGON.0-0.52/0,1,2 -x @XMNR.g+0.48/2,3,4
 # the floor: F and fx (RF and CF above), FDB
 N F    [list $nssu XMNF.0] [list $g3u XMF1N.g XMF1P.g] -x @XMNF.0+0.76
 N fx   [list $pssu XMPF.0] -x @XMPF.0
-N FDB  [list $nssu XMF1N.1] [list $pssu XMF1P.1] [list $g5u XMS012P.g0] -x @XMF1N.1
+N FDB  [list $nssu XMF1N.1] [list $pssu XMF1P.1] [list $g5u XMFDN.g XMFDP.g] -x @XMF1N.1
 # the ramp: RMP (CR above), ISTV
-N RMP  [list $nssu XMNR.0] [list $pssu XMPR.0] [list $g1u XMS21N.g0 XMS21N.g1] [list $g4u XMS012P.g1 XMS012P.g2] \
-       -x @XMNR.0/0,1,2 -x @XMS012P.g0-0.59/2,3
+N RMP  [list $nssu XMNR.0] [list $pssu XMPR.0] [list $g1u XMS21N.g0 XMS21N.g1] [list $g4u XMS2P.g] \
+       -x @XMNR.0/0,1,2 -x @XMS2P.g-0.86/2,3
 N ISTV [list $ns1u XMNR.1] [list $pssu XMDS.0] -x @XMDS.0+0.39
-# the Schmitt's inner nodes; its feedback drains on the far rails
+# the Schmitt's output dlyi to the NAND2's right fingers, FD to its left
+# ones, DLYB to the driver; the Schmitt's inner node, its feedback's drain
+N dlyi [list $nssu XMS21N.0 XMS4N.0] [list $pssu XMS2P.1] [list $g2u XMS3N.g] \
+       [list $g1u XMDN.g1] [list $g4u XMDP.g1] -x @XMS4N.g+0.62
+N FD   [list $nssu XMFDN.1] [list $pssu XMFDP.1] [list $g2u XMDN.g0] [list $g5u XMDP.g0] \
+       -x @XMFDN.1+0.5
+N DLYB [list $nssu XMDN.2] [list $pssu XMDP.1] [list $g3u XMDDN.g XMDDP.g] -x @XMDN.2
 N sn   [list $ns1u XMS21N.1 XMS3N.0]
-N sp0  [list $ps3u XMS012P.1 XMS0K.0]
-N sp   [list $ps2u XMS012P.2 XMS3P.0]
+N sp   [list $ps3u XMS2P.0 XMS5P.0]
 N VDD  [list vddu] [list $ns2u XMS3N.1] -x @XMS3N.1+0.02
 
 # ---- passives ---------------------------------------------------------------------------------
@@ -302,11 +319,11 @@ RES XRF  19.55 8
 # CR above it, right of RMP's column, which rises left of RF's F end (not over
 # it) and 1.34 um clear of CF (capm.11); the bottom plates on two VSS
 # columns: xvl between RT and the F column, xvr the block's VSS column at the
-# right end (both stripes' VSS taps, the Schmitt's weak feedback drain, p4).
+# right end (both stripes' VSS taps, p4).
 # Hazard: each fF on F (its column, XMNF's and the detector's stubs, CF's m4
 # strap) lengthens the floor by about 50 ps at tt; keep the column short.
 set xvl 14.4
-set xvr [expr {[lindex $PIN(XMS3P.1) 1] + 0.6}]
+set xvr [expr {[lindex $PIN(XMDDP.2) 1] + 0.6}]
 set xcT [expr {[lindex $PIN(XMNTG.1) 1] + 0.28}]
 set xcF [expr {[lindex $PIN(XMNF.0) 1] + 0.76}]
 set yCF [expr {$yr + 0.15}]; set yCR [expr {$yr + 3.75}]; set yCT [expr {$yr + 0.7}]; set yCPD [expr {$yr + 10.5}]
@@ -315,9 +332,9 @@ set xcR [expr {[lindex $PIN(XMNR.0) 1] - 0.27}]
 MIMT XCF  $yCF 1.0 $xcF $xvr [expr {$xcR + 0.165 + 1.34 + 0.5 + 0.73}]
 MIMT XCR  $yCR 1.0 $xcR $xvr
 MIMT XCPD $yCPD 4.5 [lindex $PIN(XRPD.b) 1] $xvl
-N VSS  [list vssl] [list vssu] [list $ps3u XMS3P.1] [list $p4] [list $yCR] [list $yCF] \
+N VSS  [list vssl] [list vssu] [list $p4] [list $yCR] [list $yCF] \
        [list $yCT] [list $yCPD] \
-       -x $xvr/0,1,2,3,4,5 -x $xvl/3,6,7
+       -x $xvr/0,1,2,3,4 -x $xvl/2,5,6
 # the two VDD taps, at the right end
 N VDD  [list vddl] [list vddu] -x [expr {$xvr + 0.7}]
 # PDB (a4): the PD inverter to the HOLD gate, the latch's foot, XMNP1 and,

@@ -215,7 +215,7 @@ docs/datasheet.md.
 
 `make layout` also draws the hold-off `yamaq_holdoff` from `layout/holdoff.tcl`
 with the same primitives (`layout/draw.tcl`), folded into two 1.8 V stripes
-about 25 um long with a track channel between them: stripe A (bottom) holds
+about 32 and 26 um long with a track channel between them: stripe A (bottom) holds
 the logic in signal order (PD inverter, HOLD and EVT gates, the SCH and
 MRG_LOW inverters, the RST gate, the latch at its right end); stripe B,
 mirrored (PMOS next to the channel, NMOS on top), holds the timer, the GOB
@@ -229,7 +229,7 @@ its node's column. The schematic gives each resistor as its six drawn
 fingers in series, of the resistance of its former single body (each more
 finger adds a head and 0.25 um of body, about 1 um of body in all).
 `signoff/yamaq_holdoff.toml` judges it: DRC clean (the kit's KLayout deck and
-Magic), LVS match, C-only extraction; drawn area 1181 um2 (27.7 x 42.6 um;
+Magic), LVS match, C-only extraction; drawn area 1363 um2 (32.0 x 42.6 um;
 the first single stripe was 45.2 x 34.2 um).
 
 Folding shortened the long nets (DLY 12.7 to 9.3 fF of wire, F 6.6 to 5.3,
@@ -239,8 +239,8 @@ stripe, each MIM's own strap), so the sizes now count the drawn wiring: CF
 and CR are the smallest MIMs (1 x 1 um, about 3 fF each; F and RMP carry
 about 5-6 fF of wire besides), RF is six fingers of 8 um (about 51 kOhm),
 and the drivers of the drawn loads are wider (the GOB stack 1.26 um, the
-charge switch XMPF 2 um, the floor detector 0.84 / 1.68 um, the Schmitt's
-PMOS stack 1.9 um, the latch's set stack 3 um). The schematic alone is
+charge switch XMPF 2 um, the floor detector 0.84 / 1.68 um, the restore
+Schmitt's low-Vt pull-up 1.9 / 0.35 um, the latch's set stack 3 um). The schematic alone is
 therefore faster than the drawing; the block's row is judged extracted
 (bench `benches/holdoff.sp`: EVT to DLY with a strong sink on ISTV, limit
 1.6 ns):
@@ -252,17 +252,17 @@ therefore faster than the drawing; the block's row is judged extracted
 | ff_hot | 0.744 | 0.411 | 6.44 | 4.30 |
 
 `signoff/yamaq.toml` lists the hold-off with its layout, so every channel
-run simulates it extracted. With the front end, the hold-off and the bias
-extracted the channel's dead time at VREF_MAX is 2.99 ns at tt and 4.44 ns at
-ss_cold against 4.0 ns (4.16 ns at ss_hot; the first stripe gave 5.67 ns at
-ss_cold, the schematic hold-off 3.70 ns): `signoff sim signoff/yamaq.toml
-deadtime` at each corner, before the CI run. At VREF_MAX, ss, the floor is
-no longer what ends the hold-off (the quench margin is 2.7 ns there): the
-starved ramp creeps below the restore Schmitt's falling trip, and DLY's rise
-through its PMOS stack, into its drawn wire, takes about 1 ns. The row stands
-in `signoff/pending` (docs/failures.md 75, 76). The drawn wire on the ramp
-also lengthens the 10 ns setting: VREF10 moved from 0.71 to 0.73 V
-(benches/vref.inc).
+run simulates it extracted. The first drawing ended the hold-off at
+VREF_MAX, ss, on the starved ramp's tail: the restore Schmitt's pull-up was
+three PMOS in series (FDB's and two on RMP) with a PMOS feedback, it tripped
+with RMP near 0.4 V, and DLY rose slowly into its drawn wire (4.44 ns at
+ss_cold against 4.0, docs/failures.md 75, 76). Now the Schmitt's pull-up is
+one low-Vt PMOS on RMP (1.9 / 0.35 um) under a regular-Vt header on GOB
+that stops its leakage in power-down, the floor's detector joins the
+Schmitt in a NAND2 (DLY = dlyi and FD, FD = not FDB), and DLY has its own
+driver, its PMOS high-Vt for the power-down current (docs/failures.md 77,
+78). The drawn wire on the ramp lengthens the 10 ns setting; with the new
+Schmitt VREF10 is 0.70 V (benches/vref.inc).
 Picture from `make layout-png`:
 
 ![yamaq_holdoff layout](docs/yamaq_holdoff_layout.png)

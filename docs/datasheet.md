@@ -27,7 +27,7 @@ its own bias, breakdown plus 3 V; the macro works on its anode.
 | pin | dir | domain | function |
 |---|---|---|---|
 | ANODE | inout | 0..VDDH | SPAD anode |
-| VREF | in | 0..VDD | hold-off setting, declared range 0.50-1.40 V; higher VREF, shorter hold-off (VREF10 = 0.73 V gives about 10 ns at tt) |
+| VREF | in | 0..VDD | hold-off setting, declared range 0.50-1.40 V; higher VREF, shorter hold-off (VREF10 = 0.70 V gives about 10 ns at tt) |
 | PD | in | VDD | 1 = power-down |
 | OUT | out | VDD | pad output (200 fF route): changes level once every three events |
 | RES1, RES0 | out | VDD | divider state {Q2, Q1} for the on-chip readout (OUT = Q3) |
@@ -121,10 +121,22 @@ in guard rings (p+ on VSS, n-well on VDDH) at the top. Signed off alone by
 (VREF through 10 kOhm, PD through a kit buffer, ISTV held at 1.2 V, VCAS and
 VBQ on an MC-sized and an ML-sized gate), extracted, at tt: 3.22 uA into
 ISTV at VREF10 and 35.5 uA at VREF_MAX (budget 50 uA at typical), VCAS
-2.73 V, VBQ 0.84 V. The channel rows below still simulate the bias as its
-schematic.
+2.73 V, VBQ 0.84 V. The channel rows below simulate it extracted.
 
 ![yamaq_bias layout](yamaq_bias_layout.png)
+
+The drawn hold-off (yamaq_holdoff; 32.0 x 42.6 um, `layout/holdoff.tcl`;
+the GDS is built, not kept): two 1.8 V stripes with a channel of m2 tracks
+between them, the logic and the latch in the bottom stripe, the timer, the
+floor, the ramp and the restore Schmitt in the mirrored top stripe, and the
+resistors RPD, RT and RF (kit res_high_po, six fingers in series and two
+dummies each) with the MIMs CT, CPD, CF and CR above them, right over the
+devices they serve, so that F, RMP and T stay a few um long. Signed off
+alone by `signoff/yamaq_holdoff.toml` (DRC, LVS, C extraction) with
+`benches/holdoff.sp` (the floor alone, EVT to DLY with a strong sink on
+ISTV, at most 1.6 ns). The channel rows below simulate it extracted.
+
+![yamaq_holdoff layout](yamaq_holdoff_layout.png)
 
 ## Characteristics
 
@@ -132,10 +144,10 @@ Supplies 1.62-1.98 V (VDD) and 4.5-5.5 V (VDDH), -40 to 105 C. Corners: tt
 (1.8/5.0 V, 27 C), ss_hot and ss_cold (1.62/4.5 V, 105 and -40 C, res and
 cap high), ff_hot and ff_cold (1.98/5.5 V, 105 and -40 C, res and cap low);
 the power-down current is taken at 105 C at every corner. The channel
-benches simulate the drawn front end extracted from its layout (capacitance
-only) and the hold-off, bias and divider blocks as schematics with estimated
-wire loads; the divider is the routed netlist of the stock OpenROAD flow in
-kit cells. The tables below are written by `docs/datasheet.py` from one
+benches simulate the drawn front end, hold-off and bias extracted from
+their layouts (capacitance only), with estimated loads for the wires between
+the blocks (cells/yamaq.spice); the divider is the routed netlist of the
+stock OpenROAD flow in kit cells. The tables below are written by `docs/datasheet.py` from one
 sign-off run, named in their first line.
 
 <!-- generated: docs/datasheet.py -->
