@@ -104,7 +104,7 @@ layout-png: layout
 sim: build
 	$(SIGNOFF) sim signoff/yamaq.toml deadtime --corner tt
 	$(PYTHON) benches/plot_deadtime.py $(DT_LOG) docs/deadtime_vs_vref.png \
-	  "dead time vs VREF, tt, front end extracted (make sim)"
+	  "dead time vs VREF, tt, front end, hold-off and bias extracted (make sim)"
 
 # the one block bench, at typical, outside CI (benches/blocks/run.sh): the
 # Schmitt's DC thresholds, which no channel bench reads directly

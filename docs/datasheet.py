@@ -7,8 +7,9 @@ BUILD is the build/ folder of a clone in which `make test` (CI's command) has
 run; RUN names that run in the text (for instance "CI run of 2026-12-24 on
 commit abc1234"). It reads:
 
-- BUILD/signoff/yamaq/spec/values.csv and BUILD/signoff/yamaq_fe/spec/values.csv
-  (signoff's figures: row, where, value, unit, netlist);
+- BUILD/signoff/yamaq/spec/values.csv and the values.csv of each drawn block
+  alone, yamaq_fe, yamaq_holdoff and yamaq_bias (signoff's figures: row,
+  where, value, unit, netlist);
 - signoff/yamaq.limits.toml and signoff/yamaq.toml (the rows' limits and words)
   and signoff/pending (rows not met);
 - the run folders of the deadtime, wakeup and model benches under
@@ -43,11 +44,17 @@ END = "<!-- end generated -->"
 # what each bench simulates, for the table's "from" column
 SOURCE = {
     "yamaq_fe": "extracted (yamaq_fe alone)",
+    "yamaq_holdoff": "extracted (yamaq_holdoff alone)",
+    "yamaq_bias": "extracted (yamaq_bias alone)",
     "model": "model against the channel (front end, hold-off and bias extracted)",
     "divider_rtl": "RTL (Icarus)",
     "divider_flow": "routed (OpenROAD, slow and fast Liberty)",
 }
 CHANNEL = "channel: front end, hold-off and bias extracted, divider routed"
+# the drawn blocks signed off alone, each with its own rows
+BLOCKS = [("yamaq_fe", "The drawn front end alone"),
+          ("yamaq_holdoff", "The drawn hold-off alone"),
+          ("yamaq_bias", "The drawn bias alone")]
 
 
 class DatasheetError(Exception):
@@ -301,13 +308,10 @@ def main(argv):
     spec = os.path.join(build, "signoff", "yamaq", "spec")
     try:
         vals = read_values(os.path.join(spec, "values.csv"))
-        fe_vals = read_values(os.path.join(build, "signoff", "yamaq_fe", "spec", "values.csv"))
         with open(LIMITS, "rb") as f:
             locked = tomllib.load(f).get("spec", [])
         with open(os.path.join(ROOT, "signoff", "yamaq.toml"), "rb") as f:
             own = tomllib.load(f).get("spec", [])
-        with open(os.path.join(ROOT, "signoff", "yamaq_fe.toml"), "rb") as f:
-            fe_rows = tomllib.load(f).get("spec", [])
         pending = read_pending(os.path.join(ROOT, "signoff", "pending"))
         text = [BEGIN, "",
                 f"Figures from the {run}. Each cell is the worst figure that signoff printed "
@@ -318,8 +322,12 @@ def main(argv):
         text += table(locked, vals, pending, "yamaq", channel_source)
         text += ["", "### The project's own rows", ""]
         text += table(own, vals, pending, "yamaq", channel_source)
-        text += ["", "### The drawn front end alone", ""]
-        text += table(fe_rows, fe_vals, pending, "yamaq_fe", lambda r: SOURCE["yamaq_fe"])
+        for block, title in BLOCKS:
+            b_vals = read_values(os.path.join(build, "signoff", block, "spec", "values.csv"))
+            with open(os.path.join(ROOT, "signoff", block + ".toml"), "rb") as f:
+                b_rows = tomllib.load(f).get("spec", [])
+            text += ["", f"### {title}", ""]
+            text += table(b_rows, b_vals, pending, block, lambda r, b=block: SOURCE[b])
         text += ["", END]
         path = os.path.join(docs, "datasheet.md")
         with open(path) as f:

@@ -22,7 +22,8 @@ holds the anode at VDDH (the diode below breakdown) through a level-shifted
 
 **What.** Five leaf blocks in hand-written SPICE on SKY130 kit devices
 (`cells/`), the levels `yamaq_fe` (the front end, drawn by `layout/fe.tcl`) and `yamaq`
-(the macro); the divider in SystemVerilog (`rtl/`) with its Icarus bench
+(the macro); the hold-off and the bias drawn too (`layout/holdoff.tcl`,
+`layout/bias.tcl`); the divider in SystemVerilog (`rtl/`) with its Icarus bench
 (`tb/`), taken through the kit's stock OpenROAD flow (`flow/`), whose routed
 netlist is the divider that the channel benches simulate; the Python model
 of the channel (`model/`); plain ngspice benches (`benches/`), the sign-off
@@ -75,11 +76,13 @@ PD (raising PD resets the divider).
 The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml`,
 `signoff/yamaq_fe.toml`, `signoff/yamaq_bias.toml` and
 `signoff/yamaq_holdoff.toml`, copied unchanged from the CI run `bash .ci/run`
-on a clean clone of commit 79ab60f with an empty HOME (2026-12-24, 35 minutes
-on 8 cores, 144 CPU-minutes, with `make crossings` running beside it on one
-core; the channel's rows took 16.5 minutes and the planted faults 14.5; the
-slowest benches are function, burst and the model bench, which the two model
-faults rerun corner after corner; verdicts SIGNOFF OPEN, PASS, PASS and PASS).
+on a clean clone of commit 56bd176 with an empty HOME (2026-12-24, 23
+minutes on 8 cores, with `make crossings` running beside it on one core;
+the channel's rows took 10.6 minutes and the planted faults 9.7; the
+slowest benches are burst (3-4.5 minutes a corner), function (2-2.5 minutes
+a run), overstress and the model bench (about 2 minutes a corner), and the
+two model faults rerun the model bench at all five corners; verdicts
+SIGNOFF OPEN, PASS, PASS and PASS).
 In that run every channel bench simulates the front end, the hold-off and the
 bias **extracted** from their layouts (C only) and the divider as the
 **routed** netlist of the stock OpenROAD flow (kit cells as transistors, the
@@ -88,7 +91,8 @@ divider's kit cells and the bench's kit buffer are simulated from their
 SPICE netlists, not from a layout of their own. The model row compares the
 model with that channel; the divider rows are the RTL in Icarus and the
 routed divider's own timing. Rows not met stand in `signoff/pending`, each
-with its reason; the stretch row gates nothing. The datasheet
+with its reason: only the overstress rows, whose limits are the project's
+own (the supply maxima); the stretch row gates nothing. The datasheet
 ([docs/datasheet.md](docs/datasheet.md)) gives every row at each corner from
 the same run.
 
@@ -96,56 +100,65 @@ the same run.
 |---|---|---|---|---|---|---|---|
 | whole channel with the divider: missed, extra or misplaced edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same whole-channel run at every corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 4.4408 | ns | ss_cold | 2.249 | 4.4408 | missed on the schematic |
-| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.9919 | ns | tt | 2.9919 | 2.9919 | missed on the schematic (stretch) |
-| dead time at the longest VREF setting of the declared range | at least 20 | 58.961 | ns | ff_hot | 58.961 | 2214.1 | met on the schematic |
+| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 3.629 | ns | ss_hot | 1.9153 | 3.629 | met on the schematic |
+| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.5556 | ns | tt | 2.5556 | 2.5556 | missed on the schematic (stretch) |
+| dead time at the longest VREF setting of the declared range | at least 20 | 46.85 | ns | ff_hot | 46.85 | 1543.4 | met on the schematic |
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.0057884 |  | tt, sigma/mean of 30 samples | 0.0057884 | 0.0057884 | met on the schematic |
-| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.96838 | pC | ss_cold | 0.94726 | 0.96838 | met on the schematic |
-| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 66 |  | ss_cold | 0 | 66 | missed on the schematic |
-| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 71.317 | ns | ss_cold | 26.525 | 71.317 | met on the schematic |
-| power-down current from both rails together, taken from a transient | at most 2 | 1.7373 | uA | ff_hot temp=105 | 0.045033 | 1.7373 | met on the schematic |
-| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.34564 | mW | tt | 0.34564 | 0.34564 | met on the schematic |
-| detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 | 2.817 | % | ss_cold | 0 | 2.817 | met on the schematic |
+| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.011789 |  | tt, sigma/mean of 30 samples | 0.011789 | 0.011789 | met on the schematic |
+| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.96857 | pC | ss_cold | 0.95018 | 0.96857 | met on the schematic |
+| 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 71.229 | ns | ss_cold | 27.017 | 71.229 | met on the schematic |
+| power-down current from both rails together, taken from a transient | at most 2 | 1.7127 | uA | ff_hot temp=105 | 0.044019 | 1.7127 | met on the schematic |
+| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.35449 | mW | tt | 0.35449 | 0.35449 | met on the schematic |
+| detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 | 1.389 | % | ss_cold | 0 | 1.389 | met on the schematic |
 | self-checking divider bench around the model, with the reset test that fails on any unknown output | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC, antenna and open or short violations of the routed divider | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack over the slow and fast corners | at least 0 | 0.4122 | ns | tt | 0.4122 | 0.4122 | met |
 | worst hold slack over the slow and fast corners | at least 0 | 0.226 | ns | tt | 0.226 | 0.226 | met |
-| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.8847 | ns | ff_cold | 0.8847 | 2.6679 | met on the schematic |
-| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1188 | ns | ss_hot | 0.0519 | 0.1188 | met on the schematic |
+| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.556 | ns | ff_cold | 0.556 | 1.8219 | met on the schematic |
+| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1189 | ns | ss_hot | 0.0524 | 0.1189 | met on the schematic |
 | the whole-channel function run at ss_cold with VDDH raised to 5.5 V | at least 0, at most 0 | 0 |  | ss_cold vddh=5.5 | 0 | 0 | met on the schematic |
-| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 4.4249 | ns | ss_cold vddh=5.5 | 4.4249 | 4.4249 | missed on the schematic |
-| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5656 | V | ff_hot | 5.5643 | 5.5656 | missed on the schematic |
-| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5637 | V | ff_hot | 5.5631 | 5.5637 | missed on the schematic |
+| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 3.4961 | ns | ss_cold vddh=5.5 | 3.4961 | 3.4961 | met on the schematic |
+| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5656 | V | ff_hot | 5.5644 | 5.5656 | missed on the schematic |
+| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5637 | V | ff_hot | 5.5633 | 5.5637 | missed on the schematic |
 | highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5824 | V | ff_cold | 5.5656 | 5.5824 | missed on the schematic |
-| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2343 | V | ff_cold | 2.2092 | 2.2343 | missed on the schematic |
-| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2343 | V | ff_cold | 2.2092 | 2.2343 | missed on the schematic |
-| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2478 | V | ff_cold | 2.1844 | 2.2478 | missed on the schematic |
-| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1103 | V | ff_hot | 2.11 | 2.1103 | missed on the schematic |
+| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2411 | V | ff_cold | 2.2123 | 2.2411 | missed on the schematic |
+| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2411 | V | ff_cold | 2.2123 | 2.2411 | missed on the schematic |
+| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2484 | V | ff_cold | 2.1927 | 2.2484 | missed on the schematic |
+| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1005 | V | ff_hot | 2.09 | 2.1005 | missed on the schematic |
 | nodes between two stacked g5v0d10v5 MOS in the netlist as simulated (their voltage row is left out while there are none) | at least 0, at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
-| the lesser of MR's Vgs and P5's Vsg at its highest over a run that enters power-down while MR is on and releases it three times | at most 0.5 | 0.0669 | V | ff_cold | 0.0496 | 0.0669 | met on the schematic |
+| the lesser of MR's Vgs and P5's Vsg at its highest over a run that enters power-down while MR is on and releases it three times | at most 0.5 | 0.0667 | V | ff_cold | 0.0492 | 0.0667 | met on the schematic |
 | the whole-channel function run at ff_hot with VDD lowered to 1.62 V (VDDH 5.5 V) | at least 0, at most 0 | 0 |  | ff_hot vdd=1.62 | 0 | 0 | met on the schematic |
 
 The drawn blocks alone, each extracted: the front end (`signoff/yamaq_fe.toml`,
 area 808 um2), the bias (`signoff/yamaq_bias.toml`, 24.9 x 54.7 um) and the
-hold-off (`signoff/yamaq_holdoff.toml`, 27.7 x 42.6 um):
+hold-off (`signoff/yamaq_holdoff.toml`, 32.0 x 42.6 um):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.272 | fF | ff_hot | 30.355 | 31.272 | met |
+| capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.27 | fF | ff_hot | 30.355 | 31.27 | met |
 | starving current into ISTV (held at 1.2 V) at VREF_MAX, VREF through 10 kOhm, extracted | at most 50 | 35.535 | uA | tt | 35.535 | 35.535 | met |
-| the hold-off's fixed floor alone, EVT rising to DLY rising with the ramp ended inside it (architecture budget: about 1.5 ns at ss), extracted | at most 1.6 | 1.2288 | ns | ss_cold | 0.74379 | 1.2288 | met |
+| the hold-off's fixed floor alone, EVT rising to DLY rising with the ramp ended inside it (architecture budget: about 1.5 ns at ss), extracted | at most 1.6 | 1.2799 | ns | ss_cold | 0.74739 | 1.2799 | met |
 
 Key figures from the same run, all three analog blocks extracted: dead time
-at VREF_MAX 2.99 ns at tt, 2.25-4.44 ns over the corners (4.44 ns at ss_cold
-and 4.16 ns at ss_hot miss the 4.0 ns limit); the longest setting 59 ns
-(ff_hot) to 2.2 us (ss_cold); spread 0.58 % sigma/mean at VREF10 (0.73 V, 30
-mismatch samples); charge 0.95-0.97 pC; the burst loses 66 and 50 of its 200
-photons at ss_cold and ss_hot and none elsewhere; wake-up 71 ns at ss_cold;
-power 0.346 mW at 100 Mcps; power-down current 1.74 uA at ff_hot, 105 C; the
-model's count within 2.8 % of the channel's at every corner.
+at VREF_MAX 2.56 ns at tt, 1.92-3.63 ns over the corners (worst at ss_hot,
+against 4.0 ns); the longest setting 47 ns (ff_hot) to 1.5 us (ss_cold);
+spread 1.18 % sigma/mean at VREF10 (0.70 V, 30 mismatch samples); charge
+0.95-0.97 pC; the burst loses no photon at any corner; wake-up 71 ns at
+ss_cold; power 0.354 mW at 100 Mcps; power-down current 1.71 uA at ff, 105 C;
+the model's count within 1.4 % of the channel's at every corner.
 
-Dead time against VREF at tt (from an earlier run, front end extracted, hold-off and bias schematic), from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`):
+Planted faults (`tests/faults/`, each a patch that the faults check applies
+to a copy and says it is a deliberate test bug), in the same run:
+reset_switch_tenth (MR a tenth as wide; dead_time_min), ring_from_q3 (the
+divider's ring fed back from Q3 for not Q3; divider_bench), mrg_low_wire_3p
+(MRG_LOW's wire estimate 3 pF for 3 fF; model_agreement, 7.96-62.2 %) and,
+in `signoff/yamaq_fe.toml`, anode_probe_pad (a 50 x 50 um pad on ANODE;
+anode_cap) are caught; armed_from_ramp (ARMED from the ramp's end;
+model_agreement 0-1.39 %, as without it) and anode_route_wide (no longer
+fits the drawn front end) are listed misses in `signoff/pending`.
+
+Dead time against VREF at tt (the front end, the hold-off and the bias extracted), from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`) on 56bd176:
 
 ![dead time against VREF](docs/deadtime_vs_vref.png)
 
@@ -243,13 +256,15 @@ charge switch XMPF 2 um, the floor detector 0.84 / 1.68 um, the restore
 Schmitt's low-Vt pull-up 1.9 / 0.35 um, the latch's set stack 3 um). The schematic alone is
 therefore faster than the drawing; the block's row is judged extracted
 (bench `benches/holdoff.sp`: EVT to DLY with a strong sink on ISTV, limit
-1.6 ns):
+1.6 ns; extracted from the CI run of 56bd176, schematic from `signoff sim
+signoff/yamaq_holdoff.toml holdoff --corner tt,ss_cold,ff_hot --schematic`
+on the same tree):
 
 | corner | floor_ns extracted | schematic | ramp_ns extracted (sink at 0.65 V) | schematic |
 |---|---|---|---|---|
-| tt | 0.901 | 0.521 | 11.93 | 7.93 |
-| ss_cold | 1.229 | 0.706 | 35.32 | 23.58 |
-| ff_hot | 0.744 | 0.411 | 6.44 | 4.30 |
+| tt | 0.899 | 0.494 | 8.96 | 6.05 |
+| ss_cold | 1.280 | 0.710 | 24.11 | 16.25 |
+| ff_hot | 0.747 | 0.394 | 5.15 | 3.49 |
 
 `signoff/yamaq.toml` lists the hold-off with its layout, so every channel
 run simulates it extracted. The first drawing ended the hold-off at
@@ -261,8 +276,11 @@ one low-Vt PMOS on RMP (1.9 / 0.35 um) under a regular-Vt header on GOB
 that stops its leakage in power-down, the floor's detector joins the
 Schmitt in a NAND2 (DLY = dlyi and FD, FD = not FDB), and DLY has its own
 driver, its PMOS high-Vt for the power-down current (docs/failures.md 77,
-78). The drawn wire on the ramp lengthens the 10 ns setting; with the new
-Schmitt VREF10 is 0.70 V (benches/vref.inc).
+78). With all three blocks extracted the channel's dead time at VREF_MAX
+is 2.56 ns at tt and 3.63 ns at ss_hot, its worst corner (3.50 ns at
+ss_cold, against 4.44 ns with the first drawing; CI run of 56bd176). The
+drawn wire on the ramp lengthens the 10 ns setting; with the new Schmitt
+VREF10 is 0.70 V (9.89 ns at tt, benches/vref.inc).
 Picture from `make layout-png`:
 
 ![yamaq_holdoff layout](docs/yamaq_holdoff_layout.png)
@@ -273,24 +291,23 @@ Picture from `make layout-png`:
 a time, at the six crossings that the specification's ranges allow and the
 locked corners do not reach (`benches/crossings.toml`, which includes
 `signoff/yamaq.toml` and adds the corners), and `benches/crossings_table.py`
-writes [docs/crossings.md](docs/crossings.md). The run of 2026-12-24 18:29
-UTC on commit a53c4c1 (the front end, the hold-off and the bias extracted,
-divider routed): every figure meets its row except the dead time at VREF_MAX
-at x_ss_cold_rlow, 4.07 ns against 4.0 (with VDDH 4.5 and 5.5 V), the cause
-of dead_time_min (docs/failures.md 76); charge 0.92-0.97 pC. The crossing
-x_ff_cold_lowv (ff, -40 C, VDD 1.62 V) was added for a find of an earlier
-run with the hold-off and bias schematic, four SENSE excursions 4-10 mV past
-VDD + 0.1 V in the function bench; with the blocks drawn it gives no error.
-The phantom event found once at ff, 105 C, VDD 1.62 V, VDDH 5.5 V
-(docs/failures.md 58) stays fixed and is kept as the project row
-function_arm_cross. `make mismatch` (2026-12-24 18:22 UTC on a53c4c1) takes
-30 fixed-seed mismatch samples of the breakdown bench at ss_cold and of the
-Schmitt's DC thresholds at the five corners, and `benches/mismatch_table.py`
-writes [docs/mismatch.md](docs/mismatch.md): at ss_cold the dead time at
-VREF_MAX is past 4.0 ns in all 30 samples (mean 4.43 ns, the open row
-dead_time_min), the quench margin at least 2.60 ns and the reset path opens
-at most 0.105 ns after re-arm; VT+ goes past its 0.9 V budget in 2 of 30
-samples at ss_cold (0.911 V, docs/failures.md 46). Neither target is part of `make test` or CI; `make tables-test` runs the
+writes [docs/crossings.md](docs/crossings.md). The run of 2026-12-24 22:57
+UTC on commit 6bedfcf (the front end, the hold-off and the bias extracted,
+divider routed): every figure meets its row, with VDDH 4.5 and 5.5 V; the
+dead time at VREF_MAX is at most 3.27 ns (x_ss_cold_rlow), charge
+0.92-0.97 pC. The crossing x_ff_cold_lowv (ff, -40 C, VDD 1.62 V) was added
+for a find of an earlier run with the hold-off and bias schematic, four
+SENSE excursions 4-10 mV past VDD + 0.1 V in the function bench; with the
+blocks drawn it gives no error. The phantom event found once at ff, 105 C,
+VDD 1.62 V, VDDH 5.5 V (docs/failures.md 58) stays fixed and is kept as the
+project row function_arm_cross. `make mismatch` (2026-12-24 22:57 UTC on
+6bedfcf) takes 30 fixed-seed mismatch samples of the breakdown bench at
+ss_cold and of the Schmitt's DC thresholds at the five corners, and
+`benches/mismatch_table.py` writes [docs/mismatch.md](docs/mismatch.md): at
+ss_cold the dead time at VREF_MAX is 3.50 ns on the mean and 3.58 ns at
+worst, all 30 samples within 4.0 ns, the quench margin at least 1.70 ns and
+the reset path opens at most 0.105 ns after re-arm; VT+ goes past its 0.9 V
+budget in 2 of 30 samples at ss_cold (0.911 V, docs/failures.md 46). Neither target is part of `make test` or CI; `make tables-test` runs the
 table scripts' own tests (`benches/test_once_tables.py`), first of both.
 
 ## Commands

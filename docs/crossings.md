@@ -1,6 +1,6 @@
 # Crossings, run once (front end, hold-off and bias extracted)
 
-Run `make crossings` of 2026-12-24 18:29 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
+Run `make crossings` of 2026-12-24 22:57 UTC: `signoff sim benches/crossings.toml BENCH --corner NAME -j 1`
 for the benches function, deadtime and avalanche at each crossing corner, one sim
 at a time, outside CI; this page was written by `benches/crossings_table.py` from
 the benches' own logs. The front end, the hold-off and the bias are simulated
@@ -13,12 +13,12 @@ and a missing figure is a run that failed.
 | corner | function errors | dead time min_ns | longest max_ns | nonmonotonic | quench_margin_ns | charge_pc | charge_isolated_pc |
 |---|---|---|---|---|---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns | longest_setting: >= 20 ns | monotonic: 0 | quench_margin: >= 0.2 ns | charge: <= 1.125 pC | charge: <= 1.125 pC (the isolated avalanche alone) |
-| x_ss_cold_rlow | 0 met | **4.07 MISSED** | 2093 met | 0 met | 2.304 met | 0.9624 met | 0.9198 met |
-| x_ff_cold_lowv | 0 met | 3.03 met | 738.9 met | 0 met | 1.459 met | 0.9316 met | 0.9283 met |
-| x_ff_hot_lowv | 0 met | 2.974 met | 49.98 met | 0 met | 1.351 met | 0.9363 met | 0.9294 met |
-| x_tt_rhigh | 0 met | 3.117 met | 241.5 met | 0 met | 1.584 met | 0.9537 met | 0.936 met |
-| x_tt_rlow | 0 met | 2.883 met | 227.4 met | 0 met | 1.358 met | 0.9479 met | 0.9378 met |
-| x_ss_cold_hivdd | 0 met | 3.069 met | 2392 met | 0 met | 1.615 met | 0.9673 met | 0.9412 met |
+| x_ss_cold_rlow | 0 met | 3.273 met | 1458 met | 0 met | 1.542 met | 0.9696 met | 0.9196 met |
+| x_ff_cold_lowv | 0 met | 2.441 met | 537.9 met | 0 met | 0.8951 met | 0.9305 met | 0.9276 met |
+| x_ff_hot_lowv | 0 met | 2.634 met | 39.93 met | 0 met | 1.028 met | 0.9435 met | 0.9293 met |
+| x_tt_rhigh | 0 met | 2.652 met | 184.6 met | 0 met | 1.132 met | 0.9545 met | 0.936 met |
+| x_tt_rlow | 0 met | 2.471 met | 173.7 met | 0 met | 0.9555 met | 0.9552 met | 0.9382 met |
+| x_ss_cold_hivdd | 0 met | 2.566 met | 1782 met | 0 met | 1.129 met | 0.9748 met | 0.9386 met |
 
 ## The same corners with VDDH 5.5 V
 
@@ -29,12 +29,12 @@ also give these figures.
 | corner | function errors | dead time min_ns |
 |---|---|---|
 | limit | function: 0 | dead_time_min: <= 4.0 ns |
-| x_ss_cold_rlow | 0 met | **4.07 MISSED** |
-| x_ff_cold_lowv | 0 met | 3.027 met |
-| x_ff_hot_lowv | 0 met | 2.973 met |
-| x_tt_rhigh | 0 met | 3.117 met |
-| x_tt_rlow | 0 met | 2.882 met |
-| x_ss_cold_hivdd | 0 met | 3.07 met |
+| x_ss_cold_rlow | 0 met | 3.273 met |
+| x_ff_cold_lowv | 0 met | 2.443 met |
+| x_ff_hot_lowv | 0 met | 2.633 met |
+| x_tt_rhigh | 0 met | 2.651 met |
+| x_tt_rlow | 0 met | 2.47 met |
+| x_ss_cold_hivdd | 0 met | 2.564 met |
 
 ## Corners
 
@@ -56,7 +56,7 @@ excepted) or a run fails.
 | corner | bench | exit status |
 |---|---|---|
 | x_ss_cold_rlow | function | 0 |
-| x_ss_cold_rlow | deadtime | 1 |
+| x_ss_cold_rlow | deadtime | 0 |
 | x_ss_cold_rlow | avalanche | 0 |
 | x_ff_cold_lowv | function | 0 |
 | x_ff_cold_lowv | deadtime | 0 |
@@ -76,6 +76,4 @@ excepted) or a run fails.
 
 ## Verdict
 
-Crossings that miss their row:
-- x_ss_cold_rlow deadtime.min_ns = 4.07
-- x_ss_cold_rlow VDDH 5.5 V deadtime.min_ns = 4.07
+Every figure meets its row at every crossing.

@@ -88,20 +88,22 @@ Detected against photon rate at the 10 ns setting: the model's
 non-paralyzable curve, m = n / (1 + n tau), with each corner's simulated dead
 time; the band mean +- sigma of the detected rate over a population of
 channels whose dead time spreads as the model bench's five fixed-seed
-mismatch samples give (tau_sigma_pct: 0.40 % at tt, 0.56 to 1.45 % at the
+mismatch samples give (tau_sigma_pct: 1.93 % at tt, 1.00 to 2.41 % at the
 other corners; five samples estimate it roughly, and the spread row's 30
-give 0.94 % at tt), also in % of the single-channel curve in the lower
+give 1.18 % at tt), also in % of the single-channel curve in the lower
 panel; and the transistor channel's detected rate on the 100 Mcps Poisson
-arrival list at each corner (model bench, run at the five corners on
-2026-12-24: count error 0 % at four corners, 0.86 % at ff_hot):
+arrival list at each corner (model bench in the CI run of 56bd176, all
+three analog blocks extracted: count error 0 % at tt, ss_hot and ff_cold,
+1.39 % at ss_cold, 0.86 % at ff_hot):
 
 ![detected rate](datasheet_rate.png)
 
 The model bench compares again at lambda tau of about 2 on a 200 Mcps list
 (tests/cases/poisson_200mcps), once, outside CI (`make model-rate2`: its
-channel run takes about 2 minutes more at tt). Run of 2026-12-24 at tt: 193
-photons at 196 Mcps, lambda tau 2.04; the channel counted 65, the model 65
-(each event's dead time drawn from the samples' spread), count error 0 %.
+channel run takes about 2 minutes more at tt). Run of 2026-12-24 at tt on
+6bedfcf, all three analog blocks extracted: 193 photons at 196 Mcps, lambda
+tau 1.94; the channel counted 66, the model 67 (each event's dead time drawn
+from the samples' spread), count error 1.5 %.
 
 The drawn front end (yamaq_fe: the quench load, the Schmitt and the reset
 switch with its logic; 35.2 x 22.9 um, `layout/fe.tcl`; the GDS is built, not
@@ -119,8 +121,8 @@ replica MRP, the cascode MCC, the PD shifter, the PMOS mirror, MPU and MVC
 in guard rings (p+ on VSS, n-well on VDDH) at the top. Signed off alone by
 `signoff/yamaq_bias.toml` (DRC, LVS, C extraction) with `benches/bias.sp`
 (VREF through 10 kOhm, PD through a kit buffer, ISTV held at 1.2 V, VCAS and
-VBQ on an MC-sized and an ML-sized gate), extracted, at tt: 3.22 uA into
-ISTV at VREF10 and 35.5 uA at VREF_MAX (budget 50 uA at typical), VCAS
+VBQ on an MC-sized and an ML-sized gate), extracted, at tt (CI run of 56bd176): 2.94 uA into
+ISTV at VREF10 (0.70 V) and 35.5 uA at VREF_MAX (budget 50 uA at typical), VCAS
 2.73 V, VBQ 0.84 V. The channel rows below simulate it extracted.
 
 ![yamaq_bias layout](yamaq_bias_layout.png)
@@ -152,25 +154,25 @@ sign-off run, named in their first line.
 
 <!-- generated: docs/datasheet.py -->
 
-Figures from the CI run of 79ab60f (bash .ci/run on a clean clone, empty HOME, 2026-12-24). Each cell is the worst figure that signoff printed for the row at that corner (a second figure in brackets where the row also runs a variant of the corner); "(missed)" marks a figure outside its limit. The column "from" says what was simulated.
+Figures from the CI run of 56bd176 (2026-12-24, clean clone, empty HOME). Each cell is the worst figure that signoff printed for the row at that corner (a second figure in brackets where the row also runs a variant of the corner); "(missed)" marks a figure outside its limit. The column "from" says what was simulated.
 
 ### The specification's rows (locked)
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | 0 | 0 |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| function | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| dead_time_min | <= 4 ns | 2.99 | 4.16 (missed) | 4.44 (missed) | 2.42 | 2.25 | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| dead_time_min_stretch | <= 2.5 ns | 2.99 (missed) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | stretch, missed |
-| longest_setting | >= 20 ns | 234 | 92.0 | 2214 | 59.0 | 837 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| monotonic | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| spread | <= 0.06 | 0.00579 (sigma/mean of 30 samples) |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| charge | <= 1.125 pC | 0.947 | 0.961 | 0.968 | 0.954 | 0.953 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| burst | 0 | 0 | 50.0 (missed) | 66.0 (missed) | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| wakeup | <= 200 ns | 26.6 | 26.8 | 71.3 | 26.5 | 26.6 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| pd_current | <= 2 uA | 0.253 (temp=105) | 0.045 (temp=105) | 0.045 (temp=105) | 1.74 (temp=105) | 1.74 (temp=105) | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| power | <= 0.6 mW | 0.346 |  |  |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| model_agreement | <= 3 % | 2.02 | 0 | 2.82 | 0 | 0 | model against the channel (front end extracted) | met |
+| function_tt | 0 | 0 |  |  |  |  | channel: front end, hold-off and bias extracted, divider routed | met |
+| function | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end, hold-off and bias extracted, divider routed | met |
+| dead_time_min | <= 4 ns | 2.56 | 3.63 | 3.50 | 2.19 | 1.92 | channel: front end, hold-off and bias extracted, divider routed | met |
+| dead_time_min_stretch | <= 2.5 ns | 2.56 (missed) |  |  |  |  | channel: front end, hold-off and bias extracted, divider routed | stretch, missed |
+| longest_setting | >= 20 ns | 179 | 73.0 | 1543 | 46.8 | 639 | channel: front end, hold-off and bias extracted, divider routed | met |
+| monotonic | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end, hold-off and bias extracted, divider routed | met |
+| spread | <= 0.06 | 0.0118 (sigma/mean of 30 samples) |  |  |  |  | channel: front end, hold-off and bias extracted, divider routed | met |
+| charge | <= 1.125 pC | 0.955 | 0.961 | 0.969 | 0.95 | 0.952 | channel: front end, hold-off and bias extracted, divider routed | met |
+| burst | 0 | 0 | 0 | 0 | 0 | 0 | channel: front end, hold-off and bias extracted, divider routed | met |
+| wakeup | <= 200 ns | 27.0 | 27.4 | 71.2 | 27.2 | 27.4 | channel: front end, hold-off and bias extracted, divider routed | met |
+| pd_current | <= 2 uA | 0.249 (temp=105) | 0.044 (temp=105) | 0.044 (temp=105) | 1.71 (temp=105) | 1.71 (temp=105) | channel: front end, hold-off and bias extracted, divider routed | met |
+| power | <= 0.6 mW | 0.354 |  |  |  |  | channel: front end, hold-off and bias extracted, divider routed | met |
+| model_agreement | <= 3 % | 0 | 0 | 1.39 | 0.862 | 0 | model against the channel (front end, hold-off and bias extracted) | met |
 | divider_bench | 0 | 0 |  |  |  |  | RTL (Icarus) | met |
 | divider_routed | 0 | 0 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
 | divider_setup | >= 0 ns | 0.412 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
@@ -180,26 +182,38 @@ Figures from the CI run of 79ab60f (bash .ci/run on a clean clone, empty HOME, 2
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|---|
-| quench_margin | >= 0.2 ns | 1.46 | 2.33 | 2.67 | 0.988 | 0.885 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| reset_off | <= 0.15 ns | 0.0787 | 0.119 | 0.102 | 0.0654 | 0.0519 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| function_cross_ls | 0 |  |  | 0 (vddh=5.5) |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| dead_time_cross_ls | <= 4 ns |  |  | 4.42 (missed) (vddh=5.5) |  |  | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_hv_vgs | <= 5.5 V |  |  |  | 5.57 (missed) | 5.56 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_hv_vgd | <= 5.5 V |  |  |  | 5.56 (missed) | 5.56 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_hv_vds | <= 5.5 V |  |  |  | 5.57 (missed) | 5.58 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_lv_vgs | <= 1.98 V |  |  |  | 2.21 (missed) | 2.23 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_lv_vgd | <= 1.98 V |  |  |  | 2.21 (missed) | 2.23 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_lv_vds | <= 1.98 V |  |  |  | 2.18 (missed) | 2.25 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_stack_node | <= 1.98 V |  |  |  | 2.11 (missed) | 2.11 (missed) | channel: front end extracted, divider routed, hold-off and bias schematic | pending |
-| overstress_stack_nodes_hv | 0 |  |  |  | 0 | 0 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| break_before_make | <= 0.5 V | 0.0591 | 0.0499 | 0.0496 | 0.0662 | 0.0669 | channel: front end extracted, divider routed, hold-off and bias schematic | met |
-| function_arm_cross | 0 |  |  |  | 0 (vdd=1.62) |  | channel: front end extracted, divider routed, hold-off and bias schematic | met |
+| quench_margin | >= 0.2 ns | 1.03 | 1.82 | 1.77 | 0.768 | 0.556 | channel: front end, hold-off and bias extracted, divider routed | met |
+| reset_off | <= 0.15 ns | 0.0776 | 0.119 | 0.102 | 0.0655 | 0.0524 | channel: front end, hold-off and bias extracted, divider routed | met |
+| function_cross_ls | 0 |  |  | 0 (vddh=5.5) |  |  | channel: front end, hold-off and bias extracted, divider routed | met |
+| dead_time_cross_ls | <= 4 ns |  |  | 3.50 (vddh=5.5) |  |  | channel: front end, hold-off and bias extracted, divider routed | met |
+| overstress_hv_vgs | <= 5.5 V |  |  |  | 5.57 (missed) | 5.56 (missed) | channel: front end, hold-off and bias extracted, divider routed | pending |
+| overstress_hv_vgd | <= 5.5 V |  |  |  | 5.56 (missed) | 5.56 (missed) | channel: front end, hold-off and bias extracted, divider routed | pending |
+| overstress_hv_vds | <= 5.5 V |  |  |  | 5.57 (missed) | 5.58 (missed) | channel: front end, hold-off and bias extracted, divider routed | pending |
+| overstress_lv_vgs | <= 1.98 V |  |  |  | 2.21 (missed) | 2.24 (missed) | channel: front end, hold-off and bias extracted, divider routed | pending |
+| overstress_lv_vgd | <= 1.98 V |  |  |  | 2.21 (missed) | 2.24 (missed) | channel: front end, hold-off and bias extracted, divider routed | pending |
+| overstress_lv_vds | <= 1.98 V |  |  |  | 2.19 (missed) | 2.25 (missed) | channel: front end, hold-off and bias extracted, divider routed | pending |
+| overstress_stack_node | <= 1.98 V |  |  |  | 2.10 (missed) | 2.09 (missed) | channel: front end, hold-off and bias extracted, divider routed | pending |
+| overstress_stack_nodes_hv | 0 |  |  |  | 0 | 0 | channel: front end, hold-off and bias extracted, divider routed | met |
+| break_before_make | <= 0.5 V | 0.0588 | 0.0499 | 0.0492 | 0.066 | 0.0667 | channel: front end, hold-off and bias extracted, divider routed | met |
+| function_arm_cross | 0 |  |  |  | 0 (vdd=1.62) |  | channel: front end, hold-off and bias extracted, divider routed | met |
 
 ### The drawn front end alone
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|---|
 | anode_cap | <= 60 fF | 30.8 |  | 30.4 | 31.3 |  | extracted (yamaq_fe alone) | met |
+
+### The drawn hold-off alone
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|---|
+| floor | <= 1.6 ns | 0.899 |  | 1.28 | 0.747 |  | extracted (yamaq_holdoff alone) | met |
+
+### The drawn bias alone
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|---|
+| istv_max | <= 50 uA | 35.5 |  |  |  |  | extracted (yamaq_bias alone) | met |
 
 <!-- end generated -->
 
@@ -208,16 +222,13 @@ Figures from the CI run of 79ab60f (bash .ci/run on a clean clone, empty HOME, 2
 - Afterpulsing and timing jitter are not simulated: the bench SPAD is a
   breakdown-plus-excess-bias model with a junction and a stray capacitance and
   a series resistance, triggered by listed photon arrivals.
-- Rows not met are listed in `signoff/pending` with their best figures: the
-  dead_time_min (4.44 ns at ss_cold, 4.16 ns at ss_hot against 4.0),
-  dead_time_cross_ls and burst at ss (66 and 50 photons lost), all from the
-  drawn hold-off's slow end of hold-off at VREF_MAX (docs/failures.md 76),
-  and the overstress rows. The overstress rows' limits are the project's own, the supply maxima
-  (5.5 V across a g5v0d10v5 device's terminals, 1.98 V across a 1.8 V
+- Rows not met are listed in `signoff/pending` with their best figures:
+  the overstress rows only. Their limits are the project's own, the supply
+  maxima (5.5 V across a g5v0d10v5 device's terminals, 1.98 V across a 1.8 V
   device's): the kit declares a voltage rating only for its 20 V devices.
-  In the overstress bench (CI run of 79ab60f, the three analog blocks
+  In the overstress bench (CI run of 56bd176, the three analog blocks
   extracted) the 5 V devices peak 1.2-1.5 % above 5.5 V on edges, the 1.8 V
-  devices 10.3-13.5 % above 1.98 V, and the bias's stacked node 6.6 % above
-  1.98 V, held; the kit's own flip-flops in the
-  divider show 1.8 V peaks of 2.19-2.40 V in the same run.
+  devices 10.8-13.6 % above 1.98 V, and the hold-off's stacked node np0
+  6.1 % above 1.98 V; the kit's own flip-flops in the divider show 1.8 V
+  peaks of 2.17-2.40 V in the same run.
 - A four-by-four pixel cluster sharing one bias cell is later work.

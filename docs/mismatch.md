@@ -1,6 +1,6 @@
 # Mismatch, run once (front end, hold-off and bias extracted)
 
-Run `make mismatch` of 2026-12-24 18:22 UTC, outside CI, one ngspice at a time:
+Run `make mismatch` of 2026-12-24 22:57 UTC, outside CI, one ngspice at a time:
 
 - `signoff sim signoff/yamaq.toml breakdown --corner ss_cold --samples 30 -j 1`:
   the breakdown bench (one avalanche at VREF_MAX, the dead time's steps) with
@@ -22,10 +22,10 @@ room to its bound; sigma is the samples' standard deviation (n - 1); the
 
 | figure | corner | limit or budget | worst (sample) | mean | sigma | 3-sigma edge | samples |
 |---|---|---|---|---|---|---|---|
-| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row dead_time_min) | 4.533 (sample 16) | 4.433 | 0.0391 | 4.55 | **30 of 30 past it** |
-| breakdown.off_ns | ss_cold | budget: about 0.15 ns, anode back at 0.3 V to the reset path open (cells/yamaq_reset.spice; docs/failures.md 17) | 0.1047 (sample 22) | 0.1018 | 0.00155 | 0.1064 | all 30 within |
-| breakdown.rst_mr_ns | ss_cold | none: RST to MR's gate past threshold has no budget of its own; reported | 0.2965 (sample 9) | 0.2675 | 0.015 | 0.3125 | no bound |
-| breakdown.margin_ns | ss_cold | limit: >= 0.2 ns (row quench_margin, review R1) | 2.599 (sample 17) | 2.694 | 0.0435 | 2.564 | all 30 within |
+| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row dead_time_min) | 3.576 (sample 11) | 3.496 | 0.0356 | 3.602 | all 30 within |
+| breakdown.off_ns | ss_cold | budget: about 0.15 ns, anode back at 0.3 V to the reset path open (cells/yamaq_reset.spice; docs/failures.md 17) | 0.1049 (sample 22) | 0.102 | 0.00158 | 0.1067 | all 30 within |
+| breakdown.rst_mr_ns | ss_cold | none: RST to MR's gate past threshold has no budget of its own; reported | 0.3165 (sample 9) | 0.2877 | 0.0158 | 0.335 | no bound |
+| breakdown.margin_ns | ss_cold | limit: >= 0.2 ns (row quench_margin, review R1) | 1.704 (sample 2) | 1.782 | 0.0385 | 1.667 | all 30 within |
 | sense.vtp | tt | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.8527 (sample 15) | 0.8328 | 0.0068 | 0.8532 | all 30 within |
 | sense.vtp | ss_hot | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.8468 (sample 15) | 0.8281 | 0.00657 | 0.8478 | all 30 within |
 | sense.vtp | ss_cold | target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice) | 0.9106 (sample 15) | 0.8896 | 0.00712 | 0.911 | **2 of 30 past it** |
@@ -47,5 +47,4 @@ room to its bound; sigma is the samples' standard deviation (n - 1); the
 ## Verdict
 
 Samples past their limit or budget:
-- breakdown.dead_ns at ss_cold: samples 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30 (worst 4.533, sample 16)
 - sense.vtp at ss_cold: samples 15, 24 (worst 0.9106, sample 15)

@@ -63,16 +63,16 @@ extracted, C only; the other blocks schematic) unless another run is named.
 ## Review of the drawn front end's landing
 
 A reading of the landing with the front end drawn found eight faults (D1 to
-D8). Figures are from the CI run of 79ab60f that README's results name unless
+D8). Figures are from the CI run of 56bd176 that README's results name unless
 another run is named.
 
 | id | fault | fix | shown by |
 |---|---|---|---|
-| D1 | the model took no spread and no scipy; the agreement row could catch little beyond lost counts, because the bench SPAD re-arms where tau is measured | model/yamaq_model.py carries the dead time's spread over a population of channels (a normal law truncated at zero, scipy): the mean and sigma of the detected rate from 1 Mcps to 1 Gcps and the count variance (law of total variance); the model bench takes the spread at VREF10 from five fixed-seed mismatch samples of its own (tau_sigma_pct) and draws each event's dead time from it; a second list at 200 Mcps (lambda tau about 2) | tests/test_model.py (zero spread gives n/(1+n tau), a negative spread, a reversed tau, garbled input); model bench prints tau_sigma_pct at every corner (row model_agreement); `make model-rate2` once at tt: count_error_rate2_pct 0 (65 of 193 photons counted by both; a run of 04bc0b7, schematic hold-off and bias); the datasheet's rate plot shows the population's band |
-| D2 | no circuit fault moved the model's figure (fault_armed_from_ramp is a listed miss) | a second planted slip, tests/faults/mrg_low_wire_3p.patch: the macro's wire estimate on MRG_LOW entered as 3 pF for 3 fF, so ARMED returns about 10 ns late | fault fault_mrg_low_wire_3p in signoff/yamaq.toml, caught by model_agreement (count_error_pct 4.4 % at ff_cold to 60 % at ss_cold on scratch copies; the faults check of the CI run of 79ab60f) |
-| D3 | no layout fault was caught (fault_anode_route_wide is a listed miss) | a second planted layout slip, tests/faults/anode_probe_pad.patch: a 50 x 50 um m3 probe pad drawn on the ANODE port in layout/fe.tcl, which LVS cannot see; anode_cap had 28.7-29.7 fF of margin | fault fault_anode_probe_pad in signoff/yamaq_fe.toml: fe.anode_cap_ff 71.35 fF at tt with the pad against 60 (30.77 without), extracted; caught in the faults check of the CI run of 79ab60f |
-| D4 | CI took 80 minutes on 8 cores of a slower machine | see docs/failures.md 69: the avalanche bench in two transients with breakpoints only at each re-arm, deadtime runs that stop once the anode is back, spread to 280 ns, the model bench's Poisson list run beside its other decks, KLU in every run (ngspice's default trtol for the count benches was tried and dropped: the bench SPAD's latch chattered) | README names the CI run's time and its slowest benches; every bench still fails on what it failed on before: the charges of the avalanche bench agree to 0.1 fC at tt and 0.6 fC at ss_cold, the deadtime bench under fault_reset_switch_tenth still runs to the end and fails |
+| D1 | the model took no spread and no scipy; the agreement row could catch little beyond lost counts, because the bench SPAD re-arms where tau is measured | model/yamaq_model.py carries the dead time's spread over a population of channels (a normal law truncated at zero, scipy): the mean and sigma of the detected rate from 1 Mcps to 1 Gcps and the count variance (law of total variance); the model bench takes the spread at VREF10 from five fixed-seed mismatch samples of its own (tau_sigma_pct) and draws each event's dead time from it; a second list at 200 Mcps (lambda tau about 2) | tests/test_model.py (zero spread gives n/(1+n tau), a negative spread, a reversed tau, garbled input); model bench prints tau_sigma_pct at every corner (row model_agreement); `make model-rate2` once at tt: count_error_rate2_pct 1.515 (the channel 66, the model 67 of 193 photons; a run of 6bedfcf, all three analog blocks extracted); the datasheet's rate plot shows the population's band |
+| D2 | no circuit fault moved the model's figure (fault_armed_from_ramp is a listed miss) | a second planted slip, tests/faults/mrg_low_wire_3p.patch: the macro's wire estimate on MRG_LOW entered as 3 pF for 3 fF, so ARMED returns about 10 ns late | fault fault_mrg_low_wire_3p in signoff/yamaq.toml, caught by model_agreement at every corner (count_error_pct 7.955 % at ff_cold to 62.22 % at ss_cold, all three analog blocks extracted; the faults check of the CI run of 56bd176) |
+| D3 | no layout fault was caught (fault_anode_route_wide is a listed miss) | a second planted layout slip, tests/faults/anode_probe_pad.patch: a 50 x 50 um m3 probe pad drawn on the ANODE port in layout/fe.tcl, which LVS cannot see; anode_cap had 28.7-29.7 fF of margin | fault fault_anode_probe_pad in signoff/yamaq_fe.toml: fe.anode_cap_ff 71.35 fF at tt with the pad against 60 (30.77 without), extracted; caught in the faults check of the CI run of 56bd176 |
+| D4 | CI took 80 minutes on 8 cores of a slower machine | see docs/failures.md 69: the avalanche bench in two transients with breakpoints only at each re-arm, deadtime runs that stop once the anode is back, spread to 280 ns, the model bench's Poisson list run beside its other decks, KLU in every run (ngspice's default trtol for the count benches was tried and dropped: the bench SPAD's latch chattered) | README names the CI run's time and its slowest benches: the clean-clone CI run of 56bd176 took 23 minutes on 8 cores (the channel's rows 10.6, the planted faults 9.7), within the 30-minute aim; every bench still fails on what it failed on before: the charges of the avalanche bench agree to 0.1 fC at tt and 0.6 fC at ss_cold, the deadtime bench under fault_reset_switch_tenth fails dead_time_min, caught in the faults check of that run |
 | D5 | divider_out_budget stood in pending though the architecture now asks for OUT within one EVT period | removed from signoff/pending | flow/run.sh times OUT against one EVT period at both Liberty corners (rows divider_setup, divider_hold) |
-| D6 | the hold-off and the bias were not drawn; their timing capacitors and resistors are small enough that drawn wire moves the floor, the ramp and the 10 ns setting | layout/holdoff.tcl (two stripes and a track channel, the kit's res_high_po with dummies, MIMs above the resistors' ends, sizes that count the drawn wire; docs/failures.md 75) and layout/bias.tcl (MST over RDEG, the VBQ diode in ML's orientation, the 5 V mirror and shifter in guard rings; docs/failures.md 70-72); each with its own configuration, signoff/yamaq_holdoff.toml (row floor) and signoff/yamaq_bias.toml (row istv_max); both listed with their layouts in signoff/yamaq.toml, their wire estimates gone; VREF10 moved from 0.71 to 0.73 V (benches/vref.inc) | SIGNOFF PASS of both block configurations in the CI run; every channel row run with all three analog blocks extracted in that run; dead_time_min misses at ss_cold and ss_hot (4.44, 4.16 ns) and stands in signoff/pending (docs/failures.md 76); the wakeup bench's photon grid was a knife edge at the 20 ns setting and now fires 1 ns after each re-arm (docs/failures.md 72) |
-| D7 | the hold-off's latch node N 0.2-0.3 V above VDD for over 0.1 ns at ff_cold in the re-arm race | attempt: XMNP4 and XMNP7 (N's keepers through RST) widened from 0.42 to 1.5 um; XMNP3 (gate on DLY) wider as well cost 50-100 ps of dead time more and was not kept | overstress bench at ff_cold (schematic hold-off): the hold-off's Vgs 2.2477 to 2.1837 V, Vgd 2.2813 to 2.2184 V, dead_time_min at ss_cold +47 ps; the rows stay open (signoff/pending), now set by the front end's SENSE-pin gate and the kit's flip-flops |
+| D6 | the hold-off and the bias were not drawn; their timing capacitors and resistors are small enough that drawn wire moves the floor, the ramp and the 10 ns setting | layout/holdoff.tcl (two stripes and a track channel, the kit's res_high_po with dummies, MIMs above the resistors' ends, sizes that count the drawn wire; docs/failures.md 75) and layout/bias.tcl (MST over RDEG, the VBQ diode in ML's orientation, the 5 V mirror and shifter in guard rings; docs/failures.md 70-72); each with its own configuration, signoff/yamaq_holdoff.toml (row floor) and signoff/yamaq_bias.toml (row istv_max); both listed with their layouts in signoff/yamaq.toml, their wire estimates gone; the drawn hold-off's slow end at VREF_MAX, ss (4.44 ns at ss_cold) repaired by a restore Schmitt with one low-Vt pull-up under a header, a NAND2 with the floor and a driver on DLY (docs/failures.md 76-78), and the burst's late re-arm by a 2 um MRG_LOW pull-up (79); VREF10 moved from 0.71 to 0.73 and then 0.70 V (benches/vref.inc) | SIGNOFF PASS of the three block configurations in the CI run; every channel row run with all three analog blocks extracted in that run, and every row met but the overstress rows (signoff/pending): dead_time_min 3.63 ns at ss_hot, its worst corner, burst 0 errors; `make crossings` and `make mismatch` rerun on 6bedfcf (docs/crossings.md, docs/mismatch.md); the wakeup bench's photon grid was a knife edge at the 20 ns setting and now fires 1 ns after each re-arm (docs/failures.md 72) |
+| D7 | the hold-off's latch node N 0.2-0.3 V above VDD for over 0.1 ns at ff_cold in the re-arm race | attempt: XMNP4 and XMNP7 (N's keepers through RST) widened from 0.42 to 1.5 um; XMNP3 (gate on DLY) wider as well cost 50-100 ps of dead time more and was not kept | overstress bench at ff_cold (schematic hold-off): the hold-off's Vgs 2.2477 to 2.1837 V, Vgd 2.2813 to 2.2184 V, dead_time_min at ss_cold +47 ps; the rows stay open (signoff/pending): in the CI run of 56bd176 the 1.8 V peaks are 2.24 V (Vgs, Vgd; the restore Schmitt's gate RMP in the rebuilt hold-off) and 2.25 V (Vds, yamaq_sense) at ff_cold, and the kit's own flip-flops reach 2.19-2.40 V |
 | D8 | the overstress rows' limits read as device ratings | the configuration, signoff/pending and the datasheet say the limits are the project's own, the supply maxima, since the kit declares a voltage rating only for its 20 V devices, and give the true excess | signoff/yamaq.toml (overstress comment and reasons), signoff/pending, docs/datasheet.md ("Not simulated") |
