@@ -41,16 +41,15 @@ with open(LIMITS, "rb") as _f:
 BEGIN = "<!-- generated: docs/datasheet.py -->"
 END = "<!-- end generated -->"
 
+# what the channel's benches simulate, in the tables and under the plots
+NETLISTS = "front end, hold-off and bias extracted, divider routed"
 # what each bench simulates, for the table's "from" column
 SOURCE = {
-    "yamaq_fe": "extracted (yamaq_fe alone)",
-    "yamaq_holdoff": "extracted (yamaq_holdoff alone)",
-    "yamaq_bias": "extracted (yamaq_bias alone)",
-    "model": "model against the channel (front end, hold-off and bias extracted)",
+    "model": f"model against the channel ({NETLISTS})",
     "divider_rtl": "RTL (Icarus)",
     "divider_flow": "routed (OpenROAD, slow and fast Liberty)",
 }
-CHANNEL = "channel: front end, hold-off and bias extracted, divider routed"
+CHANNEL = f"channel: {NETLISTS}"
 # the drawn blocks signed off alone, each with its own rows
 BLOCKS = [("yamaq_fe", "The drawn front end alone"),
           ("yamaq_holdoff", "The drawn hold-off alone"),
@@ -180,7 +179,7 @@ def plot_deadtime(spec, out, run):
     ax.set_title("dead time against VREF, five corners", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"{run}\nfront end, hold-off and bias extracted, divider routed", fontsize=6)
+    fig.text(0.01, 0.01, f"{run}\n{NETLISTS}", fontsize=6)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)
@@ -212,7 +211,7 @@ def plot_wakeup(spec, out, run):
     ax.set_title("wake-up at each corner's 20 ns setting, photons every 5 ns", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.01, f"{run}\nfront end, hold-off and bias extracted, divider routed", fontsize=6)
+    fig.text(0.01, 0.01, f"{run}\n{NETLISTS}", fontsize=6)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(out)
     plt.close(fig)
@@ -327,7 +326,7 @@ def main(argv):
             with open(os.path.join(ROOT, "signoff", block + ".toml"), "rb") as f:
                 b_rows = tomllib.load(f).get("spec", [])
             text += ["", f"### {title}", ""]
-            text += table(b_rows, b_vals, pending, block, lambda r, b=block: SOURCE[b])
+            text += table(b_rows, b_vals, pending, block, lambda r, b=block: f"extracted ({b} alone)")
         text += ["", END]
         path = os.path.join(docs, "datasheet.md")
         with open(path) as f:

@@ -172,7 +172,7 @@ Figures from the CI run of 56bd176 (2026-12-24, clean clone, empty HOME). Each c
 | wakeup | <= 200 ns | 27.0 | 27.4 | 71.2 | 27.2 | 27.4 | channel: front end, hold-off and bias extracted, divider routed | met |
 | pd_current | <= 2 uA | 0.249 (temp=105) | 0.044 (temp=105) | 0.044 (temp=105) | 1.71 (temp=105) | 1.71 (temp=105) | channel: front end, hold-off and bias extracted, divider routed | met |
 | power | <= 0.6 mW | 0.354 |  |  |  |  | channel: front end, hold-off and bias extracted, divider routed | met |
-| model_agreement | <= 3 % | 0 | 0 | 1.39 | 0.862 | 0 | model against the channel (front end, hold-off and bias extracted) | met |
+| model_agreement | <= 3 % | 0 | 0 | 1.39 | 0.862 | 0 | model against the channel (front end, hold-off and bias extracted, divider routed) | met |
 | divider_bench | 0 | 0 |  |  |  |  | RTL (Icarus) | met |
 | divider_routed | 0 | 0 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
 | divider_setup | >= 0 ns | 0.412 |  |  |  |  | routed (OpenROAD, slow and fast Liberty) | met |
