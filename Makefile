@@ -14,7 +14,8 @@
 # make crossings  once, outside CI: function, deadtime and avalanche at the five
 #             crossings of benches/crossings.toml, table in docs/crossings.md
 # make mismatch   once, outside CI: 30 mismatch samples of the breakdown bench
-#             at ss_cold and of the Schmitt's thresholds, table in docs/mismatch.md
+#             at ss_cold and ss_hot and of the Schmitt's thresholds, table in
+#             docs/mismatch.md
 # make tables-test  the tests of those two tables' scripts (not in make test)
 # make model-rate2  once, outside CI: the model bench at tt with its second
 #             comparison, on the 200 Mcps list (lambda tau about 2)
@@ -120,6 +121,11 @@ CROSS_CONFIG := benches/crossings.toml
 CROSS_CORNERS := x_ss_cold_rlow x_ff_cold_lowv x_ff_hot_lowv x_tt_rhigh x_tt_rlow x_ss_cold_hivdd
 CROSS_BENCHES := function deadtime avalanche
 MM_SAMPLES := 30
+# the breakdown bench's samples: ss_cold (the first cut's) and ss_hot, now the
+# worst dead-time corner, in one sim; the one exception to the -j 1 above, it
+# runs MM_JOBS ngspice side by side (one thread each)
+MM_BREAKDOWN_CORNERS := ss_cold,ss_hot
+MM_JOBS ?= 4
 # the Schmitt's thresholds are cheap (a second a run): sampled at every locked corner
 MM_SENSE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 
@@ -143,14 +149,16 @@ mismatch: tables-test
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	date -u '+%Y-%m-%d %H:%M UTC' > build/mismatch/started
-	$(SIGNOFF) sim signoff/yamaq.toml breakdown --corner ss_cold --samples $(MM_SAMPLES) -j 1 \
-	  --out build/mismatch/breakdown > build/mismatch/breakdown.log 2>&1; \
+	$(SIGNOFF) sim signoff/yamaq.toml breakdown --corner $(MM_BREAKDOWN_CORNERS) \
+	  --samples $(MM_SAMPLES) -j $(MM_JOBS) --out build/mismatch/breakdown \
+	  > build/mismatch/breakdown.log 2>&1; \
 	  echo $$? > build/mismatch/breakdown.rc; tail -n 3 build/mismatch/breakdown.log
 	$(SIGNOFF) sim $(CROSS_CONFIG) sense --corner $(MM_SENSE_CORNERS) --samples $(MM_SAMPLES) -j 1 \
 	  --out build/mismatch/sense > build/mismatch/sense.log 2>&1; \
 	  echo $$? > build/mismatch/sense.rc; tail -n 3 build/mismatch/sense.log
 	$(PYTHON) benches/mismatch_table.py build/mismatch docs/mismatch.md \
-	  --samples $(MM_SAMPLES) --sense-corners $(MM_SENSE_CORNERS)
+	  --samples $(MM_SAMPLES) --sense-corners $(MM_SENSE_CORNERS) \
+	  --breakdown-corners $(MM_BREAKDOWN_CORNERS) --breakdown-jobs $(MM_JOBS)
 
 # the model bench's second list adds a channel run of about 2 minutes at tt
 # to the bench's 4.5: once, outside CI, its figures count_error_rate2_pct and

@@ -1,24 +1,4 @@
 YAMAQ avalanche bench: charge per avalanche at VREF_MAX
-* Whole channel with the bench SPAD at VREF_MAX; PD = 1 until 5 ns, one listed
-* photon at 240 ns, after the bias has settled from the release. Run 1 (to
-* 250 ns) takes that isolated avalanche's charge, integrated in the SPAD's
-* avalanche branch, and its re-arm (the anode back at 0.3 V), tre. Run 2
-* repeats it and adds eleven pairs, 25 ns apart from 260 ns: a listed photon,
-* then a second photon d = 0, 0.05, ... 0.5 ns (pair k: d = 0.05 k) after that
-* avalanche's re-arm, while the reset switch may still be on (second review,
-* case 5), from the re-arm-relative source of benches/rearm.inc, and takes the
-* charge of each second avalanche. The re-arm source is enabled from 0.5 ns
-* after each pair's listed photon until 0.3 ns after its second photon is due,
-* so that it fires once a pair. 25 ns between pairs leave at least 15 ns of
-* rest after a pair at every corner (dead time at VREF_MAX 1.9-3.7 ns).
-* charge_pc is the largest of all; charge_isolated_pc the isolated one.
-* Time step: with the 1 ns largest step alone, the second avalanche's charge
-* at d = 0 came out anywhere from 0.96 to 1.18 pC at one crossing as the step
-* was changed (docs/failures.md 59); it settles (0.965-0.967 pC) only with
-* steps of 10 ps or less while MR lets go. So run 2 places a breakpoint every
-* 5 ps (the VBRK sources' edges) over 1 ns from 0.1 ns before each pair's
-* re-arm, which run 1's re-arm (dre = tre - 240 ns after the photon) places;
-* outside those windows the 1 ns largest step stands.
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
@@ -27,6 +7,8 @@ YAMAQ avalanche bench: charge per avalanche at VREF_MAX
 * dre: the isolated avalanche's re-arm after its photon (set from run 1)
 .param dre=2n
 VREFS vrefs 0 {vref_max}
+* one photon at 240 ns (bias settled), then eleven pairs 25 ns apart: at least
+* 15 ns of rest after a pair at every corner (dead time at VREF_MAX 1.9-3.7 ns)
 VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0
 + 260n 0 260.02n 1 260.07n 1 260.09n 0
 + 285n 0 285.02n 1 285.07n 1 285.09n 0
@@ -39,6 +21,8 @@ VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0
 + 460n 0 460.02n 1 460.07n 1 460.09n 0
 + 485n 0 485.02n 1 485.07n 1 485.09n 0
 + 510n 0 510.02n 1 510.07n 1 510.09n 0)
+* each pair's second photon d = 0-0.5 ns after its avalanche's re-arm, while the
+* reset switch may still be on (second review, case 5)
 * d of each pair, stepped 5 ns before its listed photon
 VDR dr 0 pwl(0 0
 + 280n 0 280.1n 0.05
@@ -51,6 +35,8 @@ VDR dr 0 pwl(0 0
 + 455n 0.35 455.1n 0.4
 + 480n 0.4 480.1n 0.45
 + 505n 0.45 505.1n 0.5)
+* the re-arm source fires once a pair: enabled from 0.5 ns after the listed
+* photon until 0.3 ns after the second photon is due
 VEN en 0 pwl(0 0
 + 260.5n 0 260.6n 1 {260n+dre+0n+0.3n} 1 {260n+dre+0n+0.4n} 0
 + 285.5n 0 285.6n 1 {285n+dre+0.05n+0.3n} 1 {285n+dre+0.05n+0.4n} 0
@@ -64,6 +50,8 @@ VEN en 0 pwl(0 0
 + 485.5n 0 485.6n 1 {485n+dre+0.45n+0.3n} 1 {485n+dre+0.45n+0.4n} 0
 + 510.5n 0 510.6n 1 {510n+dre+0.5n+0.3n} 1 {510n+dre+0.5n+0.4n} 0)
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+* a breakpoint every 5 ps over 1 ns from 0.1 ns before each pair's re-arm: the
+* second charge settles only with steps of 10 ps or less (docs/failures.md 59)
 * breakpoints only: each VBRK drives nothing but its RBRK
 VBRK0 brk0 0 pulse(0 1 {260n+dre-0.1n} 1p 1p 3p 10p 100)
 RBRK0 brk0 0 1meg

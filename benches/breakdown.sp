@@ -1,24 +1,10 @@
 YAMAQ breakdown bench: each step of one avalanche's dead time at VREF_MAX
-* Whole channel with the bench SPAD; PD = 1 until 5 ns, arming at VREF_MAX,
-* one photon at 240 ns (bias settled). Times in ns between the steps of the
-* dead-time budget, logic levels at VDD/2 (architecture, "Budgets"):
-*   onset_sch_ns    avalanche onset (latch set) to SCH up
-*   sch_evt_ns      SCH up to EVT up
-*   evt_dly_ns      EVT up to DLY up (the floor and the starved ramp, side by side)
-*   dly_rst_ns      DLY up to RST up
-*   rst_mr_ns       RST up to MR on (MRG_LOW falls: MR's gate above its threshold)
-*   mr_rearm_ns     MR on to the anode back at 0.3 V (within 10 % of the excess bias)
-*   dead_ns         onset to the anode back at 0.3 V
-*   clear_ns        onset to the avalanche latch's clear (end of the quench)
-*   margin_ns       MR on minus the latch's clear (review R1)
-*   off_ns          anode back at 0.3 V to MR off: MR's gate (the front end's
-*                   net MRG) below 0.5 V, under the g5v0d10v5 threshold at every corner
-*   rst_width_ns    RST up to RST down
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
 .include benches/vref.inc
 VREFS vrefs 0 {vref_max}
+* the photon at 240 ns, once the bias has settled from the release
 VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
 VPHR phr 0 0
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
@@ -44,8 +30,10 @@ meas tran tevt when v(xdut.evt)=$&h rise=1 from=239n
 meas tran tdly when v(xdut.dly)=$&h rise=1 from=239n
 meas tran trst when v(xdut.rst)=$&h rise=1 from=239n
 meas tran tmr when v(xdut.mrg_low)=$&h fall=1 from=239n
+* re-armed: the anode back at 0.3 V, within 10 % of the excess bias
 meas tran tre when v(anode)=0.3 fall=1 from=241n
 meas tran tclr when v(lat)=0.5 fall=1 from=239n
+* MR off: its gate MRG below 0.5 V, under the g5v0d10v5 threshold at every corner
 meas tran toff when v(xdut.mrg)=0.5 fall=1 from=241n
 meas tran trstf when v(xdut.rst)=$&h fall=1 from=239n
 let ok = 1

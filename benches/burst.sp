@@ -1,17 +1,9 @@
 YAMAQ burst bench: 200 photons 5 ns apart at VREF_MAX
-* Whole channel with the divider; PD = 1 until 5 ns, arming at VREF_MAX,
-* 200 photons every 5 ns from 250 ns to 1245 ns, once the bias has settled
-* from the release (tests/cases/burst_photons.inc); the run ends 20 ns after
-* the last. benches/measure.py counts the avalanches against the photon list
-* (tests/cases/burst_photons.txt: each listed photon must start an avalanche
-* within 0.3 ns), the EVT rises and the divider's edges against the
-* avalanches, and rebuilds the count from OUT and RES (N = 3 E + r); errors
-* is the missed photons, missed plus extra EVT rises and divider edges, a
-* wrong rebuilt count, lock-ups, SENSE overstress and short EVT pulses.
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
 .include benches/vref.inc
+* 200 photons every 5 ns, 250-1245 ns, once the bias has settled from the release
 .include tests/cases/burst_photons.inc
 VREFS vrefs 0 {vref_max}
 VPHR phr 0 0

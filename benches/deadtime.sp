@@ -1,20 +1,11 @@
 YAMAQ deadtime bench: one isolated photon at each of 8 VREF points
-* Whole channel (yamaq: front end extracted, the routed divider) with the
-* bench SPAD. Each point is its own transient: PD = 1 until 5 ns, the arming
-* cycle runs at VREF_MAX, VREF steps to the point at 15 ns (through 10 kOhm),
-* one photon at 240 ns, after the bias has settled from the release (wake-up is
-* the wakeup bench's); the run lasts at most 4.24 us at VREF_MIN and 740 ns
-* elsewhere, and stops once the anode is back below 0.2 V. Dead time = avalanche onset (latch set) to the anode
-* back below 0.3 V (within 10 % of the 3 V excess bias).
-* Figures: min_ns (at VREF_MAX), max_ns (at VREF_MIN), nonmonotonic (steps of
-* rising VREF at which the dead time fails to fall), quench_margin_ns (at
-* VREF_MAX: MR on, i.e. MRG_LOW falling, minus the avalanche latch's clear).
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
 .include benches/vref.inc
 .param vref=1.4
 VREFS vrefs 0 pwl(0 {vref_max} 15n {vref_max} 15.1n {vref})
+* the photon at 240 ns, once the bias has settled from the release
 VPHL phl 0 pwl(0 0 240n 0 240.02n 1 240.07n 1 240.09n 0)
 VPHR phr 0 0
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
@@ -54,6 +45,8 @@ while k >= 0
 * -1 in this run's plot, and the tests below void the run if one is left there
   let ton = -1
   let tre = -1
+* dead time: onset (latch set) to the anode back below 0.3 V, within 10 % of
+* the 3 V excess bias
   meas tran ton when v(lat)=0.5 rise=1
   meas tran tre when v(anode)=0.3 fall=1 from=241n
   if ton > 239n and ton < 241n and tre > ton
@@ -63,6 +56,7 @@ while k >= 0
     let dts[k] = -1
     echo "deadtime: point $&k has no onset at 240 ns or no re-arm (ton $&ton, tre $&tre)"
   end
+* quench margin at VREF_MAX: MR on (MRG_LOW falling) minus the latch's clear
   if k = 7
     let tmr = -1
     let tclr = -1

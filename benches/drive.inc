@@ -13,7 +13,10 @@ RREF vrefs vref 10k
 * enl = 0 masks the listed photons (a deck that also fires photons of its own)
 .param enl=1
 BPH ph 0 V = max(v(phl)*{enl}, v(phr))
-XSP anode ph lat qc spad
+* spad_live: the fraction of the excess bias above which the bench SPAD fires
+* (benches/spad.inc); 0.9 but in the charge-in-reset bench
+.param spad_live=0.9
+XSP anode ph lat qc spad live={spad_live}
 XDUT anode vref pd out res1 res0 vdd vddh 0 yamaq
 COUT out 0 200f
 CR1 res1 0 20f

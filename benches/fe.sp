@@ -1,31 +1,12 @@
 YAMAQ front-end bench: the anode's capacitance from the front end, MR's turn-on
-* yamaq_fe alone (drawn: signoff/yamaq_fe.toml) with its loads in the channel:
-* the bench SPAD on ANODE (no photon), 15 fF on SCH (the hold-off's inputs),
-* 10 fF on MRG_LOW, 6 fF on MRG (the hold-off's timer and the wire); RST through a kit inverter from a PWL edge; HOLD and PD as
-* logic levels. VBQ and VCAS come from the two bias legs of yamaq_bias built of
-* the same kit devices (the VBQ diode, the VCAS replica on VDD with its MIM),
-* fed by ideal reference currents equal to that cell's at tt (3.5 uA and
-* 1.9 uA): this bench judges the front end, not the bias cell's spread.
-* A twin SPAD with the same charging step and nothing else on its anode gives
-* the SPAD's own share, so that no SPAD value is written here twice.
-* PD = 0 throughout. RST is high until 0.5 ns, so that the front end starts
-* from a reset, as in the channel: the SENSE pin holds itself on once SCH is
-* high, and without that reset the DC solution at ff_hot had the pin on (SCH
-* high, PINB low) and the anode at 1.96 V through MC. HOLD rises at 2 ns (ML
-* off: the anode floats as in a hold-off); from 5 ns to 18 ns a 100 uA source
-* charges each anode and lets go as it nears 3.3 V (fully on up to 3.0 V), so
-* that both anodes pass 2.8 V whatever the front end adds, and stop short of
-* VDDH.
-* anode_cap_ff: I dt/dV of ANODE between 2.2 and 2.8 V (SENSE has stopped near
-* VDD there, so MC adds only its drain), less the twin's, in fF.
-* mr_on_ns: RST rises at 20 ns; from RST through VDD/2 to ANODE falling
-* through 0.3 V, in ns.
 .include cells/yamaq_quench.spice
 .include cells/yamaq_sense.spice
 .include cells/yamaq_reset.spice
 .include benches/spad.inc
 VDD vdd 0 {vdd}
 VDDH vddh 0 {vddh}
+* ideal reference currents at the bias cell's tt values: this bench judges the
+* front end, not the bias cell's spread
 * VBQ leg: the diode of yamaq_bias (0.42/1), fed 3.5 uA
 IBQ vdd vbq 3.5u
 XMQD vbq vbq 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,7 +18,10 @@ XCVC vcas 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * logic: PD low, HOLD up at 2 ns, RST high until 0.5 ns and up again at 20 ns
 * through a kit inverter
 VPD pd 0 0
+* HOLD up: ML off, the anode floats as in a hold-off
 VHOLD hold 0 pwl(0 0 2n 0 2.1n {vdd})
+* RST high at the start, as in the channel: without it the DC solution at ff_hot
+* had the SENSE pin holding itself on and the anode at 1.96 V through MC
 VRSTB rstb 0 pwl(0 0 0.5n 0 0.6n {vdd} 20n {vdd} 20.1n 0)
 XRI rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 * VDD/2, the level at which RST's rise is timed
@@ -46,12 +30,18 @@ EHALF vhalf 0 vdd 0 0.5
 VPH ph 0 0
 XSP anode ph lat qc spad
 VWIN win 0 pwl(0 0 5n 0 5.05n 1 18n 1 18.05n 0)
+* 100 uA, letting go near 3.3 V (fully on to 3.0 V): both anodes pass 2.8 V
+* whatever the front end adds, and stop short of VDDH
 BAN 0 anode I = 100u * v(win) * sg((3.3 - v(anode)) / 0.02)
-XDUT anode rst pd hold vbq vcas sch mrg_low mrg vdd vddh 0 yamaq_fe
+XDUT anode rst pd hold vbq vcas sch mrg_low mrg k vdd vddh 0 yamaq_fe
+* loads as in the channel: on SCH the hold-off's inputs, on MRG_LOW and MRG the
+* hold-off's timer and the wire
 CSCH sch 0 15f
 CMRGL mrg_low 0 10f
 CMRG mrg 0 6f
+CK k 0 5f
 * the twin SPAD alone
+* the twin gives the SPAD's own share, so that no SPAD value is written twice
 XSP2 anode2 ph lat2 qc2 spad
 BAN2 0 anode2 I = 100u * v(win) * sg((3.3 - v(anode2)) / 0.02)
 * nothing else holds its anode at DC: start it at 0 V as the front end does
@@ -67,6 +57,7 @@ let tb1 = -1
 let tb2 = -1
 let trst = -1
 let tan = -1
+* 2.2-2.8 V: SENSE has stopped near VDD there, so MC adds only its drain
 meas tran ta1 when v(anode)=2.2 rise=1
 meas tran ta2 when v(anode)=2.8 rise=1
 meas tran tb1 when v(anode2)=2.2 rise=1

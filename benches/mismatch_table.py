@@ -4,25 +4,30 @@ Schmitt's DC thresholds over fixed-seed mismatch samples, each figure's worst
 sample, mean and sigma against its limit or budget.
 
     python3 benches/mismatch_table.py RUNDIR DOC --samples N --sense-corners C1,C2,...
+        [--breakdown-corners B1,B2,...] [--breakdown-jobs J]
 
 RUNDIR is what `make mismatch` leaves: `started` (the run's date);
-breakdown/ from `signoff sim signoff/yamaq.toml breakdown --corner ss_cold
---samples N --out RUNDIR/breakdown`, and sense/ from `signoff sim
-benches/crossings.toml sense --corner C1,C2,... --samples N --out
-RUNDIR/sense`, with their outputs (.log) and exit statuses (.rc). Sample k
-of bench B at corner C is read from B/spec/B/C_sample_k/run.log.
+breakdown/ from `signoff sim signoff/yamaq.toml breakdown --corner B1,B2,...
+--samples N -j J --out RUNDIR/breakdown` (ss_cold alone and -j 1 unless
+named), and sense/ from `signoff sim benches/crossings.toml sense --corner
+C1,C2,... --samples N -j 1 --out RUNDIR/sense`, with their outputs (.log)
+and exit statuses (.rc). Sample k of bench B at corner C is read from
+B/spec/B/C_sample_k/run.log. The page describes each breakdown corner from
+signoff/yamaq.limits.toml; a corner not there fails the script (exit 1)
+before any page is written.
 
-The page DOC is always written. A sample whose figure is missing (no log,
-not printed, printed twice with different values) fails the script (exit 1)
-and is named on the page; a sample past its limit is a result, named as
+Otherwise the page DOC is always written. A sample whose figure is missing
+(no log, not printed, printed twice with different values) fails the script
+(exit 1) and is named on the page; a sample past its limit is a result, named as
 such, and exits 0. Sigma is the samples' standard deviation (n - 1).
 """
 import argparse
 import pathlib
 import statistics
 import sys
+import tomllib
 
-from crossings_table import TableError, figure, fmt, read_figures, verdict, verdict_lines
+from crossings_table import ROOT, TableError, figure, fmt, read_figures, verdict, verdict_lines
 
 # (bench, figure, min, max, what the bound is)
 FIGURES = [
@@ -38,7 +43,10 @@ FIGURES = [
     ("sense", "vtp", 0.7, 0.9, "target: VT+ 0.7-0.9 V at every corner (cells/yamaq_sense.spice)"),
     ("sense", "vtm", 0.35, None, "target: VT- >= 0.35 V at every corner (cells/yamaq_sense.spice)"),
 ]
-BREAKDOWN_CORNER = "ss_cold"
+# the breakdown sim's corners when none are named (the first cut ran ss_cold alone)
+BREAKDOWN_CORNERS = ["ss_cold"]
+# where the locked corners (process, supplies, temperature, res and cap) are
+CORNER_CONFIG = "signoff/yamaq.limits.toml"
 
 
 def worst(values, lo, hi):
@@ -79,16 +87,33 @@ def samples_of(rundir, bench, corner, n):
     return out
 
 
+def corner_words(corners):
+    """'name (process, supplies, temperature, res and cap)' per corner, from
+    the locked corners of CORNER_CONFIG."""
+    conf = tomllib.loads((ROOT / CORNER_CONFIG).read_text())
+    known = {c["name"]: c for c in conf.get("corner", [])}
+    words = []
+    for name in corners:
+        c = known.get(name)
+        if c is None:
+            raise TableError(f"{CORNER_CONFIG} has no corner {name}")
+        vddh = c.get("params", {}).get("vddh")
+        words.append(f"{name} ({c['process']}, VDD {c['vdd']} V, VDDH {vddh} V, "
+                     f"{c['temp']} C, res {c.get('res', '-')}, cap {c.get('cap', '-')})")
+    return words
+
+
 def exit_status(rundir, bench):
     f = rundir / f"{bench}.rc"
     return f.read_text().strip() if f.is_file() else "not recorded"
 
 
-def build(rundir, n, sense_corners):
+def build(rundir, n, sense_corners, breakdown_corners=BREAKDOWN_CORNERS, breakdown_jobs=1):
     rundir = pathlib.Path(rundir)
     started = rundir / "started"
     date = started.read_text().strip() if started.is_file() else "unknown (no started file)"
-    corners = {"breakdown": [BREAKDOWN_CORNER], "sense": list(sense_corners)}
+    corners = {"breakdown": list(breakdown_corners), "sense": list(sense_corners)}
+    words = corner_words(corners["breakdown"])
     runs = {(b, c): samples_of(rundir, b, c, n) for b in corners for c in corners[b]}
     missing, missed = [], []
     rows = []
@@ -125,14 +150,16 @@ def build(rundir, n, sense_corners):
     lines = [
         "# Mismatch, run once (front end, hold-off and bias extracted)",
         "",
-        f"Run `make mismatch` of {date}, outside CI, one ngspice at a time:",
+        f"Run `make mismatch` of {date}, outside CI (-j is how many ngspice, one",
+        "thread each, signoff runs side by side):",
         "",
-        f"- `signoff sim signoff/yamaq.toml breakdown --corner {BREAKDOWN_CORNER} "
-        f"--samples {n} -j 1`:",
+        f"- `signoff sim signoff/yamaq.toml breakdown --corner {','.join(corners['breakdown'])} "
+        f"--samples {n} -j {breakdown_jobs}`:",
         "  the breakdown bench (one avalanche at VREF_MAX, the dead time's steps) with",
-        "  the kit's mismatch models and fixed seeds (sample k, seed k), at ss_cold (ss,",
-        "  VDD 1.62 V, VDDH 4.5 V, -40 C, res and cap high); signoff takes samples at a",
-        "  non-typical corner when `--corner` names it;",
+        "  the kit's mismatch models and fixed seeds (sample k, seed k), at",
+    ] + [f"  {w}{';' if i == len(words) - 1 else ' and' if i == len(words) - 2 else ','}"
+         for i, w in enumerate(words)] + [
+        "  signoff takes samples at a non-typical corner when `--corner` names it;",
         f"- `signoff sim benches/crossings.toml sense --corner {','.join(sense_corners)} "
         f"--samples {n} -j 1`:",
         "  the Schmitt's DC thresholds (benches/blocks/yamaq_sense_tb.sp, a bench entry",
@@ -164,11 +191,18 @@ def main(argv=None):
     ap.add_argument("doc")
     ap.add_argument("--samples", type=int, required=True)
     ap.add_argument("--sense-corners", required=True)
+    ap.add_argument("--breakdown-corners", default=",".join(BREAKDOWN_CORNERS))
+    ap.add_argument("--breakdown-jobs", type=int, default=1)
     a = ap.parse_args(argv)
     if a.samples < 2:
         print("mismatch_table: at least 2 samples are needed for a sigma", file=sys.stderr)
         return 1
-    text, missing, missed = build(a.rundir, a.samples, a.sense_corners.split(","))
+    try:
+        text, missing, missed = build(a.rundir, a.samples, a.sense_corners.split(","),
+                                      a.breakdown_corners.split(","), a.breakdown_jobs)
+    except TableError as e:
+        print(f"mismatch_table: {e}", file=sys.stderr)
+        return 1
     pathlib.Path(a.doc).write_text(text)
     print(f"mismatch_table: wrote {a.doc}: {len(missed)} figures with samples past their bound, "
           f"{len(missing)} missing")

@@ -1,36 +1,13 @@
 YAMAQ overstress bench: terminal-pair voltages of every device over a busy run
-* Whole channel (yamaq) with the bench SPAD, one transient of 1 us at the
-* corner; the figures come from benches/overstress.py, which reads the netlist
-* that this run simulated (run.sp, cells.spice) and the waveforms below:
-*   0-5 ns      PD = 1; release at 5 ns, VREF_MAX
-*   30-125 ns   VREF_MAX, 20 photons 5 ns apart (each one at or near re-arm)
-*   130-230 ns  VREF_MAX, re-arm race: a photon 0, 0.1, 0.2, 0.5, 1.0 ns after
-*               each re-arm (anode back at 0.3 V), the delay stepping every 20 ns
-*   230 ns      VREF_MIN (longest hold-off); photons at 250 and 490 ns
-*   520 ns      PD entered from activity, inside the hold-off of the 490 ns photon
-*               (at tt it runs to ~710 ns, at ff to ~545 ns); held 200 ns
-*   700 ns      VREF back to VREF_MAX
-*   720 ns      PD released (anode at VDDH, P5 letting go, VCAS and VBQ waking)
-*   740-785 ns  10 photons 5 ns apart
-*   800-900 ns  re-arm race again, every photon right at re-arm (0 ns)
-*   910 ns      a photon; PD entered the moment MR's gate (MRG) rises for its
-*               reset, so that P5 must wait for MR to let go (break-before-make)
-*   950 ns      PD released; photons at 970 and 975 ns
-* Waveforms: every node voltage (save all) in one binary raw file in the run
-* folder. The deck cannot save only the devices' nets: they come from the
-* netlist as simulated, which only the post script parses, after the run.
-* The whole channel's nets and the BSIM body nodes come to ~1100 vectors x
-* 17k-20k accepted points x 8 bytes, 150-180 MB (tt, ff), under a few hundred
-* MB, and the raw file keeps every accepted time point: an edge overshoot is
-* not resampled away, as it would be in a table at a fixed step.
-* The post script also checks that the run was busy: PD released, entered and
-* released again, with avalanches (LAT) before and after the power-down.
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
 .include benches/rearm.inc
 .include benches/vref.inc
+* VREF_MIN, the longest hold-off, from 230 ns to 700 ns
 VREFS vrefs 0 pwl(0 {vref_max} 230n {vref_max} 230.1n {vref_min} 700n {vref_min} 700.1n {vref_max})
+* PD entered at 520 ns, inside the hold-off of the 490 ns photon; released at
+* 720 ns (anode at VDDH, P5 letting go, VCAS and VBQ waking)
 VPDW pdw 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 520n 0 520.1n {vdd} 720n {vdd} 720.1n 0)
 * PDL: set (1 V) by MR's gate rising after 910.5 ns, cleared at 950 ns
 CPDL pdl 0 10f
@@ -84,6 +61,8 @@ VDR dr 0 pwl(0 0 150n 0 150.1n 0.1 170n 0.1 170.1n 0.2 190n 0.2 190.1n 0.5 210n 
 * the largest step is 0.2 ns, as in the function bench (a divider flip-flop
 * once flipped with its clock still at 1 ns steps, docs/failures.md)
 .control
+* save all: the devices' nets come from the netlist as simulated, which only
+* benches/overstress.py parses; the raw file keeps every accepted time point
 set filetype=binary
 save all
 tran 10p 1000n 0 0.2n

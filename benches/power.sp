@@ -1,12 +1,9 @@
 YAMAQ power bench: supply power at 100 Mcps
-* Whole channel at VREF_MAX with periodic photons every 10 ns from 30 ns
-* (tests/cases/power_photons.inc). p_mw is the power from VDD and VDDH
-* averaged over 20 periods (100 to 300 ns), the SPAD's own current excluded
-* (its cathode source is apart), the PD buffer on its own bench supply.
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
 .include benches/vref.inc
+* photons every 10 ns from 30 ns (100 Mcps)
 .include tests/cases/power_photons.inc
 VREFS vrefs 0 {vref_max}
 VPHR phr 0 0

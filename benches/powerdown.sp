@@ -1,10 +1,4 @@
 YAMAQ powerdown bench: supply current in power-down
-* Whole channel. Run 1: PD released at 5 ns, photons at 30, 40 and 50 ns at
-* VREF_MAX, PD entered at 51 ns (during the last hold-off), transient to
-* 651 ns. Runs 2 to 4 (second review, case 3): PD = 1 from the start with the
-* hold-off ramp node set by .ic to 0, 0.9 and 1.8 V. i_ua is the largest, over
-* the four runs, of the current from VDD and VDDH together averaged over the
-* last 100 ns. The PD buffer has its own bench supply and is not counted.
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
@@ -13,7 +7,10 @@ YAMAQ powerdown bench: supply current in power-down
 VREFS vrefs 0 {vref_max}
 VPHL phl 0 pwl(0 0 30n 0 30.02n 1 30.07n 1 30.09n 0 40n 0 40.02n 1 40.07n 1 40.09n 0 50n 0 50.02n 1 50.07n 1 50.09n 0)
 VPHR phr 0 0
+* run 1: PD released at 5 ns, entered at 51 ns during the last photon's hold-off
 VPDI pdi 0 pwl(0 {vdd} {pdrel} {vdd} {pdrel+0.1n} 0 51n 0 51.1n {vdd})
+* runs 2 to 4 (second review, case 3): PD = 1 from the start, the hold-off ramp
+* node started at 0, 0.9 and 1.8 V
 .ic v(xdut.xho.rmp)={rampic}
 .option trtol=1
 * accumulators live in the plot that exists before the first transient

@@ -4,12 +4,13 @@
 * anode, Cs = 130 fF anode to ground. The avalanche branch is Rs = 1 kOhm in
 * series with the breakdown voltage, switched by a latch LAT:
 *   set   by a photon (PH above 0.5 V) while the excess bias
-*         VEX_NOW = V(cathode) - V(anode) - VBD is at least 90 % of VEX;
+*         VEX_NOW = V(cathode) - V(anode) - VBD is at least LIVE x VEX
+*         (LIVE 0.9 by default: the 10 % line that ends the dead time);
 *   clear when the branch current VEX_NOW / Rs falls below 100 uA.
 * The branch current is integrated on a 1 pF node, so V(QC) reads in pC.
 * Ports: ANODE, PH (photon pulses, 0/1 V), LAT (0/1 V latch state),
 *        QC (avalanche charge so far, 1 V = 1 pC).
-.subckt spad ANODE PH LAT QC
+.subckt spad ANODE PH LAT QC live=0.9
 .param vbd=20 vex=3 rs=1k cj=120f cs=130f iclr=100u
 VCATH cath 0 {vbd+vex}
 CJ cath ANODE {cj}
@@ -25,7 +26,7 @@ BAV cath ANODE I = v(nlat) * max(v(cath,ANODE) - vbd, 0) / rs
 * the 90 % line stays sharp (no set starts above it); the hold term's
 * current threshold rises from 100 uA to 150 uA as the latch lets go, so
 * that a clear is decisive and cannot chatter at the threshold
-BLAT 0 nlat I = 1f/2p * ( 1 - (1 - sg((v(PH)-0.5)/0.02)*sg((v(cath,ANODE)-vbd-0.9*vex+0.5*max(v(nlat)-0.2,0))/0.002))
+BLAT 0 nlat I = 1f/2p * ( 1 - (1 - sg((v(PH)-0.5)/0.02)*sg((v(cath,ANODE)-vbd-live*vex+0.5*max(v(nlat)-0.2,0))/0.002))
 +                          * (1 - sg((v(nlat)-0.3)/0.02)*sg((v(cath,ANODE)-vbd-iclr*rs*(1.5-0.5*v(nlat)))/0.001)*sg((time-10p)/1p)) - v(nlat) )
 CLAT nlat 0 1f
 RLAT nlat 0 1g

@@ -106,17 +106,27 @@ def test_unknown_corner_fails(tmp_path):
 
 # ---- mismatch ----------------------------------------------------------------
 
-def make_mismatch(root, n, skip=None):
+# the breakdown's dead time per corner: sample k is BASE + 0.1 k ns
+DEAD_BASE = {"ss_cold": 3.0, "ss_hot": 3.4}
+
+
+def make_mismatch(root, n, skip=None, corners=("ss_cold",), skip_corner=None):
+    """n samples of the breakdown at each of corners and of sense at tt;
+    sample skip has no log (the breakdown's at skip_corner alone, when named)."""
     root.mkdir(parents=True, exist_ok=True)
     (root / "started").write_text("2026-12-24 01:00 UTC\n")
-    dead = [3.0 + 0.1 * k for k in range(1, n + 1)]          # sample 3 is 3.3 ns
+    for c in corners:
+        for k in range(1, n + 1):
+            if skip == k and skip_corner in (None, c):
+                continue
+            d = root / "breakdown" / "spec" / "breakdown" / f"{c}_sample_{k}"
+            d.mkdir(parents=True)
+            (d / "run.log").write_text(
+                f"dead_ns = {DEAD_BASE[c] + 0.1 * k}\noff_ns = 0.108\nrst_mr_ns = 0.13\n"
+                f"margin_ns = {1.9 - 0.1 * k}\n")
     for k in range(1, n + 1):
-        if skip == k:
+        if skip == k and skip_corner is None:
             continue
-        d = root / "breakdown" / "spec" / "breakdown" / f"ss_cold_sample_{k}"
-        d.mkdir(parents=True)
-        (d / "run.log").write_text(
-            f"dead_ns = {dead[k - 1]}\noff_ns = 0.108\nrst_mr_ns = 0.13\nmargin_ns = {1.9 - 0.1 * k}\n")
         d = root / "sense" / "spec" / "sense" / f"tt_sample_{k}"
         d.mkdir(parents=True)
         (d / "run.log").write_text(f"vtp                 =  8.8{k}0000e-01\nvtp = 0.88{k}\n"
@@ -135,7 +145,32 @@ def test_mismatch_known_samples(tmp_path):
     assert "| breakdown.margin_ns | ss_cold |" in text and "1.6 (sample 3)" in text
     assert "0.883 (sample 3)" in text            # vtp: least room to 0.9
     assert "| breakdown.rst_mr_ns | ss_cold |" in text and "| no bound |" in text
-    assert "--samples 3 -j 1" in text
+    assert "--corner ss_cold --samples 3 -j 1" in text
+    assert ("  ss_cold (ss, VDD 1.62 V, VDDH 4.5 V, -40 C, res high, cap high);"
+            in text.splitlines())
+    assert "| ss_hot |" not in text and "ss_hot (" not in text
+
+
+def test_mismatch_two_breakdown_corners(tmp_path):
+    run = make_mismatch(tmp_path / "run", 3, corners=("ss_cold", "ss_hot"))
+    log = run / "breakdown" / "spec" / "breakdown" / "ss_hot_sample_3" / "run.log"
+    log.write_text(log.read_text().replace("dead_ns = 3.7", "dead_ns = 4.2"))
+    text, missing, missed = mt.build(run, 3, ["tt"], ["ss_cold", "ss_hot"], 4)
+    assert missing == []
+    rows = [r for r in text.splitlines() if r.startswith("| breakdown.")]
+    assert [r.split(" | ")[:2] for r in rows] == [
+        [f"| breakdown.{f}", c] for f in ("dead_ns", "off_ns", "rst_mr_ns", "margin_ns")
+        for c in ("ss_cold", "ss_hot")]
+    assert rows[0] == ("| breakdown.dead_ns | ss_cold | limit: dead time <= 4.0 ns (row "
+                       "dead_time_min) | 3.3 (sample 3) | 3.2 | 0.1 | 3.5 | all 3 within |")
+    assert rows[1].startswith("| breakdown.dead_ns | ss_hot | limit: dead time <= 4.0 ns")
+    assert "| 4.2 (sample 3) |" in rows[1] and "**1 of 3 past it**" in rows[1]
+    assert missed == ["breakdown.dead_ns at ss_hot: samples 3 (worst 4.2, sample 3)"]
+    assert "breakdown --corner ss_cold,ss_hot --samples 3 -j 4`" in text
+    assert ("  the kit's mismatch models and fixed seeds (sample k, seed k), at\n"
+            "  ss_cold (ss, VDD 1.62 V, VDDH 4.5 V, -40 C, res high, cap high) and\n"
+            "  ss_hot (ss, VDD 1.62 V, VDDH 4.5 V, 105 C, res high, cap high);\n") in text
+    assert "sense --corner tt --samples 3 -j 1`" in text
 
 
 def test_mismatch_past_budget_is_listed(tmp_path):
@@ -155,3 +190,33 @@ def test_mismatch_missing_sample_fails(tmp_path):
     text = doc.read_text()
     assert "**1 of 3 samples missing**" in text
     assert "breakdown.dead_ns at ss_cold sample 2:" in text
+
+
+def test_mismatch_missing_ss_hot_sample_fails(tmp_path):
+    run = make_mismatch(tmp_path / "run", 3, skip=2, corners=("ss_cold", "ss_hot"),
+                        skip_corner="ss_hot")
+    log = run / "breakdown" / "spec" / "breakdown" / "ss_hot_sample_3" / "run.log"
+    log.write_text(log.read_text().replace("margin_ns", "margin"))     # not printed
+    doc = tmp_path / "mismatch.md"
+    args = [str(run), str(doc), "--samples", "3", "--sense-corners", "tt"]
+    assert mt.main(args + ["--breakdown-corners", "ss_cold,ss_hot"]) == 1
+    rows = {tuple(r.split(" | ")[:2]): r for r in doc.read_text().splitlines()
+            if r.startswith("| breakdown.")}
+    for f in ("dead_ns", "off_ns", "rst_mr_ns", "margin_ns"):
+        gone = "2" if f == "margin_ns" else "1"
+        assert f"**{gone} of 3 samples missing**" in rows[(f"| breakdown.{f}", "ss_hot")]
+        assert "missing" not in rows[(f"| breakdown.{f}", "ss_cold")]
+    text = doc.read_text()
+    assert "breakdown.dead_ns at ss_hot sample 2:" in text
+    assert "breakdown.margin_ns at ss_hot sample 3:" in text
+    assert "at ss_cold sample" not in text
+    # the old call (no --breakdown-corners) reads ss_cold alone, which is whole
+    assert mt.main(args) == 0
+
+
+def test_mismatch_unknown_breakdown_corner_fails(tmp_path):
+    run = make_mismatch(tmp_path / "run", 3)
+    doc = tmp_path / "mismatch.md"
+    assert mt.main([str(run), str(doc), "--samples", "3", "--sense-corners", "tt",
+                    "--breakdown-corners", "ss_cold,no_such_corner"]) == 1
+    assert not doc.exists()

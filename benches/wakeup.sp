@@ -1,14 +1,4 @@
 YAMAQ wakeup bench: PD release to a settled dead time at the 20 ns setting
-* Whole channel with the bench SPAD. First the deck finds this corner's 20 ns
-* VREF by bisection (9 steps over vref_min..vref_max, one isolated photon per
-* step, dead time falling with VREF). Then it runs PD = 1 from the start
-* (operating point in power-down) with VREF at that value, releases PD at
-* 20 ns and fires a photon 1 ns after each re-arm (the re-arm-relative
-* source of benches/rearm.inc), so that every event after the release starts
-* as soon as the SPAD is live again and each dead time is the hold-off's own;
-* benches/measure.py takes each event's dead time and prints t_ns, the time
-* from PD release to the onset of the first event from which every dead time
-* is within 10 % of the settled value.
 .include cells/yamaq.spice
 .include benches/spad.inc
 .include benches/drive.inc
@@ -36,6 +26,7 @@ let v20 = 0
 let ok = 1
 alterparam enl = 1
 let n = 0
+* bisection for this corner's 20 ns VREF: the dead time falls as VREF rises
 while n < 9
   let mid = (lo + hi)/2
   alterparam vref = $&mid

@@ -1,8 +1,5 @@
-* yamaq_fe: the drawn front-end core of YAMAQ (quench load, sense Schmitt,
-* reset switch and power-down clamp). A level above the leaves; decks .include it.
-* Ports: ANODE RST PD HOLD VBQ VCAS SCH MRG_LOW MRG VDD VDDH VSS   (MRG, MR's gate, to the hold-off's timer)
-.subckt yamaq_fe ANODE RST PD HOLD VBQ VCAS SCH MRG_LOW MRG VDD VDDH VSS
-XQ ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS yamaq_quench
-XS SENSE SCH VDD VSS yamaq_sense
-XR RST SENSE PD ANODE MRG_LOW MRG VDD VDDH VSS yamaq_reset
+.subckt yamaq_fe ANODE RST PD HOLD VBQ VCAS SCH MRG_LOW MRG K VDD VDDH VSS
+XQ ANODE SENSE HOLD RST SCH PD VBQ VCAS VDD VSS yamaq_quench $ quench load and cascode
+XS SENSE KI SCH VDD VSS yamaq_sense $ sense Schmitt
+XR RST SENSE PD ANODE MRG_LOW MRG KI K VDD VDDH VSS yamaq_reset $ reset switch and PD clamp; MRG, MR's gate, goes to the hold-off's timer
 .ends yamaq_fe

@@ -158,6 +158,25 @@ def table(rows, values, pending, prefix, source_of):
     return lines
 
 
+def vref_table(spec):
+    """Markdown lines: the dead time (ns) at each of the deadtime bench's eight
+    VREF points, a column per corner, and at VREF10 from the model bench's
+    tau_ns (the same isolated-photon dead time at the 10 ns setting of tt)."""
+    from plot_deadtime import read_points
+    cols = {c: read_points(os.path.join(spec, "deadtime", c, "run.log")) for c in CORNERS}
+    vrefs = [v for v, _ in cols[CORNERS[0]]]
+    for c in CORNERS:
+        if [v for v, _ in cols[c]] != vrefs:
+            raise DatasheetError(f"the deadtime bench's VREF points differ at {c}")
+    lines = ["| VREF (V) | " + " | ".join(CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for k, v in enumerate(vrefs):
+        lines.append(f"| {v:.3f} | " + " | ".join(fmt(cols[c][k][1]) for c in CORNERS) + " |")
+    model = model_points(spec)
+    lines.append("| VREF10 | " + " | ".join(fmt(model[c]["tau_ns"]) for c in CORNERS) + " |")
+    return lines
+
+
 def channel_source(r):
     bench = r["figure"].split(".")[0]
     return SOURCE.get(bench, CHANNEL)
@@ -327,6 +346,8 @@ def main(argv):
                 b_rows = tomllib.load(f).get("spec", [])
             text += ["", f"### {title}", ""]
             text += table(b_rows, b_vals, pending, block, lambda r, b=block: f"extracted ({b} alone)")
+        text += ["", "### Dead time at each VREF setting", ""]
+        text += vref_table(spec)
         text += ["", END]
         path = os.path.join(docs, "datasheet.md")
         with open(path) as f:

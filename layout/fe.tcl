@@ -56,8 +56,10 @@ M XS.XMN12   nfet_01v8_lvt ln +0.2 3 0.15 2 {min_effl 0.35 min_allc 0}
 M XS.XMP12   pfet_01v8_lvt lp ^XS.XMN12 0.84 0.35 2
 M XS.XMN3    nfet_01v8     ln +    0.42 1
 M XS.XMP3    pfet_01v8     lp ^XS.XMN3 0.42 1
-M XS.XMBN    nfet_01v8     ln +    0.84 0.15
+M XS.XMBN    nfet_01v8     ln +    2 0.15
 M XS.XMBP    pfet_01v8     lp ^XS.XMBN 1.68 0.15
+# MF (K, lifts SB once MR is latched off): VDD on contact 0, SB on 1
+M XS.XMF     pfet_01v8     lp >0.3 1 0.15
 # yamaq_quench: the SENSE pin MPIN (the series switch MS, a 5 V device, is
 # in the 5 V stripe left of MC). The pin's AOI21 PINB = not(PD or (SCH and RSTB)) in
 # one diffusion each side, gates PD, SCH, RSTB from left to right: the NMOS
@@ -103,12 +105,15 @@ M XR.XMD2P   pfet_01v8 lp ^XR.XMD2N 0.84 0.15
 # the K latch: AOI21's series pair XMKN1 (finger 0, RSTD) and XMKN2 (finger 1,
 # gb), XMKP1 over RSTD; the pull-up pair XMKP2 (finger 0, gb) and XMKP3
 # (finger 1, KB), XMKN3 under KB; the inverter KB
-M XR.XMKN12  nfet_01v8 ln +0.1  1 0.15 2 $STACK
+M XR.XMKN12  nfet_01v8 ln +0.1  2.5 0.15 2 $STACK
 M XR.XMKP1   pfet_01v8 lp ^XR.XMKN12.g0 0.84 0.15
 M XR.XMKP23  pfet_01v8 lp >    0.42 0.15 2 $STACK
 M XR.XMKN3   nfet_01v8 ln ^XR.XMKP23.g1 0.42 0.15
-M XR.XMKBN   nfet_01v8 ln +    0.42 0.15
-M XR.XMKBP   pfet_01v8 lp ^XR.XMKBN 0.84 0.15
+M XR.XMKBN   nfet_01v8 ln +    0.84 0.15
+M XR.XMKBP   pfet_01v8 lp ^XR.XMKBN 1.68 0.15
+# KD = not KB, the port K to the hold-off (K two stages late)
+M XR.XMKDN   nfet_01v8 ln +    1 0.15
+M XR.XMKDP   pfet_01v8 lp ^XR.XMKDN 2 0.15
 # P5 enable, P5ENB = !(PD & MRG_LOW), P5EN = !P5ENB; the NAND's series pair
 # XMG2A (finger 0, VSS on contact 0) and XMG2B (finger 1, p5enb on contact 2)
 # in one diffusion, the parallel pair
@@ -180,12 +185,12 @@ foreach {v d} {mss 4.5 ms1 4.05 ms2 3.6 ms3 3.15 ms4 2.7 ms5 2.25 ms6 1.8 ms7 1.
 # sources run straight to the rails; VSS of the two stripes meets in metal
 N VSS  [list vssl XQ.XMHN.1 XS.XMN12.0 XS.XMBN.0 XQ.XMAN.0 XQ.XMAN.3 XQ.XMRN.1 \
             XR.XMNAK.0 XR.XMNAK.4 XR.XMGN.0 XR.XMGN.2 XR.XMGN.4 XR.XMLN12.0 XR.XMLN12.2 \
-            XR.XMD1N.0 XR.XMDC.0 XR.XMDC.1 XR.XMDC.2 XR.XMD2N.0 XR.XMKN12.2 XR.XMKN3.1 XR.XMKBN.0 XR.XMG2AB.0 \
+            XR.XMD1N.0 XR.XMDC.0 XR.XMDC.1 XR.XMDC.2 XR.XMD2N.0 XR.XMKN12.2 XR.XMKN3.1 XR.XMKBN.0 XR.XMKDN.0 XR.XMG2AB.0 \
             XR.XMP5EN.1 XQ.XML.0] \
        [list mvn_b {*}$MRS XR.XMFN.0 XR.XMQA.0 XR.XMQB.0 XR.XMQKA.0 XR.XMQKB.0] -x [expr {$m5r - 0.2}]
 N VDD  [list vddl XQ.XMHP.1 XS.XMP12.0 XS.XMBP.0 XQ.XMPIN.1 XQ.XMAP.0 XQ.XMRP.1 \
-            XR.XMPS.0 XR.XMPS.2 XR.XMPS.4 XR.XMPRK.0 XR.XMPRK.2 XR.XMPGH.0 XR.XMPGH.2 XR.XMGP.0 XR.XMGP.2 XR.XMGP.4 \
-            XR.XMLP12.2 XR.XMD1P.0 XR.XMD2P.0 XR.XMKP1.1 XR.XMKP23.0 XR.XMKBP.0 \
+            XS.XMF.0 XR.XMPS.0 XR.XMPS.2 XR.XMPS.4 XR.XMPRK.0 XR.XMPRK.2 XR.XMPGH.0 XR.XMPGH.2 XR.XMGP.0 XR.XMGP.2 XR.XMGP.4 \
+            XR.XMLP12.2 XR.XMD1P.0 XR.XMD2P.0 XR.XMKP1.1 XR.XMKP23.0 XR.XMKBP.0 XR.XMKDP.0 \
             XR.XMG2CD.0 XR.XMG2CD.2 XR.XMP5EP.1]
 N VDDH [list mvp_t XR.XMP5.0 XR.XMFP.0 XR.XMQPA.0 XR.XMQPB.0]
 # the Schmitt's feedback drains on the far rail
@@ -211,7 +216,7 @@ N RSTB   [list $nss XQ.XMRN.0] [list $pss XQ.XMRP.0] [list $g3 XQ.XMAN.g2 XQ.XMA
 N X      [list $ns1 XS.XMN12.1 XS.XMN3.0]
 N Y      [list $pss XS.XMP12.1 XS.XMP3.0]
 N SB     [list $ns3 XS.XMN12.2] [list $g1 XS.XMN3.g XS.XMP3.g XS.XMBN.g XS.XMBP.g] \
-         [list $ps1 XS.XMP12.2] -x @XS.XMN12.2
+         [list $ps1 XS.XMP12.2 XS.XMF.1] -x @XS.XMN12.2
 N SCH    [list $nss XS.XMBN.1] [list $pss XS.XMBP.1] [list $g3 XQ.XMAN.g1 XQ.XMAP.g1] -x @XS.XMBN.1
 # yamaq_reset: MR's gate; gb reaches the K latch above the PMOS row
 N gn1    [list $ns1 XR.XMNS.1 XR.XMNAK.2] [list $ps1 XR.XMPGH.1] -x @XR.XMPGH.1
@@ -226,10 +231,14 @@ N RST    [list $g1 XQ.XMRN.g XQ.XMRP.g XR.XMNAK.g1 XR.XMNAK.g2 XR.XMPRK.g1 XR.XM
 N rd1    [list $nss XR.XMD1N.1] [list $pss XR.XMD1P.1] [list $g3 XR.XMD2N.g XR.XMD2P.g] \
          [list $lbg XR.XMDC.g] -x @XR.XMD1N.1
 N RSTD   [list $nss XR.XMD2N.1] [list $pss XR.XMD2P.1] [list $g1 XR.XMKN12.g0 XR.XMKP1.g] -x @XR.XMD2N.1
-N K      [list $nss XR.XMKN12.0] [list $pss XR.XMKP1.0 XR.XMKP23.2] \
-         [list $g4 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMPGH.g0 XR.XMKBN.g XR.XMKBP.g] -x @XR.XMKN12.0
+# the latch node KI also runs left on the PMOS row's track ps2 to MF's gate in
+# the Schmitt
+N KI     [list $nss XR.XMKN12.0] [list $pss XR.XMKP1.0 XR.XMKP23.2] \
+         [list $g4 XR.XMNAK.g0 XR.XMNAK.g3 XR.XMPRK.g0 XR.XMPGH.g0 XR.XMKBN.g XR.XMKBP.g] \
+         [list $ps2] [list $g4 XS.XMF.g] -x @XR.XMKN12.0/0,1,2,3 -x @XS.XMF.g/3,4
 N kn     [list $ns1 XR.XMKN12.1 XR.XMKN3.0]
-N KB     [list $nss XR.XMKBN.1] [list $pss XR.XMKBP.1] [list $g1 XR.XMKN3.g XR.XMKP23.g1] -x @XR.XMKBN.1
+N KB     [list $nss XR.XMKBN.1] [list $pss XR.XMKBP.1] [list $g1 XR.XMKN3.g XR.XMKP23.g1 XR.XMKDN.g XR.XMKDP.g] -x @XR.XMKBN.1
+N K      [list $nss XR.XMKDN.1] [list $pss XR.XMKDP.1] -x @XR.XMKDN.1
 N MRG_LOW [list $nss XR.XMLN12.1] [list $pss XR.XMLP12.0] [list $g2 XR.XMG2AB.g1 XR.XMG2CD.g1] \
          -x @XR.XMLN12.1
 # PD: from the AOI's finger 0 down to the NMOS row's bottom track and along
@@ -289,6 +298,7 @@ L HOLD  m2 [lindex $PIN(XQ.XMHN.g) 1 0] $g2
 L RST   m2 [lindex $PIN(XR.XMNAK.g1) 1 0] $g1
 L SCH   m3 [lindex $PIN(XS.XMBN.1) 1] 6.4
 L MRG_LOW m3 [lindex $PIN(XR.XMLN12.1) 1] 7.3
+L K     m2 [lindex $PIN(XR.XMKDN.1) 1] $nss
 L MRG   m2 [lindex $PIN(XR.XMLN12.g0) 1 0] $g3
 L VCAS  m2 [lindex $PIN(XQ.XMC.g) 1 0] $mg1
 L ANODE m3 [lindex $PIN(XQ.XMC.1) 1] [expr {$mtop - 0.1}]

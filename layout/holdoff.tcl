@@ -78,7 +78,7 @@ M XMRSP2  pfet_01v8 lp >    1 0.15
 # and XMNP1 (PDB)
 M XMNNA   nfet_01v8 ln +0.6 3 0.15 3 $STACK
 M XMNN2   nfet_01v8 ln +    0.42 0.15
-M XMNNB   nfet_01v8 ln +    0.42 0.15 3 $STACK
+M XMNNB   nfet_01v8 ln +    0.42 0.15 4 $STACK
 M XMNP2   pfet_01v8 lp ^XMNNA 1.25 0.15 2 $STACK
 M XMNP5   pfet_01v8 lp >    1.25 0.15 2 $STACK
 M XMNP6   pfet_01v8 lp >    1 0.15
@@ -86,6 +86,7 @@ M XMNP7   pfet_01v8 lp >    1.5 0.15
 M XMNP4   pfet_01v8 lp >    1.5 0.15
 M XMNP3   pfet_01v8 lp >    0.42 0.15
 M XMNP1   pfet_01v8 lp >    0.42 0.15
+M XMNP8   pfet_01v8 lp >    1.25 0.15 2 $STACK
 # the timer: T's clear pair XMNT (MRG_LOW), XMNTG (MRG) under the charge
 # switches XMPT (MRG_LOW) and XMPTG (MRG); the TB inverter
 M XMNT    nfet_01v8 lnB +0.4 0.84 0.15
@@ -94,6 +95,9 @@ M XMNTG   nfet_01v8 lnB +    0.42 0.15
 M XMPTG   pfet_01v8 lpB ^XMNTG 1.68 0.15
 M XMTBN   nfet_01v8 lnB +    0.42 0.15
 M XMTBP   pfet_01v8 lpB ^XMTBN 0.84 0.15
+# MRGN = not MRG, the EVT and GOB gates' arming (VSS and VDD on contact 0)
+M XMGIN   nfet_01v8 lnB +    1 0.15
+M XMGIP   pfet_01v8 lpB ^XMGIN 1 0.15
 # GOB = NAND4(SCH, N, MRG_LOW, PDBD): XMGN1 (SCH), XMGN2 (N), the stack
 # XMGN3 (finger 0, MRG_LOW) and XMGN4 (finger 1, PDBD, VSS on contact 2);
 # the pull-ups XMGP1, XMGP3, XMGP4 in one diffusion (VDD on 0 and 2, GOB on 1
@@ -166,10 +170,10 @@ set p1 [expr {$YM - 1.55 + 0.55}]; set p2 [expr {$p1 + 0.45}]; set p3 [expr {$p1
 # ---- supplies ------------------------------------------------------------------------------
 N VSS [list vssl XMPDBN.1 XMHN.3 XMEN.3 XMEVN.1 XMSBN.0 XMMBN.0 XMRSN1.1 XMRSN23.2 XMNNA.3]
 N VSS [list vssu XMNT.1 XMNTG.1 XMTBN.0 XMGN34.2 XMGON.1 XMNF.1 XMF1N.0 XMS21N.2 XMS4N.1 \
-           XMFDN.0 XMDN.0 XMDDN.1]
+           XMFDN.0 XMDN.0 XMDDN.1 XMGIN.0]
 N VDD [list vddl XMPDBP.1 XMHP.0 XMHP.2 XMEP1.1 XMEP2.1 XMEP3.1 XMEVP.1 XMSBP.0 XMMBP.0 \
-           XMRSP1.1 XMRSP2.1 XMNP2.1 XMNP3.1 XMNP1.1]
-N VDD [list vddu XMPT.1 XMTBP.0 XMGP134.0 XMGP134.2 XMGP2.1 \
+           XMRSP1.1 XMRSP2.1 XMNP2.1 XMNP3.1 XMNP1.1 XMNP8.1]
+N VDD [list vddu XMPT.1 XMTBP.0 XMGIP.0 XMGP134.0 XMGP134.2 XMGP2.1 \
            XMGOP.1 XMPF.1 XMF1P.0 XMPR.1 XMDS.1 XMS5P.1 \
            XMFDP.0 XMDP.0 XMDP.2 XMDDP.0 XMDDP.2]
 
@@ -189,19 +193,22 @@ N EVT  [list $nss XMEVN.0] [list $pss XMEVP.0] -x @XMEVN.0
 # N (a2): from the latch to the HOLD, EVT and RST gates, and up to the GOB gate
 N N    [list $a2] [list $g3 XMHN.g1 XMHP.g1] [list $g2 XMEN.g1] [list $g4 XMEP2.g] \
        [list $g2 XMRSN1.g] [list $g4 XMRSP3.g] \
-       [list $nss XMNNA.0 XMNN2.0 XMNNB.0] [list $pss XMNP5.0 XMNP5.2 XMNP6.0 XMNP7.0 XMNP1.0] \
+       [list $nss XMNNA.0 XMNN2.0 XMNNB.0] [list $pss XMNP5.0 XMNP5.2 XMNP6.0 XMNP7.0 XMNP1.0 XMNP8.0 XMNP8.2] \
        [list $g1u XMGN2.g] [list $g4u XMGP2.g] \
-       -x @XMHN.g1/0,1 -x @XMEN.g1-0.36/0,2,3 -x @XMRSN1.g/0,4,5 -x @XMNNB.3+0.14/0,6,7 -x @XMGN2.g-0.18/0,8,9
+       -x @XMHN.g1/0,1 -x @XMEN.g1-0.36/0,2,3 -x @XMRSN1.g/0,4,5 -x @XMNNB.4+0.14/0,6,7 -x @XMGN2.g-0.3/0,8,9
 # SCH (a3)
 N SCH  [list $a3] [list $g3 XMEN.g0 XMEP1.g] [list $g3 XMSBN.g XMSBP.g] \
        [list $g5 XMNP5.g] [list $g2 XMNNB.g1] [list $g3u XMGN1.g XMGP134.g0] \
        -x @XMEN.g0-0.47/0,1 -x @XMSBN.g-0.62/0,2 -x @XMNP5.g1+0.29/0,3,4 -x @XMGN1.g-0.47/0,5
 # MRG_LOW (a1)
-N MRG_LOW [list $a1] [list $g1 XMEN.g2] [list $g5 XMEP3.g] [list $g3 XMMBN.g XMMBP.g] \
+N MRG_LOW [list $a1] [list $g3 XMMBN.g XMMBP.g] \
        [list $g1 XMNNA.g1] [list $g4 XMNP2.g] [list $g3u XMNT.g XMPT.g] \
-       [list $g5u XMGP134.g1] [list $g2u XMGN34.g0] \
-       -x @XMEN.g2-0.25/0,1,2 -x @XMMBN.g-0.47/0,3 -x @XMNNA.g1-0.55/0,4,5 -x @XMNT.g-0.77/0,6 \
-       -x @XMGP134.g1-0.36/0,7,8
+       -x @XMMBN.g-0.47/0,1 -x @XMNNA.g1-0.55/0,2,3 -x @XMNT.g-0.77/0,4
+# MRGN: from its inverter in stripe B to the GOB gate there, and down one
+# column through the channel to the EVT gate in stripe A
+N MRGN [list $nssu XMGIN.1] [list $pssu XMGIP.1] [list $ns6u] [list $g5u XMGP134.g1] [list $g2u XMGN34.g0] \
+       [list $g1 XMEN.g2] [list $g5 XMEP3.g] \
+       -x @XMGIN.1/0,1,2,3,4 -x @XMEN.g2-0.25/2,5,6
 # SCHB, MRGB to the RST gate
 N SCHB [list $nss XMSBN.1] [list $pss XMSBP.1] [list $a7] [list $g2 XMRSN23.g1] [list $g5 XMRSP2.g] \
        -x @XMSBN.1/0,1,2 -x @XMRSP2.g-0.6/2,3,4
@@ -214,7 +221,7 @@ N RST  [list $nss XMRSN1.0 XMRSN23.0] [list $pss XMRSP3.0 XMRSP3.2] [list $a8] \
        -x @XMRSP3.2+0.24/0,1,2 -x @XMNN2.g-0.65/2,3,4
 # the latch's inner nodes
 N na1  [list $ns1 XMNNA.1 XMNN2.1]
-N nc   [list $ns2 XMNNA.2 XMNNB.3]
+N nc   [list $ns2 XMNNA.2 XMNNB.4]
 N np1  [list $ps2 XMNP2.0 XMNP2.2 XMNP5.1 XMNP6.1 XMNP7.1 XMNP4.0]
 N np0  [list $ps3 XMNP4.1 XMNP3.0]
 # DLY (a5): from its driver at the right end of stripe B down to the latch
@@ -222,11 +229,13 @@ N DLY  [list $a5] [list $g2 XMNNA.g0] [list $g5 XMNP3.g] \
        [list $nssu XMDDN.0] [list $pssu XMDDP.1] \
        -x @XMNNA.g0-0.66/0,1 -x @XMNP3.g-0.57/0,2 -x @XMDDN.0/0,3,4
 # TB (a9, right of EVTB's)
+# K: the hold stack's finger 3 and XMNP8's gates, a port
+N K    [list $g2 XMNNB.g3] [list $g4 XMNP8.g] -x @XMNP8.g+0.1
 N TB   [list $a9] [list $g1 XMNNB.g2] [list $g5 XMNP6.g] [list $nssu XMTBN.1] [list $pssu XMTBP.1] \
        -x @XMNNB.g2-0.39/0,1,2 -x @XMTBN.1+0.12/0,3,4
 # the timer: T, tx1, tx (RT and CT above)
 N T    [list $nssu XMNT.0 XMNTG.0] [list $g2u XMTBN.g] [list $g4u XMTBP.g] -x @XMNTG.1+0.28
-N MRG  [list $g3u XMNTG.g XMPTG.g]
+N MRG  [list $g3u XMNTG.g XMPTG.g XMGIN.g XMGIP.g]
 N tx1  [list $ps1u XMPT.0 XMPTG.1]
 N tx   [list $pssu XMPTG.0] -x @XMPTG.0
 # GOB (ns5u, over stripe B's NMOS) and its stack
@@ -361,6 +370,7 @@ L MRG_LOW m2 [expr {[lindex $PIN(XMEN.g2) 1 0] + 0.5}] $a1
 L RST     m2 [expr {[lindex $PIN(XMNN2.g) 1 0] - 1.2}] $a8
 L MRG     m2 [lindex $PIN(XMNTG.g) 1 0] $g3u
 L DLY     m2 [expr {[lindex $PIN(XMNNA.g0) 1 0]}] $a5
+L K       m2 [lindex $PIN(XMNNB.g3) 1 0] $g2
 L ISTV    m3 [expr {[lindex $PIN(XMDS.0) 1] + 0.39}] $g3u
 
 foreach d [lsort [array names DEVX]] { puts [format "place %-12s %7.3f" $d $DEVX($d)] }

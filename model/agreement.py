@@ -44,16 +44,25 @@ drive.inc, vref.inc) around the macro cells/yamaq.spice:
             CI leaves it out.
 
 The model then runs the same list (tests/cases/poisson_100mcps.txt, checked
-equal to the .inc that the deck includes) event by event, each counted event
-with its own dead time drawn (fixed seed) from the law of tau over a
-population: normal about the simulated tau with the samples' sigma/mean
-(yamaq_model.count_events_spread), and the bench prints
+equal to the .inc that the deck includes) event by event (compared_counts).
+The channel that the deck simulates is one channel with no mismatch, so the
+count it is compared with is the model's at that channel's one dead time, the
+simulated tau (yamaq_model.count_events). The samples' spread sigma/mean
+does not enter the comparison: it widens the band of the count over a
+population of channels, the one-tau count at tau (1 + k sigma/mean) and at
+tau (1 - k sigma/mean), k = BAND_K, and it sets a count with each counted
+event's dead time drawn (fixed seed) from the law of tau over a population,
+normal about the simulated tau (yamaq_model.count_events_spread); both are
+information. The bench prints
 
-  count_error_pct = 100 |N_model - N_channel| / N_channel
+  count_error_pct = 100 |N_model - N_channel| / N_channel, N_model the
+                  count at the one simulated tau (n_model, n_model_one_tau)
   tau_sigma_pct = 100 sigma/mean of the five samples' dead times
-  tau_ns, energy_pj, p_idle_mw, the counts, the population's detected rate
-  (mean and sigma at the list's rate) as information; with --rate2 also
-  count_error_rate2_pct and its counts.
+  tau_ns, energy_pj, p_idle_mw, the channel's count, and as information
+  n_model_spread (the drawn dead times), n_band_lo and n_band_hi (the
+  population's band) and, on the log only, the population's detected rate
+  (mean and sigma at the list's rate) and the counts they give over the
+  list's span; with --rate2 also count_error_rate2_pct and its counts.
 
 Every parameter of the model comes from these simulations. A failed run or
 measure (the busy run's missed photon aside, see above), a missing file, an
@@ -61,6 +70,7 @@ ngspice error, an unparsed line or a short waveform ends the bench with exit
 status 1 and no figure.
 """
 import argparse
+import collections
 import math
 import os
 import pathlib
@@ -93,7 +103,8 @@ BUSY_START_NS = 60.0
 POISSON_TAIL_NS = 15.0     # run past the last listed photon: its EVT and divider edge
 SAMPLE_SEEDS = (1, 2, 3, 4, 5)   # mismatch samples of the dead time (signoff's sample k has seed k)
 SAMPLE_RUN_NS = PHOTON_NS + 30.0  # past the re-arm (tau about 10 ns, at most 15 at any corner)
-MODEL_SEED = 20261224      # the model's per-event dead-time draws
+MODEL_SEED = 20261224      # the model's per-event dead-time draws (information)
+BAND_K = 1.0               # the population band: the one-tau count at tau (1 -+ k sigma/mean)
 END_SLACK_NS = 0.01        # a waveform must reach the run's end within this
 
 SPICEINIT = """set num_threads=1
@@ -420,20 +431,57 @@ def finish_list(run, vdd, rundir):
     return n_channel, census
 
 
+ModelCounts = collections.namedtuple("ModelCounts", "n_model n_spread n_band_lo n_band_hi")
+
+
+def compared_counts(arrivals, tau_ns, tau_rel_sigma, seed=MODEL_SEED):
+    """The model's counts on an arrival list (ns) for a channel whose
+    simulated dead time is tau_ns, with the population's spread
+    tau_rel_sigma (sigma/mean):
+
+      n_model    count_events(arrivals, tau): the count compared with the
+                 simulated channel, one channel with no mismatch
+      n_spread   count_events_spread(arrivals, tau, sigma/mean, seed): each
+                 counted event's dead time drawn from the population's law
+      n_band_lo  count_events(arrivals, tau (1 + k sigma/mean))
+      n_band_hi  count_events(arrivals, tau (1 - k sigma/mean)), k = BAND_K
+
+    A longer dead time never counts more on one list, so n_band_lo <= n_model
+    <= n_band_hi; with no spread all four are n_model. AgreementError on an
+    arrival list, dead time or spread that the model refuses, and on a spread
+    of 1/BAND_K or more (the band's short end would be no dead time)."""
+    try:
+        t = yamaq_model.arrivals(arrivals)
+        n_model = yamaq_model.count_events(t, tau_ns)
+        # checks that tau is one number and the spread one number >= 0
+        n_spread = yamaq_model.count_events_spread(t, tau_ns, tau_rel_sigma, seed)
+    except ValueError as e:
+        raise AgreementError(f"model count: {e}") from None
+    tau, s = float(np.asarray(tau_ns, dtype=float)), float(np.asarray(tau_rel_sigma, dtype=float))
+    if BAND_K * s >= 1.0:
+        raise AgreementError(f"model count: a spread sigma/mean of {s:g} leaves the band's short end "
+                             f"tau (1 - {BAND_K:g} sigma/mean) at no dead time")
+    n_lo = yamaq_model.count_events(t, tau * (1.0 + BAND_K * s))
+    n_hi = yamaq_model.count_events(t, tau * (1.0 - BAND_K * s))
+    return ModelCounts(n_model, n_spread, n_lo, n_hi)
+
+
 def model_on_list(name, arrivals, tau_ns, tau_rel_sigma):
-    """The model's count on the list, per-event dead times drawn with
-    MODEL_SEED, and (information) its count with the one simulated tau and
-    the population's detected rate at the list's rate."""
-    n_model = yamaq_model.count_events_spread(arrivals, tau_ns, tau_rel_sigma, MODEL_SEED)
-    n_fixed = yamaq_model.count_events(arrivals, tau_ns)
+    """The model's counts on the list (compared_counts) and, as information,
+    the population's detected rate at the list's rate and the counts it gives
+    over the list's span."""
+    c = compared_counts(arrivals, tau_ns, tau_rel_sigma)
     span_s = (float(arrivals[-1]) - float(arrivals[0])) * 1e-9
     n_rate = len(arrivals) / span_s
     m_mean, m_sigma = yamaq_model.detected_rate_population(n_rate, tau_ns * 1e-9, tau_rel_sigma)
     print(f"agreement: {name}: list rate {n_rate / 1e6:.1f} Mcps (lambda tau {n_rate * tau_ns * 1e-9:.2f}); "
           f"m = n/(1 + n tau) = {yamaq_model.detected_rate(n_rate, tau_ns * 1e-9) / 1e6:.2f} Mcps; "
-          f"over the population {m_mean / 1e6:.2f} +- {m_sigma / 1e6:.3f} Mcps; "
-          f"model count {n_model} (drawn dead times), {n_fixed} (one tau)")
-    return n_model, n_fixed
+          f"over the population {m_mean / 1e6:.2f} +- {m_sigma / 1e6:.3f} Mcps, "
+          f"{m_mean * span_s:.1f} +- {m_sigma * span_s:.1f} counts over the list's {span_s * 1e9:.0f} ns")
+    print(f"agreement: {name}: model count {c.n_model} at the one tau (compared), "
+          f"{c.n_band_lo} to {c.n_band_hi} at tau (1 -+ {BAND_K:g} sigma/mean) (population band), "
+          f"{c.n_spread} with drawn dead times (information)")
+    return c
 
 
 def parse_args(argv=None, environ=None):
@@ -517,12 +565,12 @@ def measure_all(args, rundir, header, netlist, vdd, vddh, arrivals, arrivals2, l
 
     # (d) the whole channel on the Poisson list(s), and the model on the same
     n_channel, census = finish_list(lists[0], vdd, rundir)
-    n_model, n_fixed = model_on_list(LIST_NAME, arrivals, tau_ns, tau_rel_sigma)
-    err = count_error_pct(n_model, n_channel)
+    c = model_on_list(LIST_NAME, arrivals, tau_ns, tau_rel_sigma)
+    err = count_error_pct(c.n_model, n_channel)
     if args.rate2:
         n_channel2, census2 = finish_list(lists[1], vdd, rundir)
-        n_model2, n_fixed2 = model_on_list(RATE2_NAME, arrivals2, tau_ns, tau_rel_sigma)
-        err2 = count_error_pct(n_model2, n_channel2)
+        c2 = model_on_list(RATE2_NAME, arrivals2, tau_ns, tau_rel_sigma)
+        err2 = count_error_pct(c2.n_model, n_channel2)
 
     m_model = yamaq_model.detected_rate(len(arrivals) / ((float(arrivals[-1]) - float(arrivals[0])) * 1e-9),
                                         tau_ns * 1e-9)
@@ -537,15 +585,21 @@ def measure_all(args, rundir, header, netlist, vdd, vddh, arrivals, arrivals2, l
         print(f"energy_pj = {e_ev * 1e12:.5g}")
     print(f"p_idle_mw = {p_idle_w * 1e3:.5g}")
     print(f"n_channel = {n_channel}")
-    print(f"n_model = {n_model}")
-    print(f"n_model_one_tau = {n_fixed}")
+    print(f"n_model = {c.n_model}")
+    print(f"n_model_one_tau = {c.n_model}")
+    print(f"n_model_spread = {c.n_spread}")
+    print(f"n_band_lo = {c.n_band_lo}")
+    print(f"n_band_hi = {c.n_band_hi}")
     print(f"n_avalanches = {census['avalanches']}")
     print(f"n_photons = {len(arrivals)}")
     if args.rate2:
         print(f"count_error_rate2_pct = {err2:.4g}")
         print(f"n_channel_rate2 = {n_channel2}")
-        print(f"n_model_rate2 = {n_model2}")
-        print(f"n_model_one_tau_rate2 = {n_fixed2}")
+        print(f"n_model_rate2 = {c2.n_model}")
+        print(f"n_model_one_tau_rate2 = {c2.n_model}")
+        print(f"n_model_spread_rate2 = {c2.n_spread}")
+        print(f"n_band_lo_rate2 = {c2.n_band_lo}")
+        print(f"n_band_hi_rate2 = {c2.n_band_hi}")
         print(f"n_avalanches_rate2 = {census2['avalanches']}")
         print(f"n_photons_rate2 = {len(arrivals2)}")
     return 0

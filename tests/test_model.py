@@ -326,6 +326,73 @@ def test_count_error_pct():
         agreement.count_error_pct(10, 0)
 
 
+# the hand-made list of test_counter_on_a_hand_made_list: 4 counts at tau = 10
+HAND_LIST = [0.0, 5.0, 9.999, 10.0, 15.0, 19.999, 20.0, 35.0]
+# at tau 9.5 every arrival is counted (9.6 and 20.0 are 9.6 and 10.4 after the
+# last count), at tau 10 the 9.6 is lost, at tau 10.5 the 30.4 as well
+# (10.4 after 20.0): 4, 3, 2 counts
+BAND_LIST = [0.0, 9.6, 20.0, 30.4]
+
+
+@pytest.mark.parametrize("s", [0.0, 0.05])
+def test_compared_count_is_the_one_tau_count_whatever_the_spread(s):
+    c = agreement.compared_counts(HAND_LIST, 10.0, s)
+    assert c.n_model == 4 == ym.count_events(HAND_LIST, 10.0)
+    c = agreement.compared_counts(BAND_LIST, 10.0, s)
+    assert c.n_model == 3
+    # on a long list the drawn dead times move the count; the compared one stays
+    rng = np.random.default_rng(3)
+    t = np.cumsum(rng.exponential(10.0, 5_000))
+    c = agreement.compared_counts(t, 10.0, s)
+    assert c.n_model == ym.count_events(t, 10.0)
+    assert c.n_spread == ym.count_events_spread(t, 10.0, s, agreement.MODEL_SEED)
+    assert (c.n_spread != c.n_model) == (s > 0)   # 2507 drawn against 2498 at 5 %
+
+
+def test_compared_counts_with_no_spread_collapse_to_the_one_tau_count():
+    for t in (HAND_LIST, BAND_LIST):
+        c = agreement.compared_counts(t, 10.0, 0.0)
+        n = ym.count_events(t, 10.0)
+        assert (c.n_model, c.n_spread, c.n_band_lo, c.n_band_hi) == (n, n, n, n)
+
+
+def test_compared_counts_band_brackets_the_one_tau_count():
+    # sigma/mean 5 %, k = 1: tau 10.5 gives the low end, tau 9.5 the high end
+    assert agreement.BAND_K == 1.0
+    c = agreement.compared_counts(BAND_LIST, 10.0, 0.05)
+    assert (c.n_band_lo, c.n_model, c.n_band_hi) == (2, 3, 4)
+    # a longer dead time counts less: the low end is the long one
+    assert ym.count_events(BAND_LIST, 10.5) == 2 and ym.count_events(BAND_LIST, 9.5) == 4
+    rng = np.random.default_rng(5)
+    t = np.cumsum(rng.exponential(10.0, 5_000))
+    c = agreement.compared_counts(t, 10.0, 0.05)
+    assert c.n_band_lo < c.n_model < c.n_band_hi
+    assert c.n_band_lo == ym.count_events(t, 10.5) and c.n_band_hi == ym.count_events(t, 9.5)
+
+
+@pytest.mark.parametrize("s", [-0.01, -1.0])
+def test_compared_counts_negative_spread_fails(s):
+    with pytest.raises(agreement.AgreementError, match=">= 0"):
+        agreement.compared_counts(HAND_LIST, 10.0, s)
+
+
+@pytest.mark.parametrize("args", [
+    (HAND_LIST, 10.0, "2%"), (HAND_LIST, 10.0, None), (HAND_LIST, 10.0, float("nan")),
+    (HAND_LIST, 10.0, [0.01, 0.02]), (HAND_LIST, float("nan"), 0.02), (HAND_LIST, "x", 0.02),
+    (HAND_LIST, -10.0, 0.02), (HAND_LIST, [10.0] * 8, 0.02), (["0.0", "x"], 10.0, 0.02),
+    ([0.0, float("nan")], 10.0, 0.02), ([], 10.0, 0.02), ([0.0, 30.0, 20.0], 10.0, 0.02),
+])
+def test_compared_counts_garbled_input_fails(args):
+    with pytest.raises(agreement.AgreementError, match="model count"):
+        agreement.compared_counts(*args)
+
+
+def test_compared_counts_spread_too_wide_for_the_band_fails():
+    # tau (1 - sigma/mean) would be no dead time
+    with pytest.raises(agreement.AgreementError, match="no dead time"):
+        agreement.compared_counts(HAND_LIST, 10.0, 1.0)
+
+
 def test_energy_per_event_on_a_synthetic_run():
     """Idle 20 uA from VDD 1.8 V and 0.1 uA from VDDH 5 V; each event draws
     1 pC more from VDD (1.8 pJ) as a 1 ns block of 1 mA after its onset."""

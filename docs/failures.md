@@ -87,3 +87,11 @@ the first cut) or channel decks with schematic netlists.
 | 78 | yamaq_holdoff | after row 77, pd_current was 3.18 uA at ff against 2.0 (1.74 before; the channel's spec run, all three blocks extracted) | the new low-Vt pull-up XMS2P leaks from VDD to VSS in power-down, where RMP is held low and the Schmitt's pull-down is on, and the new NAND2 and driver added their regular-Vt PMOS leakage at 105 C | a regular-Vt header XMS5P (1.9/0.15 um, gate GOB, high in power-down) in series with XMS2P, then the floor detector's inverter PMOS XMFDP and DLY's driver PMOS XMDDP as high-Vt devices: the header took the channel to 2.09 uA at ff_hot (`signoff sim signoff/yamaq.toml powerdown`); on a scratch copy of that run the two high-Vt PMOS, one at a time, gave 2.12 -> 1.81 -> 1.73 uA; in the channel 1.71 uA at ff_cold and ff_hot (powerdown bench, all three blocks extracted), dead_time_min 3.63 ns at ss_hot |
 | 79 | yamaq_reset | after row 77, burst missed 11 of 200 photons at ss_cold and 6 at ss_hot (66 and 50 before row 77; `signoff sim signoff/yamaq.toml burst`) | with the shorter hold-off the re-arm chain, not the ramp, sets the dead time at 5 ns spacing: MRG_LOW rose slowly at ss through its 1 um series PMOS pull-up into about 35 fF of drawn wire, and the logic re-arm chain took about 4.7 ns at ss_cold, so photons landing in that window started no avalanche | MRG_LOW's series pull-up XMLP1 and XMLP2 from 1 to 2 um (cells/yamaq_reset.spice, layout/fe.tcl): on a scratch copy of the burst deck at ss_cold, 250-700 ns, missed 4, 0 and 0 photons at 1, 2 and 3 um; burst errors 0 at ss_cold and ss_hot in the channel (all three blocks extracted), SIGNOFF PASS of signoff/yamaq_fe.toml |
 | 80 | planted fault armed_from_ramp | once the hold-off was drawn and listed with its layout, the fault's patch still changed only cells/yamaq_holdoff.spice, so the channel, which simulates the hold-off extracted from build/layout/yamaq_holdoff.gds, never saw it: its model_agreement run judged the clean circuit | a schematic-only patch with no layout to rebuild was right while the hold-off was schematic; drawing the block moved what the channel simulates to the layout | the patch now makes the slip in layout/holdoff.tcl as well (the four gates move from the MRG_LOW net to the DLYB net; LVS still matches) and the fault's build is `make layout`; in the faults check of the CI run of 56bd176 the extracted channel carries it (count_error_pct 1 at tt, 1.064 at ff_cold against 0 without it), still under the row's 3 % (signoff/pending) |
+| 81 | channel | review E1 reproduced with benches/rearm.sp (a second photon 0.05 ns after re-arm, VREF_MAX) on the tree of d2bfc6d, all three analog blocks extracted: that avalanche's dead time 6.60 ns at ss_hot and 4.53 ns at tt (limit 4.0); benches/saturation.sp (a photon every 0.2 ns) gave onsets every 6.14 ns at ss_hot and 4.36 ns at tt (`signoff sim signoff/yamaq.toml rearm|saturation`) | the new avalanche lifts SENSE before SCH has fallen, so the latch N holds RST through its RST, SCH and TB term until the timer ends, 2.9 ns after re-arm at ss_hot; ARMED (MRG_LOW) then waits for RST's fall | fixed in rows 82-84 |
+| 82 | yamaq_sense / yamaq_holdoff | attempt 1 at row 81: SCH gated in the front end by the reset block's latch K (SCH = Schmitt and K, a NOR output stage), so that SCH falls as MR is latched off and clears RST by the hold-off's existing SCH path; schematic front end, ss_hot: the second avalanche's dead time 4.48 ns (3.51 ns for the first) | the clear still ran SCH, N, RST, MRG_LOW and EVT one after the other (about 1.7 ns from MR's release to EVT at ss_hot), and SCH came back only when K did, a slow inverter after RST's fall | not kept: the hold-off takes K itself (row 83) |
+| 83 | yamaq_holdoff / yamaq_fe | attempt 2 at row 81: K, MR latched off, becomes a port of the front end and the hold-off; in the hold-off K low pulls N high (XMNP8) and opens N's hold term (XMNN8), and EVT and GOB are armed by MRGN = not MRG (MR's gate low) in place of MRG_LOW, which waits for RST; a PMOS on K in the Schmitt (MF) speeds up SCH's fall after a clean reset; hysteresis on MR's release by a PMOS from G onto GB (XMPFB). Extracted, ss_hot: first avalanche 3.80 ns (3.63 before), the second 4.06 ns, saturation period 4.09 ns | XMPFB fought GB's fall at MR's turn-on (mr_rearm_ns 0.97 ns against 0.77 at ss_hot) | XMPFB removed; K's pull-down XMKN1/XMKN2 from 1 to 2.5 um instead, so that K trips on GB below the gate driver's trip and MR lets go once per reset; XMNP8 straight to VDD: second avalanche 3.56 ns at ss_hot, saturation 3.62 ns |
+| 84 | channel | after row 83, function errors 2 at tt with the front end extracted (extra 1, count 1; errors 0 with it schematic): after the PD release the arming reset's re-arm photon started an avalanche while VCAS was still climbing, so SENSE stopped near 0.8 V, inside the Schmitt's hysteresis band; EVT rose for it as N cleared, then MF pulled the Schmitt low, EVT fell, and EVT rose again when VCAS let SENSE past VT+ | the hold-off re-armed (K low, one stage) before MF had settled the Schmitt; after a clean reset SCH also fell only 0.04-0.08 ns ahead of N's rise at ss, GOB dipping to 1.25 V | the hold-off gets KD, K two stages late (an inverter from KB, yamaq_reset), so the Schmitt is settled before the hold-off re-arms; MF 1 um and the Schmitt buffer's NMOS 2 um so that SCH falls within about 0.25 ns of MR's release; second avalanche 3.84 ns and saturation 3.88 ns at ss_hot (extracted) |
+| 85 | yamaq_reset | review E2, charge_in_reset (benches/inreset.sp, the bench SPAD live above 5 % of its excess, a photon as MR pulls the anode through 2.7 to 0.3 V): 1.45 pC at tt and 2.37 pC at ss_hot on the tree of d2bfc6d against 1.125 pC; MR's gate rose once per reset there too at these steps (with the SPAD live above 50 %, as in the review, MRG rose three times in one reset at ss_hot: mr_on_per_reset 1.5) | the avalanche current flows through MR until SENSE reaches the reset's 1 V trip: the anode settles where MR's current meets the avalanche's (about 0.9 V at ss_hot, MR's gate at 1.62 V), and the avalanche then recharges it passively from there | attempt 1 (row 83, XMPFB): 1.27 pC at tt, 1.97 at ss_hot (schematic front end); attempt 2 (K's trip lowered, rows 83-84): 1.47 and 2.42 pC extracted, MR once per reset at live 5 % and 50 %; open: signoff/pending charge_in_reset |
+| 86 | planted fault armed_from_ramp | its patch no longer applied once EVT and GOB were armed by MRGN (row 83) | the patch replaced MRG_LOW on those four gates | the patch now replaces MRGN by DLYB on them, in the schematic and layout/holdoff.tcl alike, and drops the MRGN inverter |
+| 87 | cells/*.spice | the netlists carried their history in comments (earlier designs, review ids, overstress figures) and opened with port and operation summaries | comments grew with each fix | each netlist opens with its .subckt line, capitals section markers, end-of-line comments; the history is in the rows above (rows 3-6, 19-20, 30-31, 34-36, 47-54, 78) and in row 88 |
+| 88 | yamaq_reset / yamaq_quench (history moved from the netlists) | GB's stack with RST and K on top coupled RST to 2.17 V and K to 2.46 V at ff_cold on GB's rise; K's and RST's turn-off took GN1 and GN2 under the off XMNS to -0.5 V, and a reset ending with K high left GN1 at -0.24 V (ff_hot); XMG2A on top of the P5 enable's stack left g2m at -0.2 V (2.17 V across it, ff); a 1.8 V MS let ML's channel charge take NL to -0.37 V when VBQ fell on a PD entry inside a hold-off (2.35 V across MS, ff_cold) (overstress bench) | nodes left between off devices, coupled by the edges around them | the SENSE device on GB with the wide RST and K devices below it; XMPG and XMPH hold GN1 at VDD; XMG2A at the stack's foot; MS a g5v0d10v5 device |
