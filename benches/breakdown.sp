@@ -29,6 +29,7 @@ meas tran tsch when v(xdut.sch)=$&h rise=1 from=239n
 meas tran tevt when v(xdut.evt)=$&h rise=1 from=239n
 meas tran tdly when v(xdut.dly)=$&h rise=1 from=239n
 meas tran trst when v(xdut.rst)=$&h rise=1 from=239n
+* "MR on" is MRG_LOW's fall, which RST drives before MR's gate rises (rst_mr_ns)
 meas tran tmr when v(xdut.mrg_low)=$&h fall=1 from=239n
 * re-armed: the anode back at 0.3 V, within 10 % of the excess bias
 meas tran tre when v(anode)=0.3 fall=1 from=241n

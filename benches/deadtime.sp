@@ -60,6 +60,7 @@ while k >= 0
   if k = 7
     let tmr = -1
     let tclr = -1
+* MR on as MRG_LOW falls: RST drives it before MR's gate rises (conservative)
     meas tran tmr when v(xdut.mrg_low)=0.9 fall=1 from=240n
     meas tran tclr when v(lat)=0.5 fall=1
     if tmr > 240n and tclr > ton and ton > 239n

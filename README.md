@@ -14,8 +14,11 @@ VREF sets directly, the two running side by side; then a wide 5 V switch MR,
 its gate driven straight from 1.8 V logic, resets the anode and lets go as
 soon as the sense node, which follows the anode down, says the anode is back,
 so that a photon at re-arm does not avalanche through it. While the anode is
-up and not being reset, the sense node is pinned to VDD. An arming interlock
-lets the next event in only after MR's gate is back below threshold. A
+up and not being reset, the sense node is pinned to VDD. A latch keeps MR off
+for the rest of the reset once it has let go, and the hold-off re-arms as
+soon as MR is latched off, with MR's gate below threshold: under strong light
+a photon at re-arm, or one during the reset, starts its own hold-off at once
+and is counted once. A
 twisted-ring divide-by-three in kit standard cells drives the pad. PD = 1
 holds the anode at VDDH (the diode below breakdown) through a level-shifted
 5 V clamp P5, pins the sense node and opens the bias.
@@ -38,17 +41,19 @@ configuration (`signoff/`) and the datasheet ([docs/datasheet.md](docs/datasheet
       |       | yamaq_reset:  PD & MRG_LOW -> LS_PD -> P5 (VDDH -> ANODE in PD) |
 ANODE +-------+               RST & SENSE high & K -> G (1.8 V) -> MR           |
               |               (ANODE -> VSS); K latch keeps MR off once it let  |
-              |               go; MRG_LOW = not(RST or G); MRG = G ---------+   |
+              |               go (KD, K two stages late, to the hold-off);  |   |
+              |               MRG_LOW = not(RST or G); MRG = G -------------+   |
               | yamaq_quench: MC cascode ANODE -> SENSE (gate VCAS),        |   |
               |               ML sink (off while HOLD), SENSE pin to VDD    |   |
               |               while SCH and not RST, or PD                  |   |
-              | yamaq_sense:  Schmitt SENSE -> SCH                          |   |
+              | yamaq_sense:  Schmitt SENSE -> SCH, reset as K falls        |   |
               +-------|-----------------------^-----------------------------|---+
-                     SCH                   RST, HOLD                MRG_LOW, MRG
-              yamaq_holdoff: EVT = SCH & ARMED; floor and VREF-starved ramp side
-                             by side -> DLY; RST latch (held until MR is on,
-                             cleared by SCH low, or by a timer that runs
-                             only once MR has let go: a photon at re-arm); HOLD
+                     SCH                   RST, HOLD            MRG_LOW, MRG, KD
+              yamaq_holdoff: EVT = SCH & N & not MRG; floor and VREF-starved
+                             ramp side by side -> DLY; RST latch (held until MR
+                             is on, cleared as soon as MR is latched off (KD),
+                             so that a photon at re-arm starts its own hold-off
+                             at once; SCH low or a timer as backstops); HOLD
               yamaq_bias:    VREF -> degenerated starving NMOS (ISTV), VCAS replica,
                              VBQ; PD opens every leg and parks VCAS at VDD
               yamaq_div3:    3 x dfrtp twisted ring, clock EVT, reset by PD until

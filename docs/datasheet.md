@@ -45,10 +45,12 @@ its own bias, breakdown plus 3 V; the macro works on its anode.
 3. Hold-off: the floor and the VREF-starved ramp run side by side; the later of
    the two ends the hold-off.
 4. Reset: MR turns on, the anode falls to 0 V; MR lets go on the sense node's
-   fall; the reset ends when the Schmitt's output falls, or, if a photon came
-   right at re-arm and the anode is up again, a short timer after MR let go.
-   The channel is armed again only once MR's gate is below threshold, so a
-   photon during the reset is counted once, after it.
+   fall, and a latch (K) keeps it off for the rest of the reset, so it turns
+   on once per reset. The reset ends, and the channel is armed again, as soon
+   as MR is latched off: a photon at re-arm, or one during the reset, starts
+   its own hold-off at once and is counted once (the Schmitt is reset as MR
+   lets go, so the old event's output cannot count twice). A timer after MR's
+   release ends the reset only if the latch did not.
 5. Power-down (PD = 1): the anode goes to VDDH, SENSE to VDD, the bias legs
    open and the divider is held in reset. After PD falls, the first hold-off
    is an arming cycle: it resets the anode and counts nothing, because the

@@ -84,7 +84,7 @@ the first cut) or channel decks with schematic netlists.
 | 75 | yamaq_holdoff | the first drawn hold-off (layout/holdoff.tcl, one 45 um stripe) had its floor at 1.66, 2.52 and 1.28 ns at tt, ss_cold and ff_hot extracted (schematic 0.89, 1.37, 0.66) against 1.6 ns, and the channel's dead time at VREF_MAX, ss_cold, at 5.67 ns against 4.0 with it extracted | the drawn wire on the timing nodes (F 6.6 fF beside CF's 9.5 fF, DLY 13, GOB 10, RMP 6.6, N 20, SCH 14, MRG_LOW 17), mostly local: stubs, gate tracks, columns through the stripe, MIM straps; spreading the tracks did nothing, and a resizing alone took the channel to 5.10 ns; LVS compared a finger-split res_high_po with one long body (57 against 62 um), and capm.11 keeps other m3 1.34 um from a MIM | two stripes with a channel of eight m2 tracks (27.7 x 42.6 um), the resistors over their devices and the MIMs just above the resistors' ends; sizes that count the drawn wire, in the schematic and the layout alike: CF and CR 1 x 1 um, RF six fingers of 8 um, the GOB stack 1.26 um, XMPF 2 um, the floor's detector 0.84/1.68 um, the Schmitt's PMOS stack 1.9 um, the latch's set stack 3 um; the schematic writes each resistor as its six drawn fingers in series; the block's floor 0.90, 1.23 and 0.74 ns (SIGNOFF PASS of signoff/yamaq_holdoff.toml). The channel's dead time at VREF_MAX stays over the limit at ss (row 76) |
 | 76 | channel | with the front end, the hold-off and the bias all extracted, dead_time_min is 4.44 ns at ss_cold and 4.16 ns at ss_hot against 4.0 (2.99 ns at tt; `signoff sim signoff/yamaq.toml deadtime --corner ss_cold`); VREF10 = 0.71 V gave 11.67 ns at tt | at VREF_MAX, ss, the hold-off now ends on the starved ramp, not on the floor: RMP creeps down near 0.4 V and DLY takes about 1 ns to rise through the restore Schmitt's PMOS stack into its 9 fF of wire; the quench margin is 2.7 ns there, so the floor is not what limits it | fixed in row 77; before it, open in signoff/pending after the three recorded attempts on the drawn hold-off (rows 75 and this one: 5.67, 5.37 folded, 4.38-4.44 folded and resized); next, DLY's PMOS stack as a mirrored six-finger diffusion with DLY on the shared contact (-0.28 ns on the extracted netlist), the Schmitt over the latch, N's 20 fF cut. VREF10 moved to 0.73 V (10.24 ns at tt, benches/vref.inc) |
 | 77 | yamaq_holdoff | (fix of 76, the fourth attempt) the breakdown of the 4.44 ns at ss_cold, VREF_MAX (the VREF_MAX point of the deadtime deck rerun on the extracted netlist with the hold-off's nodes saved): onset to GOB 0.59 ns, GOB to FDB (the floor) 0.96 ns, GOB to DLY 2.21 ns, DLY to RST 0.63 ns, RST to re-arm 1.00 ns | the restore Schmitt's pull-up was three regular-Vt PMOS in series (FDB's and two on RMP) with a weak PMOS feedback lowering the falling trip: at ss_cold it tripped with RMP near 0.35-0.45 V, on the ramp's tail, where the starving device has left saturation and RMP falls at a fifth of its early slope; DLY then rose slowly through that stack into its 9 fF of wire, and DLY's slow edge cost 0.2 ns more in the latch | scratch edits of the extracted netlist, one at a time: a two-inverter driver on DLY, 4.44 -> 4.11 ns; the PMOS feedback dropped, 4.01; the stack's two RMP devices low-Vt (l 0.35 um), 3.63; FDB out of the stack into a NAND2 with dlyi (FD = not FDB) and a driver, 3.53; one low-Vt pull-up of 1.9/0.35 um in place of the stack, 3.29 ns (ss_hot 3.46, tt 2.44, ff_cold 1.84; longest setting 45 ns at ff_hot, quench margin 0.47 ns at ff_cold). Kept in cells/yamaq_holdoff.spice and layout/holdoff.tcl (32.0 x 42.6 um, the block's LVS match); with all three blocks extracted and rows 78 and 79 applied, `signoff sim signoff/yamaq.toml deadtime` gives 3.50 ns at ss_cold, 3.63 at ss_hot, 2.56 at tt, 2.19 at ff_hot, 1.92 at ff_cold (longest setting 46.8 ns at ff_hot, quench margin 0.556 ns at ff_cold); VREF10 moved to 0.70 V |
-| 78 | yamaq_holdoff | after row 77, pd_current was 3.18 uA at ff against 2.0 (1.74 before; the channel's spec run, all three blocks extracted) | the new low-Vt pull-up XMS2P leaks from VDD to VSS in power-down, where RMP is held low and the Schmitt's pull-down is on, and the new NAND2 and driver added their regular-Vt PMOS leakage at 105 C | a regular-Vt header XMS5P (1.9/0.15 um, gate GOB, high in power-down) in series with XMS2P, then the floor detector's inverter PMOS XMFDP and DLY's driver PMOS XMDDP as high-Vt devices: the header took the channel to 2.09 uA at ff_hot (`signoff sim signoff/yamaq.toml powerdown`); on a scratch copy of that run the two high-Vt PMOS, one at a time, gave 2.12 -> 1.81 -> 1.73 uA; in the channel 1.71 uA at ff_cold and ff_hot (powerdown bench, all three blocks extracted), dead_time_min 3.63 ns at ss_hot |
+| 78 | yamaq_holdoff | after row 77, pd_current was 3.18 uA at ff against 2.0 (1.74 before; the channel's spec run, all three blocks extracted) | the new low-Vt pull-up XMS2P leaks from VDD to VSS in power-down: RMP is held at VDD there (XMPR, with GO low), so the low-Vt PMOS sits at zero gate drive, in subthreshold, against the Schmitt's NMOS stack and XMS4N, both on, and the new NAND2 and driver added their regular-Vt PMOS leakage at 105 C | a regular-Vt header XMS5P (1.9/0.15 um, gate GOB, high in power-down) in series with XMS2P, then the floor detector's inverter PMOS XMFDP and DLY's driver PMOS XMDDP as high-Vt devices: the header took the channel to 2.09 uA at ff_hot (`signoff sim signoff/yamaq.toml powerdown`); on a scratch copy of that run the two high-Vt PMOS, one at a time, gave 2.12 -> 1.81 -> 1.73 uA; in the channel 1.71 uA at ff_cold and ff_hot (powerdown bench, all three blocks extracted), dead_time_min 3.63 ns at ss_hot |
 | 79 | yamaq_reset | after row 77, burst missed 11 of 200 photons at ss_cold and 6 at ss_hot (66 and 50 before row 77; `signoff sim signoff/yamaq.toml burst`) | with the shorter hold-off the re-arm chain, not the ramp, sets the dead time at 5 ns spacing: MRG_LOW rose slowly at ss through its 1 um series PMOS pull-up into about 35 fF of drawn wire, and the logic re-arm chain took about 4.7 ns at ss_cold, so photons landing in that window started no avalanche | MRG_LOW's series pull-up XMLP1 and XMLP2 from 1 to 2 um (cells/yamaq_reset.spice, layout/fe.tcl): on a scratch copy of the burst deck at ss_cold, 250-700 ns, missed 4, 0 and 0 photons at 1, 2 and 3 um; burst errors 0 at ss_cold and ss_hot in the channel (all three blocks extracted), SIGNOFF PASS of signoff/yamaq_fe.toml |
 | 80 | planted fault armed_from_ramp | once the hold-off was drawn and listed with its layout, the fault's patch still changed only cells/yamaq_holdoff.spice, so the channel, which simulates the hold-off extracted from build/layout/yamaq_holdoff.gds, never saw it: its model_agreement run judged the clean circuit | a schematic-only patch with no layout to rebuild was right while the hold-off was schematic; drawing the block moved what the channel simulates to the layout | the patch now makes the slip in layout/holdoff.tcl as well (the four gates move from the MRG_LOW net to the DLYB net; LVS still matches) and the fault's build is `make layout`; in the faults check of the CI run of 56bd176 the extracted channel carries it (count_error_pct 1 at tt, 1.064 at ff_cold against 0 without it), still under the row's 3 % (signoff/pending) |
 | 81 | channel | review E1 reproduced with benches/rearm.sp (a second photon 0.05 ns after re-arm, VREF_MAX) on the tree of d2bfc6d, all three analog blocks extracted: that avalanche's dead time 6.60 ns at ss_hot and 4.53 ns at tt (limit 4.0); benches/saturation.sp (a photon every 0.2 ns) gave onsets every 6.14 ns at ss_hot and 4.36 ns at tt (`signoff sim signoff/yamaq.toml rearm|saturation`) | the new avalanche lifts SENSE before SCH has fallen, so the latch N holds RST through its RST, SCH and TB term until the timer ends, 2.9 ns after re-arm at ss_hot; ARMED (MRG_LOW) then waits for RST's fall | fixed in rows 82-84 |

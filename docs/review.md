@@ -76,3 +76,30 @@ another run is named.
 | D6 | the hold-off and the bias were not drawn; their timing capacitors and resistors are small enough that drawn wire moves the floor, the ramp and the 10 ns setting | layout/holdoff.tcl (two stripes and a track channel, the kit's res_high_po with dummies, MIMs above the resistors' ends, sizes that count the drawn wire; docs/failures.md 75) and layout/bias.tcl (MST over RDEG, the VBQ diode in ML's orientation, the 5 V mirror and shifter in guard rings; docs/failures.md 70-72); each with its own configuration, signoff/yamaq_holdoff.toml (row floor) and signoff/yamaq_bias.toml (row istv_max); both listed with their layouts in signoff/yamaq.toml, their wire estimates gone; the drawn hold-off's slow end at VREF_MAX, ss (4.44 ns at ss_cold) repaired by a restore Schmitt with one low-Vt pull-up under a header, a NAND2 with the floor and a driver on DLY (docs/failures.md 76-78), and the burst's late re-arm by a 2 um MRG_LOW pull-up (79); VREF10 moved from 0.71 to 0.73 and then 0.70 V (benches/vref.inc) | SIGNOFF PASS of the three block configurations in the CI run; every channel row run with all three analog blocks extracted in that run, and every row met but the overstress rows (signoff/pending): dead_time_min 3.63 ns at ss_hot, its worst corner, burst 0 errors; `make crossings` and `make mismatch` rerun on 6bedfcf (docs/crossings.md, docs/mismatch.md); the wakeup bench's photon grid was a knife edge at the 20 ns setting and now fires 1 ns after each re-arm (docs/failures.md 72) |
 | D7 | the hold-off's latch node N 0.2-0.3 V above VDD for over 0.1 ns at ff_cold in the re-arm race | attempt: XMNP4 and XMNP7 (N's keepers through RST) widened from 0.42 to 1.5 um; XMNP3 (gate on DLY) wider as well cost 50-100 ps of dead time more and was not kept | overstress bench at ff_cold (schematic hold-off): the hold-off's Vgs 2.2477 to 2.1837 V, Vgd 2.2813 to 2.2184 V, dead_time_min at ss_cold +47 ps; the rows stay open (signoff/pending): in the CI run of 56bd176 the 1.8 V peaks are 2.24 V (Vgs, Vgd; the restore Schmitt's gate RMP in the rebuilt hold-off) and 2.25 V (Vds, yamaq_sense) at ff_cold, and the kit's own flip-flops reach 2.19-2.40 V |
 | D8 | the overstress rows' limits read as device ratings | the configuration, signoff/pending and the datasheet say the limits are the project's own, the supply maxima, since the kit declares a voltage rating only for its 20 V devices, and give the true excess | signoff/yamaq.toml (overstress comment and reasons), signoff/pending, docs/datasheet.md ("Not simulated") |
+
+## Review of the drawn hold-off and bias
+
+A reading of the landed design with nine short decks of its own on the
+extracted netlists found five faults (E1 to E5). The project's benches for
+them: `benches/rearm.sp`, `benches/saturation.sp`, `benches/inreset.sp`
+(rows dead_time_rearm, rearm_evts, saturation_period, saturation_evts,
+charge_in_reset, inreset_evts, mr_turnons in `signoff/yamaq.toml`, at the
+five corners with the three analog blocks extracted). Figures are from the
+{RUN} unless another run is named.
+
+| id | fault | fix | shown by |
+|---|---|---|---|
+| E1 | a photon at re-arm kept RST high until the reset latch's timer ended (6.60 ns dead time at ss_hot, onsets every 6.14 ns under a photon every 0.2 ns: benches/rearm.sp and benches/saturation.sp on the tree of d2bfc6d) | the front end latches MR off (K) and passes it two stages late (KD) to the hold-off, which clears its latch N on it and arms EVT and GOB on MR's gate low (MRGN) instead of MRG_LOW, which waited for RST's fall; the Schmitt is reset as K falls (MF), so that the old event's output cannot arm a second count (docs/failures.md 81-84); the timer stays as a backstop at its value | rows dead_time_rearm ({REARM}), rearm_evts (1 at every corner), saturation_period ({SAT}), saturation_evts (0) |
+| E2 | an avalanche during the reset: MR's gate toggled and the charge reached 6.94 pC at ss_hot in the review's deck | K's pull-down widened so that K trips on GB below the gate driver's trip: MR lets go once and stays off for the rest of the reset (docs/failures.md 83, 85) | rows mr_turnons (1 turn-on per reset at every corner) and inreset_evts (0); the charge row charge_in_reset is not met ({CHARGE}) and stands in signoff/pending after the attempts of docs/failures.md 83-85. The bench's steps at a 5 % live line did not make the tree of d2bfc6d toggle at tt or ss_hot (1 turn-on per reset); a scratch copy of it at the review's 50 % live line did (three turn-ons in one reset at ss_hot), and gave 1 on this design (docs/failures.md 85) |
+| E3 | drawing the macro in one piece breaks the planted fault on MRG_LOW's wire estimate, the wire estimates and the benches' hierarchical probes | belongs to the macro's issue ("The macro drawn whole, with the integrator's views"); not done here | - |
+| E4 | model_agreement drew each event's dead time from the between-channel spread while the channel compared with it has no mismatch | the model is compared at its one simulated dead time; the five mismatch samples' spread only sets a population band and a drawn count, printed beside it (n_model, n_model_spread, n_band_lo, n_band_hi) | tests/test_model.py (the compared count equals the one-tau count at 0 and 5 % spread, a band that collapses at zero spread and orders with a longer tau, a negative or garbled spread fails); model_agreement ({MODEL}) |
+| E5 | the datasheet called VREF10 "the 10 ns setting" and gave no dead time per VREF per corner | the datasheet's generated table gives the dead time at each of the deadtime bench's eight VREF points and at VREF10 for each corner, and says how it moves with temperature | docs/datasheet.md (table from the {RUN}) |
+
+Lesser points: quench_margin and rst_mr_ns are said to time MR's turn-on
+by MRG_LOW's fall (the configuration's about and the benches' comments);
+failure 78's text on RMP in power-down is corrected; the datasheet's
+"short timer" is gone; `cells/*.spice` open with their `.subckt` line, with
+capitals section markers and end-of-line comments, their history in
+docs/failures.md 87-88; the benches keep their title line without a summary
+below it. The powerdown deck's `.ic` cases on RMP, which the precharge
+overrides at once, and the deck probes by hierarchy belong with E3.
