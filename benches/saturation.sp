@@ -6,13 +6,14 @@ YAMAQ saturation bench: a photon every 0.2 ns at VREF_MAX
 VREFS vrefs 0 {vref_max}
 * 200 photons, one every 0.2 ns from 240 to 280 ns: ten cycles or more at
 * every corner (dead time 1.9-3.7 ns at VREF_MAX)
+* (the pulse's edges are breakpoints: the run steps at least every 50 ps there)
 VPHL phl 0 pulse(0 1 240n 20p 20p 50p 200p 200)
 VPHR phr 0 0
 VPDI pdi 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 .option trtol=1
 .control
 save v(anode) v(lat) v(xdut.evt)
-tran 10p 290n 0 0.05n
+tran 10p 290n 0 0.2n
 let h = @vdd[dc]/2
 * onsets (latch rises) and EVT rises from 239 ns on; each next rise's measure
 * fails once there is none (the bench's may_fail)

@@ -1,11 +1,9 @@
 yamaq_sense block bench: Schmitt thresholds from a slow DC ramp
-* SENSE ramps 0 -> VDD in 10 ns and back; SCH loaded with 15 fF (the holdoff
-* inputs). vtp and vtm are the SENSE levels at which SCH crosses VDD/2 rising
-* and falling.
 .include cells/yamaq_sense.spice
 VDD vdd 0 {vdd}
 VIN in 0 pwl(0 0 10n {vdd} 20n 0)
-X1 in sch vdd 0 yamaq_sense
+* K high: MR not latched off, the Schmitt free (MF off)
+X1 in vdd sch vdd 0 yamaq_sense
 CL sch 0 15f
 .tran 5p 20n
 .control

@@ -95,3 +95,4 @@ the first cut) or channel decks with schematic netlists.
 | 86 | planted fault armed_from_ramp | its patch no longer applied once EVT and GOB were armed by MRGN (row 83) | the patch replaced MRG_LOW on those four gates | the patch now replaces MRGN by DLYB on them, in the schematic and layout/holdoff.tcl alike, and drops the MRGN inverter |
 | 87 | cells/*.spice | the netlists carried their history in comments (earlier designs, review ids, overstress figures) and opened with port and operation summaries | comments grew with each fix | each netlist opens with its .subckt line, capitals section markers, end-of-line comments; the history is in the rows above (rows 3-6, 19-20, 30-31, 34-36, 47-54, 78) and in row 88 |
 | 88 | yamaq_reset / yamaq_quench (history moved from the netlists) | GB's stack with RST and K on top coupled RST to 2.17 V and K to 2.46 V at ff_cold on GB's rise; K's and RST's turn-off took GN1 and GN2 under the off XMNS to -0.5 V, and a reset ending with K high left GN1 at -0.24 V (ff_hot); XMG2A on top of the P5 enable's stack left g2m at -0.2 V (2.17 V across it, ff); a 1.8 V MS let ML's channel charge take NL to -0.37 V when VBQ fell on a PD entry inside a hold-off (2.35 V across MS, ff_cold) (overstress bench) | nodes left between off devices, coupled by the edges around them | the SENSE device on GB with the wide RST and K devices below it; XMPG and XMPH hold GN1 at VDD; XMG2A at the stack's foot; MS a g5v0d10v5 device |
+| 89 | yamaq_sense | `make mismatch` after rows 83-84: VT+ at ss_cold past the 0.9 V budget in 18 of 30 samples (worst 0.922 V), nominal 0.901 V against 0.889 V before (`signoff sim benches/crossings.toml sense`); the block bench had first given no figure at all, its instance lacking the new K pin | SB carries the release device MF and a 2 um buffer NMOS, and the bench's 10 ns ramp reads the added delay as threshold (a 4 um buffer PMOS, tried, moved VT+ by 2 mV) | the block bench's instance ties K high; open: signoff/pending mismatch_once |
