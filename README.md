@@ -81,89 +81,108 @@ PD (raising PD resets the divider).
 The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml`,
 `signoff/yamaq_fe.toml`, `signoff/yamaq_bias.toml` and
 `signoff/yamaq_holdoff.toml`, copied unchanged from the CI run `bash .ci/run`
-on a clean clone of commit 56bd176 with an empty HOME (2026-12-24, 23
-minutes on 8 cores, with `make crossings` running beside it on one core;
-the channel's rows took 10.6 minutes and the planted faults 9.7; the
-slowest benches are burst (3-4.5 minutes a corner), function (2-2.5 minutes
-a run), overstress and the model bench (about 2 minutes a corner), and the
-two model faults rerun the model bench at all five corners; verdicts
-SIGNOFF OPEN, PASS, PASS and PASS).
+on a clean clone of commit b28b74a with an empty HOME (2026-12-25, 36.3
+minutes on 8 cores and 184.7 CPU-minutes, the `user` of `time bash
+.ci/run`: past the 30-minute and about-180-minute aims; scratch simulations
+of the charge-in-reset attempt ran beside it for a few minutes. The channel's
+rows took 17.6 minutes and the planted faults 14.8; the slowest benches are
+burst, function, the model bench and overstress, and the two model faults
+rerun the model bench at all five corners; verdicts SIGNOFF OPEN, PASS, PASS
+and PASS).
 In that run every channel bench simulates the front end, the hold-off and the
 bias **extracted** from their layouts (C only) and the divider as the
 **routed** netlist of the stock OpenROAD flow (kit cells as transistors, the
 flow's wire capacitance); signoff writes "on the schematic" because the
 divider's kit cells and the bench's kit buffer are simulated from their
 SPICE netlists, not from a layout of their own. The model row compares the
-model with that channel; the divider rows are the RTL in Icarus and the
-routed divider's own timing. Rows not met stand in `signoff/pending`, each
-with its reason: only the overstress rows, whose limits are the project's
-own (the supply maxima); the stretch row gates nothing. The datasheet
-([docs/datasheet.md](docs/datasheet.md)) gives every row at each corner from
-the same run.
+model, at its one simulated dead time, with that channel; the divider rows
+are the RTL in Icarus and the routed divider's own timing. Rows not met
+stand in `signoff/pending`, each with its reason: charge_in_reset (an
+avalanche during the reset) and the overstress rows, whose limits are the
+project's own (the supply maxima); the stretch row gates nothing. The
+datasheet ([docs/datasheet.md](docs/datasheet.md)) gives every row at each
+corner from the same run, and the dead time at each VREF setting per corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole channel with the divider: missed, extra or misplaced edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | the same whole-channel run at every corner | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 3.629 | ns | ss_hot | 1.9153 | 3.629 | met on the schematic |
-| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.5556 | ns | tt | 2.5556 | 2.5556 | missed on the schematic (stretch) |
-| dead time at the longest VREF setting of the declared range | at least 20 | 46.85 | ns | ff_hot | 46.85 | 1543.4 | met on the schematic |
+| minimum dead time, avalanche onset to anode back within 10% of the excess bias (extracted front end) | at most 4 | 3.7012 | ns | ss_hot | 1.9554 | 3.7012 | met on the schematic |
+| stretch: minimum dead time at typical (extracted front end) | at most 2.5 | 2.6072 | ns | tt | 2.6072 | 2.6072 | missed on the schematic (stretch) |
+| dead time at the longest VREF setting of the declared range | at least 20 | 46.763 | ns | ff_hot | 46.763 | 1544.1 | met on the schematic |
 | VREF steps of the declared range at which the dead time fails to fall | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.011789 |  | tt, sigma/mean of 30 samples | 0.011789 | 0.011789 | met on the schematic |
-| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.96857 | pC | ss_cold | 0.95018 | 0.96857 | met on the schematic |
+| dead-time spread at the 10 ns setting, untrimmed, from mismatch | at most 0.06 | 0.014552 |  | tt, sigma/mean of 30 samples | 0.014552 | 0.014552 | met on the schematic |
+| charge per avalanche, integrated in the SPAD's avalanche branch (extracted front end) | at most 1.125 | 0.97663 | pC | ss_cold | 0.95083 | 0.97663 | met on the schematic |
 | 200 photons 5 ns apart: missed plus extra divider edges plus the reconstructed-count error | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 71.229 | ns | ss_cold | 27.017 | 71.229 | met on the schematic |
-| power-down current from both rails together, taken from a transient | at most 2 | 1.7127 | uA | ff_hot temp=105 | 0.044019 | 1.7127 | met on the schematic |
-| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.35449 | mW | tt | 0.35449 | 0.35449 | met on the schematic |
+| PD release until the dead time at the 20 ns setting is within 10% of its settled value | at most 200 | 71.572 | ns | ss_cold | 26.49 | 71.572 | met on the schematic |
+| power-down current from both rails together, taken from a transient | at most 2 | 1.9114 | uA | ff_hot temp=105 | 0.046975 | 1.9114 | met on the schematic |
+| supply power from vdd and vddh with periodic photons at 100 Mcps, SPAD current excluded | at most 0.6 | 0.37101 | mW | tt | 0.37101 | 0.37101 | met on the schematic |
 | detected count of the model against the transistor channel on one 100 Mcps Poisson arrival list | at most 3 | 1.389 | % | ss_cold | 0 | 1.389 | met on the schematic |
 | self-checking divider bench around the model, with the reset test that fails on any unknown output | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | DRC, antenna and open or short violations of the routed divider | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack over the slow and fast corners | at least 0 | 0.4122 | ns | tt | 0.4122 | 0.4122 | met |
 | worst hold slack over the slow and fast corners | at least 0 | 0.226 | ns | tt | 0.226 | 0.226 | met |
-| review R1: MR turns on at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.556 | ns | ff_cold | 0.556 | 1.8219 | met on the schematic |
-| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1189 | ns | ss_hot | 0.0524 | 0.1189 | met on the schematic |
+| review R1: MR's turn-on, timed by MRG_LOW's fall (RST drives it before MR's gate rises, so the margin is conservative), at least 0.2 ns after the avalanche latch clears, at VREF_MAX | at least 0.2 | 0.5542 | ns | ff_cold | 0.5542 | 1.8226 | met on the schematic |
+| review C2: the reset switch's gate below 0.5 V at most 0.15 ns after the anode is back at 0.3 V (a photon there avalanches through MR until then) | at most 0.15 | 0.1264 | ns | ss_hot | 0.0551 | 0.1264 | met on the schematic |
 | the whole-channel function run at ss_cold with VDDH raised to 5.5 V | at least 0, at most 0 | 0 |  | ss_cold vddh=5.5 | 0 | 0 | met on the schematic |
-| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 3.4961 | ns | ss_cold vddh=5.5 | 3.4961 | 3.4961 | met on the schematic |
-| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5656 | V | ff_hot | 5.5644 | 5.5656 | missed on the schematic |
-| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5637 | V | ff_hot | 5.5633 | 5.5637 | missed on the schematic |
-| highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5824 | V | ff_cold | 5.5656 | 5.5824 | missed on the schematic |
-| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2411 | V | ff_cold | 2.2123 | 2.2411 | missed on the schematic |
-| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2411 | V | ff_cold | 2.2123 | 2.2411 | missed on the schematic |
-| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2484 | V | ff_cold | 2.1927 | 2.2484 | missed on the schematic |
-| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1005 | V | ff_hot | 2.09 | 2.1005 | missed on the schematic |
+| minimum dead time at ss_cold with VDDH raised to 5.5 V | at most 4 | 3.5635 | ns | ss_cold vddh=5.5 | 3.5635 | 3.5635 | met on the schematic |
+| dead time of the avalanche that a second photon starts 0.05 ns after the first one's re-arm, at VREF_MAX, onset to the anode back within 10 % of the excess bias | at most 4 | 3.8437 | ns | ss_hot | 1.9437 | 3.8437 | met on the schematic |
+| EVT rises for that second avalanche | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| mean onset-to-onset period under a photon every 0.2 ns at VREF_MAX (ten cycles or more) | at most 4 | 3.8839 | ns | ss_hot | 2 | 3.8839 | met on the schematic |
+| EVT rises against avalanche onsets under the same light: one EVT a cycle | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| largest charge of an avalanche that a photon starts while MR pulls the anode down through 2.7 to 0.3 V (nine steps), the bench SPAD live above 5 % of its excess bias, at VREF_MAX | at most 1.125 | 2.4242 | pC | ss_hot | 1.2471 | 2.4242 | missed on the schematic |
+| EVT rises other than one for the listed avalanche and one for the avalanche during its reset, over the nine steps | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| turn-ons of MR's gate per reset (MRG rises over RST rises), the largest over the nine steps | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| highest \|Vgs\| of any g5v0d10v5 MOS over a busy run with a power-down cycle | at most 5.5 | 5.5702 | V | ff_hot | 5.5685 | 5.5702 | missed on the schematic |
+| highest \|Vgd\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5681 | V | ff_hot | 5.5673 | 5.5681 | missed on the schematic |
+| highest \|Vds\| of any g5v0d10v5 MOS over the same run | at most 5.5 | 5.5836 | V | ff_cold | 5.5702 | 5.5836 | missed on the schematic |
+| highest \|Vgs\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2454 | V | ff_cold | 2.2133 | 2.2454 | missed on the schematic |
+| highest \|Vgd\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2454 | V | ff_cold | 2.2133 | 2.2454 | missed on the schematic |
+| highest \|Vds\| of any 1.8 V MOS of the project's cells over the same run | at most 1.98 | 2.2562 | V | ff_cold | 2.23 | 2.2562 | missed on the schematic |
+| highest voltage of a node between two stacked MOS with a 1.8 V device on it, over the same run | at most 1.98 | 2.1175 | V | ff_hot | 2.111 | 2.1175 | missed on the schematic |
 | nodes between two stacked g5v0d10v5 MOS in the netlist as simulated (their voltage row is left out while there are none) | at least 0, at most 0 | 0 |  | ff_hot | 0 | 0 | met on the schematic |
-| the lesser of MR's Vgs and P5's Vsg at its highest over a run that enters power-down while MR is on and releases it three times | at most 0.5 | 0.0667 | V | ff_cold | 0.0492 | 0.0667 | met on the schematic |
+| the lesser of MR's Vgs and P5's Vsg at its highest over a run that enters power-down while MR is on and releases it three times | at most 0.5 | 0.0642 | V | ff_cold | 0.0471 | 0.0642 | met on the schematic |
 | the whole-channel function run at ff_hot with VDD lowered to 1.62 V (VDDH 5.5 V) | at least 0, at most 0 | 0 |  | ff_hot vdd=1.62 | 0 | 0 | met on the schematic |
 
 The drawn blocks alone, each extracted: the front end (`signoff/yamaq_fe.toml`,
-area 808 um2), the bias (`signoff/yamaq_bias.toml`, 24.9 x 54.7 um) and the
-hold-off (`signoff/yamaq_holdoff.toml`, 32.0 x 42.6 um):
+area 837 um2), the bias (`signoff/yamaq_bias.toml`, 24.9 x 54.7 um) and the
+hold-off (`signoff/yamaq_holdoff.toml`, 33.1 x 42.6 um):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.27 | fF | ff_hot | 30.355 | 31.27 | met |
+| capacitance that the front end adds to the anode between 2.2 and 2.8 V (MC, MR and P5 drains and the anode route; the architecture's budget), extracted | at most 60 | 31.212 | fF | ff_hot | 30.297 | 31.212 | met |
 | starving current into ISTV (held at 1.2 V) at VREF_MAX, VREF through 10 kOhm, extracted | at most 50 | 35.535 | uA | tt | 35.535 | 35.535 | met |
-| the hold-off's fixed floor alone, EVT rising to DLY rising with the ramp ended inside it (architecture budget: about 1.5 ns at ss), extracted | at most 1.6 | 1.2799 | ns | ss_cold | 0.74739 | 1.2799 | met |
+| the hold-off's fixed floor alone, EVT rising to DLY rising with the ramp ended inside it (architecture budget: about 1.5 ns at ss), extracted | at most 1.6 | 1.2675 | ns | ss_cold | 0.73803 | 1.2675 | met |
 
 Key figures from the same run, all three analog blocks extracted: dead time
-at VREF_MAX 2.56 ns at tt, 1.92-3.63 ns over the corners (worst at ss_hot,
-against 4.0 ns); the longest setting 47 ns (ff_hot) to 1.5 us (ss_cold);
-spread 1.18 % sigma/mean at VREF10 (0.70 V, 30 mismatch samples); charge
-0.95-0.97 pC; the burst loses no photon at any corner; wake-up 71 ns at
-ss_cold; power 0.354 mW at 100 Mcps; power-down current 1.71 uA at ff, 105 C;
-the model's count within 1.4 % of the channel's at every corner.
+at VREF_MAX 2.61 ns at tt, 1.96-3.70 ns over the corners (worst at ss_hot,
+against 4.0 ns); under strong light, the avalanche that a photon starts
+0.05 ns after re-arm has a dead time of 1.94-3.84 ns, and a photon every
+0.2 ns gives onsets every 2.00-3.88 ns, one EVT each (review E1); an
+avalanche during the reset turns MR on once and is counted once, but
+carries 1.25-2.42 pC against 1.125 pC (pending, review E2); the longest
+setting 47 ns (ff_hot) to 1.5 us (ss_cold); spread 1.46 % sigma/mean at
+VREF10 (0.70 V, 30 mismatch samples); charge 0.95-0.98 pC; the burst loses
+no photon at any corner; wake-up 72 ns at ss_cold; power 0.371 mW at 100
+Mcps; power-down current 1.91 uA at ff, 105 C (against 2 uA: the re-arm's
+new gates, KD's and MRGN's inverters and XMNP8, took it from 1.71 uA); the
+model's count within 1.4 % of the channel's at every corner.
 
 Planted faults (`tests/faults/`, each a patch that the faults check applies
 to a copy and says it is a deliberate test bug), in the same run:
 reset_switch_tenth (MR a tenth as wide; dead_time_min), ring_from_q3 (the
-divider's ring fed back from Q3 for not Q3; divider_bench), mrg_low_wire_3p
-(MRG_LOW's wire estimate 3 pF for 3 fF; model_agreement, 7.96-62.2 %) and,
-in `signoff/yamaq_fe.toml`, anode_probe_pad (a 50 x 50 um pad on ANODE;
-anode_cap) are caught; armed_from_ramp (ARMED from the ramp's end;
-model_agreement 0-1.39 %, as without it) and anode_route_wide (no longer
-fits the drawn front end) are listed misses in `signoff/pending`.
+divider's ring fed back from Q3 for not Q3; divider_bench) and, in
+`signoff/yamaq_fe.toml`, anode_probe_pad (a 50 x 50 um pad on ANODE;
+anode_cap) are caught; armed_from_ramp (ARMED from the ramp's end, now in
+place of MRGN; model_agreement 0-1.39 %, as without it), mrg_low_wire_3p
+(MRG_LOW's wire estimate 3 pF for 3 fF; caught before, no longer since EVT
+arms on MR's gate: 0-1.39 %, as without it) and anode_route_wide (no longer
+fits the drawn front end) are listed misses in `signoff/pending`, where
+model_fault says that no planted circuit fault now moves the model's figure.
 
-Dead time against VREF at tt (the front end, the hold-off and the bias extracted), from `make sim` (`signoff sim signoff/yamaq.toml deadtime --corner tt`) on 56bd176:
+Dead time against VREF at tt (the front end, the hold-off and the bias
+extracted), from the deadtime bench of the same CI run (`make sim` makes the
+same plot from `signoff sim signoff/yamaq.toml deadtime --corner tt`):
 
 ![dead time against VREF](docs/deadtime_vs_vref.png)
 
@@ -178,7 +197,7 @@ signoff/yamaq_fe.toml` judges it (SIGNOFF PASS): DRC clean in the kit's
 KLayout deck and in Magic, LVS match (67 devices, 12 ports), C-only
 extraction (141 fF of wiring), and one row on the block alone, the anode
 capacitance that the front end adds (bench `benches/fe.sp`, limit 60 fF).
-Drawn area 808 um2 (35.2 x 22.9 um). The schematic's ad, as, pd and ps of
+Drawn area 837 um2 (36.5 x 22.9 um; signoff's yamaq_fe.area_um2). For the re-arm under strong light the Schmitt has MF (1 um, gate K) right of its buffer, K runs left to it on the PMOS row's track ps2, and the K latch's inverter KD (the port K to the hold-off) stands after the latch. The schematic's ad, as, pd and ps of
 every device drawn in a shared diffusion are the drawn ones (summed from the
 extracted fingers). `signoff/yamaq.toml` lists yamaq_fe with this layout,
 so every channel bench simulates the extracted front end (C only) with the
@@ -247,8 +266,8 @@ its node's column. The schematic gives each resistor as its six drawn
 fingers in series, of the resistance of its former single body (each more
 finger adds a head and 0.25 um of body, about 1 um of body in all).
 `signoff/yamaq_holdoff.toml` judges it: DRC clean (the kit's KLayout deck and
-Magic), LVS match, C-only extraction; drawn area 1363 um2 (32.0 x 42.6 um;
-the first single stripe was 45.2 x 34.2 um).
+Magic), LVS match, C-only extraction; drawn area 1409 um2 (33.1 x 42.6 um;
+the first single stripe was 45.2 x 34.2 um). For the re-arm, the latch has XMNP8 (K, straight from VDD) at the PMOS row's right end and XMNN8 (K) as the hold stack's fourth finger, and the MRGN inverter stands in stripe B after the timer's TB inverter: MRGN reaches the GOB gate on stripe B's tracks and the EVT gate in stripe A down one column through the channel.
 
 Folding shortened the long nets (DLY 12.7 to 9.3 fF of wire, F 6.6 to 5.3,
 GOB 9.8 to 8.0, MRG_LOW 16.9 to 14.7, T 6.5 to 5.1, RMP 6.6 to 5.7), but
@@ -305,14 +324,17 @@ for a find of an earlier run with the hold-off and bias schematic, four
 SENSE excursions 4-10 mV past VDD + 0.1 V in the function bench; with the
 blocks drawn it gives no error. The phantom event found once at ff, 105 C,
 VDD 1.62 V, VDDH 5.5 V (docs/failures.md 58) stays fixed and is kept as the
-project row function_arm_cross. `make mismatch` (2026-12-24 22:57 UTC on
-6bedfcf) takes 30 fixed-seed mismatch samples of the breakdown bench at
-ss_cold and of the Schmitt's DC thresholds at the five corners, and
-`benches/mismatch_table.py` writes [docs/mismatch.md](docs/mismatch.md): at
-ss_cold the dead time at VREF_MAX is 3.50 ns on the mean and 3.58 ns at
-worst, all 30 samples within 4.0 ns, the quench margin at least 1.70 ns and
-the reset path opens at most 0.105 ns after re-arm; VT+ goes past its 0.9 V
-budget in 2 of 30 samples at ss_cold (0.911 V, docs/failures.md 46). Neither target is part of `make test` or CI; `make tables-test` runs the
+project row function_arm_cross. `make crossings` has not been rerun on the
+hold-off's new re-arm (KD, MRGN) of this issue. `make mismatch` (2026-12-25
+04:39 UTC on f6e6a66 with the Schmitt's block bench given its new K pin:
+the circuit of b28b74a) takes 30 fixed-seed mismatch samples of the breakdown bench at ss_cold
+and ss_hot and of the Schmitt's DC thresholds at the five corners, and
+`benches/mismatch_table.py` writes [docs/mismatch.md](docs/mismatch.md): the
+dead time at VREF_MAX is 3.57 ns on the mean and 3.66 ns at worst at
+ss_cold, 3.70 and 3.78 ns at ss_hot, all 60 samples within 4.0 ns, the
+quench margin at least 1.75 ns and the reset path opens at most 0.130 ns
+after re-arm; VT+ goes past its 0.9 V budget in 18 of 30 samples at ss_cold
+(0.922 V; 0.901 V nominal, docs/failures.md 46, 89). Neither target is part of `make test` or CI; `make tables-test` runs the
 table scripts' own tests (`benches/test_once_tables.py`), first of both.
 
 ## Commands
@@ -325,7 +347,7 @@ table scripts' own tests (`benches/test_once_tables.py`), first of both.
     make datasheet RUN="..."  # docs/datasheet.md's tables and plots from the sign-off run in build/
     make test     # photon lists checked, pytest, signoff run on every configuration, signoff/pending
     make crossings  # once, outside CI: function, deadtime, avalanche at the five crossings, docs/crossings.md
-    make mismatch   # once, outside CI: 30 mismatch samples (breakdown at ss_cold, Schmitt thresholds), docs/mismatch.md
+    make mismatch   # once, outside CI: 30 mismatch samples (breakdown at ss_cold and ss_hot, Schmitt thresholds), docs/mismatch.md
     make model-rate2  # once, outside CI: the model bench at tt with its second list (200 Mcps, lambda tau about 2)
     bash .ci/run  # what CI runs: checks the tools, then make test
 

@@ -91,7 +91,7 @@ the first cut) or channel decks with schematic netlists.
 | 82 | yamaq_sense / yamaq_holdoff | attempt 1 at row 81: SCH gated in the front end by the reset block's latch K (SCH = Schmitt and K, a NOR output stage), so that SCH falls as MR is latched off and clears RST by the hold-off's existing SCH path; schematic front end, ss_hot: the second avalanche's dead time 4.48 ns (3.51 ns for the first) | the clear still ran SCH, N, RST, MRG_LOW and EVT one after the other (about 1.7 ns from MR's release to EVT at ss_hot), and SCH came back only when K did, a slow inverter after RST's fall | not kept: the hold-off takes K itself (row 83) |
 | 83 | yamaq_holdoff / yamaq_fe | attempt 2 at row 81: K, MR latched off, becomes a port of the front end and the hold-off; in the hold-off K low pulls N high (XMNP8) and opens N's hold term (XMNN8), and EVT and GOB are armed by MRGN = not MRG (MR's gate low) in place of MRG_LOW, which waits for RST; a PMOS on K in the Schmitt (MF) speeds up SCH's fall after a clean reset; hysteresis on MR's release by a PMOS from G onto GB (XMPFB). Extracted, ss_hot: first avalanche 3.80 ns (3.63 before), the second 4.06 ns, saturation period 4.09 ns | XMPFB fought GB's fall at MR's turn-on (mr_rearm_ns 0.97 ns against 0.77 at ss_hot) | XMPFB removed; K's pull-down XMKN1/XMKN2 from 1 to 2.5 um instead, so that K trips on GB below the gate driver's trip and MR lets go once per reset; XMNP8 straight to VDD: second avalanche 3.56 ns at ss_hot, saturation 3.62 ns |
 | 84 | channel | after row 83, function errors 2 at tt with the front end extracted (extra 1, count 1; errors 0 with it schematic): after the PD release the arming reset's re-arm photon started an avalanche while VCAS was still climbing, so SENSE stopped near 0.8 V, inside the Schmitt's hysteresis band; EVT rose for it as N cleared, then MF pulled the Schmitt low, EVT fell, and EVT rose again when VCAS let SENSE past VT+ | the hold-off re-armed (K low, one stage) before MF had settled the Schmitt; after a clean reset SCH also fell only 0.04-0.08 ns ahead of N's rise at ss, GOB dipping to 1.25 V | the hold-off gets KD, K two stages late (an inverter from KB, yamaq_reset), so the Schmitt is settled before the hold-off re-arms; MF 1 um and the Schmitt buffer's NMOS 2 um so that SCH falls within about 0.25 ns of MR's release; second avalanche 3.84 ns and saturation 3.88 ns at ss_hot (extracted) |
-| 85 | yamaq_reset | review E2, charge_in_reset (benches/inreset.sp, the bench SPAD live above 5 % of its excess, a photon as MR pulls the anode through 2.7 to 0.3 V): 1.45 pC at tt and 2.37 pC at ss_hot on the tree of d2bfc6d against 1.125 pC; MR's gate rose once per reset there too at these steps (with the SPAD live above 50 %, as in the review, MRG rose three times in one reset at ss_hot: mr_on_per_reset 1.5) | the avalanche current flows through MR until SENSE reaches the reset's 1 V trip: the anode settles where MR's current meets the avalanche's (about 0.9 V at ss_hot, MR's gate at 1.62 V), and the avalanche then recharges it passively from there | attempt 1 (row 83, XMPFB): 1.27 pC at tt, 1.97 at ss_hot (schematic front end); attempt 2 (K's trip lowered, rows 83-84): 1.47 and 2.42 pC extracted, MR once per reset at live 5 % and 50 %; open: signoff/pending charge_in_reset |
+| 85 | yamaq_reset | review E2, charge_in_reset (benches/inreset.sp, the bench SPAD live above 5 % of its excess, a photon as MR pulls the anode through 2.7 to 0.3 V): 1.45 pC at tt and 2.37 pC at ss_hot on the tree of d2bfc6d against 1.125 pC; MR's gate rose once per reset there too at these steps (with the SPAD live above 50 %, as in the review, MRG rose three times in one reset at ss_hot: mr_on_per_reset 1.5) | the avalanche current flows through MR until SENSE reaches the reset's 1 V trip: the anode settles where MR's current meets the avalanche's (about 0.9 V at ss_hot, MR's gate at 1.62 V), and the avalanche then recharges it passively from there | attempt 1 (row 83, XMPFB): 1.27 pC at tt, 1.97 at ss_hot (schematic front end); attempt 2 (K's trip lowered, rows 83-84): 1.47 and 2.42 pC extracted, MR once per reset at live 5 % and 50 %; attempt 3, on a scratch copy of b28b74a with the front end schematic: the reset's SENSE trip raised (XMNS 0.42 um, XMPS 16 um) so that MR lets go earlier when an avalanche holds SENSE up: 1.24 and 1.86 pC at tt and ss_hot against 1.28 and 2.00 pC without it, but the dead time at VREF_MAX 0.10-0.18 ns longer (3.57 ns at ss_hot against 3.38, the wider XMPS on SENSE), not kept; open: signoff/pending charge_in_reset |
 | 86 | planted fault armed_from_ramp | its patch no longer applied once EVT and GOB were armed by MRGN (row 83) | the patch replaced MRG_LOW on those four gates | the patch now replaces MRGN by DLYB on them, in the schematic and layout/holdoff.tcl alike, and drops the MRGN inverter |
 | 87 | cells/*.spice | the netlists carried their history in comments (earlier designs, review ids, overstress figures) and opened with port and operation summaries | comments grew with each fix | each netlist opens with its .subckt line, capitals section markers, end-of-line comments; the history is in the rows above (rows 3-6, 19-20, 30-31, 34-36, 47-54, 78) and in row 88 |
 | 88 | yamaq_reset / yamaq_quench (history moved from the netlists) | GB's stack with RST and K on top coupled RST to 2.17 V and K to 2.46 V at ff_cold on GB's rise; K's and RST's turn-off took GN1 and GN2 under the off XMNS to -0.5 V, and a reset ending with K high left GN1 at -0.24 V (ff_hot); XMG2A on top of the P5 enable's stack left g2m at -0.2 V (2.17 V across it, ff); a 1.8 V MS let ML's channel charge take NL to -0.37 V when VBQ fell on a PD entry inside a hold-off (2.35 V across MS, ff_cold) (overstress bench) | nodes left between off devices, coupled by the edges around them | the SENSE device on GB with the wide RST and K devices below it; XMPG and XMPH hold GN1 at VDD; XMG2A at the stack's foot; MS a g5v0d10v5 device |

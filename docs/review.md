@@ -85,15 +85,15 @@ them: `benches/rearm.sp`, `benches/saturation.sp`, `benches/inreset.sp`
 (rows dead_time_rearm, rearm_evts, saturation_period, saturation_evts,
 charge_in_reset, inreset_evts, mr_turnons in `signoff/yamaq.toml`, at the
 five corners with the three analog blocks extracted). Figures are from the
-{RUN} unless another run is named.
+CI run of b28b74a unless another run is named.
 
 | id | fault | fix | shown by |
 |---|---|---|---|
-| E1 | a photon at re-arm kept RST high until the reset latch's timer ended (6.60 ns dead time at ss_hot, onsets every 6.14 ns under a photon every 0.2 ns: benches/rearm.sp and benches/saturation.sp on the tree of d2bfc6d) | the front end latches MR off (K) and passes it two stages late (KD) to the hold-off, which clears its latch N on it and arms EVT and GOB on MR's gate low (MRGN) instead of MRG_LOW, which waited for RST's fall; the Schmitt is reset as K falls (MF), so that the old event's output cannot arm a second count (docs/failures.md 81-84); the timer stays as a backstop at its value | rows dead_time_rearm ({REARM}), rearm_evts (1 at every corner), saturation_period ({SAT}), saturation_evts (0) |
-| E2 | an avalanche during the reset: MR's gate toggled and the charge reached 6.94 pC at ss_hot in the review's deck | K's pull-down widened so that K trips on GB below the gate driver's trip: MR lets go once and stays off for the rest of the reset (docs/failures.md 83, 85) | rows mr_turnons (1 turn-on per reset at every corner) and inreset_evts (0); the charge row charge_in_reset is not met ({CHARGE}) and stands in signoff/pending after the attempts of docs/failures.md 83-85. The bench's steps at a 5 % live line did not make the tree of d2bfc6d toggle at tt or ss_hot (1 turn-on per reset); a scratch copy of it at the review's 50 % live line did (three turn-ons in one reset at ss_hot), and gave 1 on this design (docs/failures.md 85) |
+| E1 | a photon at re-arm kept RST high until the reset latch's timer ended (6.60 ns dead time at ss_hot, onsets every 6.14 ns under a photon every 0.2 ns: benches/rearm.sp and benches/saturation.sp on the tree of d2bfc6d) | the front end latches MR off (K) and passes it two stages late (KD) to the hold-off, which clears its latch N on it and arms EVT and GOB on MR's gate low (MRGN) instead of MRG_LOW, which waited for RST's fall; the Schmitt is reset as K falls (MF), so that the old event's output cannot arm a second count (docs/failures.md 81-84); the timer, not resized (it ran 1.8 ns from MR's release at ss_hot extracted, not 0.7), now ends a reset only where K has not latched | rows dead_time_rearm (1.94 to 3.84 ns, worst at ss_hot), rearm_evts (1 at every corner), saturation_period (2.00 to 3.88 ns, worst at ss_hot), saturation_evts (0) |
+| E2 | an avalanche during the reset: MR's gate toggled and the charge reached 6.94 pC at ss_hot in the review's deck | K's pull-down widened so that K trips on GB below the gate driver's trip: MR lets go once and stays off for the rest of the reset (docs/failures.md 83, 85) | rows mr_turnons (1 turn-on per reset at every corner) and inreset_evts (0); the charge row charge_in_reset is not met (1.25 to 2.42 pC, worst at ss_hot, against 1.125 pC) and stands in signoff/pending after the attempts of docs/failures.md 83-85. The bench's steps at a 5 % live line did not make the tree of d2bfc6d toggle at tt or ss_hot (1 turn-on per reset); a scratch copy of it at the review's 50 % live line did (three turn-ons in one reset at ss_hot), and gave 1 on this design (docs/failures.md 85) |
 | E3 | drawing the macro in one piece breaks the planted fault on MRG_LOW's wire estimate, the wire estimates and the benches' hierarchical probes | belongs to the macro's issue ("The macro drawn whole, with the integrator's views"); not done here | - |
-| E4 | model_agreement drew each event's dead time from the between-channel spread while the channel compared with it has no mismatch | the model is compared at its one simulated dead time; the five mismatch samples' spread only sets a population band and a drawn count, printed beside it (n_model, n_model_spread, n_band_lo, n_band_hi) | tests/test_model.py (the compared count equals the one-tau count at 0 and 5 % spread, a band that collapses at zero spread and orders with a longer tau, a negative or garbled spread fails); model_agreement ({MODEL}) |
-| E5 | the datasheet called VREF10 "the 10 ns setting" and gave no dead time per VREF per corner | the datasheet's generated table gives the dead time at each of the deadtime bench's eight VREF points and at VREF10 for each corner, and says how it moves with temperature | docs/datasheet.md (table from the {RUN}) |
+| E4 | model_agreement drew each event's dead time from the between-channel spread while the channel compared with it has no mismatch | the model is compared at its one simulated dead time; the five mismatch samples' spread only sets a population band and a drawn count, printed beside it (n_model, n_model_spread, n_band_lo, n_band_hi) | tests/test_model.py (the compared count equals the one-tau count at 0 and 5 % spread, a band that collapses at zero spread and orders with a longer tau, a negative or garbled spread fails); model_agreement (at most 1.39 % (ss_cold), against 3 %) |
+| E5 | the datasheet called VREF10 "the 10 ns setting" and gave no dead time per VREF per corner | the datasheet's generated table gives the dead time at each of the deadtime bench's eight VREF points and at VREF10 for each corner, and says how it moves with temperature | docs/datasheet.md (table from the CI run of b28b74a) |
 
 Lesser points: quench_margin and rst_mr_ns are said to time MR's turn-on
 by MRG_LOW's fall (the configuration's about and the benches' comments);
