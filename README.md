@@ -84,7 +84,10 @@ The tables below are signoff's `spec/table.md` of `signoff/yamaq.toml`,
 on a clean clone of commit b28b74a with an empty HOME (2026-12-25, 36.3
 minutes on 8 cores and 184.7 CPU-minutes, the `user` of `time bash
 .ci/run`: past the 30-minute and about-180-minute aims; scratch simulations
-of the charge-in-reset attempt ran beside it for a few minutes. The channel's
+of the charge-in-reset attempt ran beside it for a few minutes; a second
+clean-clone run on 6aa22e0, which changed only docs and pending texts, with
+nothing beside it, printed the same figures in 36.0 minutes and 180.9
+CPU-minutes. The channel's
 rows took 17.6 minutes and the planted faults 14.8; the slowest benches are
 burst, function, the model bench and overstress, and the two model faults
 rerun the model bench at all five corners; verdicts SIGNOFF OPEN, PASS, PASS
