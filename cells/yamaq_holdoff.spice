@@ -117,7 +117,7 @@ XMDDN DLY DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 * T rises through RT into CT while MRG_LOW and MRG are both low (RST high, MR off); TB low = expired
 XMPT tx1 MRG_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ charge switch, on resistance small beside RT
 XMPTG tx MRG tx1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ charge switch in series, off while MR's gate is up: 1.68 um for the stack's on resistance
-XRT1 tx rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835 $ RT ~40 kOhm, six 10.835 um fingers (one 70 um body, as RPD): with CT ~0.45 ns of the 0.7 ns timer
+XRT1 tx rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835 $ RT ~67 kOhm, six 10.835 um fingers (one 70 um body, as RPD; RF's 53 um give ~51 kOhm): with CT a backstop of about 1.8 ns after MR's release at ss_hot, drawn
 XRT2 rt1 rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835 $ RT finger
 XRT3 rt2 rt3 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835 $ RT finger
 XRT4 rt3 rt4 VSS sky130_fd_pr__res_high_po w=0.35 l=10.835 $ RT finger
